@@ -2,7 +2,7 @@ fennel-drive blocking bench: electrode behind a 1 uF series capacitor with a 100
 .include ../cells/fennel_drive.spice
 .include fixture.inc
 
-Xdut vdd 0 inp inn iout iref pd fennel_drive
+Xdut vdd 0 inp inn iout ret iref pd fennel_drive
 Vpd pd 0 0
 
 * offset current standing in for the permitted 20 uA output DC error

@@ -2,7 +2,7 @@ fennel-drive drive bench: wake from power-down and drive 1 V p-p into 500 ohm
 .include ../cells/fennel_drive.spice
 .include fixture.inc
 
-Xdut vdd 0 inp inn iout iref pd fennel_drive
+Xdut vdd 0 inp inn iout ret iref pd fennel_drive
 
 * power-down released at 2 us, 10 ns edge through 1 kohm
 Vpd pds 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)

@@ -2,7 +2,7 @@ fennel-drive idle bench: output DC current and supply current at zero input
 .include ../cells/fennel_drive.spice
 .include fixture.inc
 
-Xdut vdd 0 inp inn iout iref pd fennel_drive
+Xdut vdd 0 inp inn iout ret iref pd fennel_drive
 Vpd pd 0 0
 
 * electrode load

@@ -4,7 +4,7 @@ fennel-drive loop bench: current-loop gain by Tian's probe in the output lead
 
 * the top level, opened between fennel_out and the node joining Rf and the sense input
 Xbias vdd 0 iref pd pdb bpt bns bnc bpc fennel_bias
-Xdda vdd 0 inp inn out iout gp gn bpt bns bnc bpc pd fennel_dda
+Xdda vdd 0 inp inn out iout gp gn bpt bns bnc bpc pd fa fb fennel_dda
 Xout vdd 0 gp gn drv pd pdb bpt bns fennel_out
 Xrf out iout 0 fennel_rf
 Vpd pd 0 0

@@ -2,7 +2,7 @@ fennel-drive pdleak bench: iout leakage and impedance in power-down
 .include ../cells/fennel_drive.spice
 .include fixture.inc
 
-Xdut vdd 0 inp inn iout iref pd fennel_drive
+Xdut vdd 0 inp inn iout ret iref pd fennel_drive
 Vpd pd 0 {vdd}
 
 * source at iout in place of the load

@@ -2,7 +2,7 @@ fennel-drive pdoff bench: power-down asserted while driving 1 V p-p into 500 ohm
 .include ../cells/fennel_drive.spice
 .include fixture.inc
 
-Xdut vdd 0 inp inn iout iref pd fennel_drive
+Xdut vdd 0 inp inn iout ret iref pd fennel_drive
 
 * power-down asserted at 10 us, 10 ns edge through 1 kohm
 Vpd pds 0 pwl(0 0 10u 0 10.01u {vdd})

@@ -2,7 +2,7 @@ fennel-drive zout bench: output impedance with quiet inputs and no load
 .include ../cells/fennel_drive.spice
 .include fixture.inc
 
-Xdut vdd 0 inp inn iout iref pd fennel_drive
+Xdut vdd 0 inp inn iout ret iref pd fennel_drive
 Vpd pd 0 0
 
 * AC source in place of the load, holding iout at vret

@@ -1,6 +1,6 @@
 * fennel_dda differential difference amplifier
 
-.subckt fennel_dda vdd vss inp inn out iout gp gn bpt bns bnc bpc pd
+.subckt fennel_dda vdd vss inp inn out iout gp gn bpt bns bnc bpc pd fa fb
 
 * input pair tails, 8 fingers of 20 uA each
 XT1 s1 bpt vdd vdd sg13_hv_pmos w=412u l=2.5u ng=8 $ gm/ID 7, saturated below 0.25 V, long against L mismatch
@@ -41,6 +41,7 @@ XQ3 s3 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XQ4 s4 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XQ5 fa pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XQ6 fb pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XQ7 ma pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ mirror gate, else held only by leakage with both cascodes off
 
 * estimated wire loads, dropped once the block is drawn
 XW1 s1 vss cparasitic c=5f

@@ -5,9 +5,9 @@
 .include fennel_out.spice
 .include fennel_rf.spice
 
-.subckt fennel_drive vdd vss inp inn iout iref pd
+.subckt fennel_drive vdd vss inp inn iout vret iref pd
 Xbias vdd vss iref pd pdb bpt bns bnc bpc fennel_bias
-Xdda vdd vss inp inn out iout gp gn bpt bns bnc bpc pd fennel_dda
+Xdda vdd vss inp inn out iout gp gn bpt bns bnc bpc pd fa fb fennel_dda
 Xout vdd vss gp gn out pd pdb bpt bns fennel_out
 Xrf out iout vss fennel_rf
 .ends fennel_drive

@@ -27,6 +27,8 @@ XQ1 gp pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 $ holds XMP off
 XQ2 gn pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ holds XMN off, so iout is high impedance
 XQ3 vabp pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 $ no floating reference
 XQ4 vabn pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ no floating reference
+XQ5 rp pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 $ diode node, else set only by leakage
+XQ6 rn pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ diode node, else set only by leakage
 
 * estimated wire loads
 XW1 gp vss cparasitic c=10f
