@@ -3,8 +3,13 @@
 .subckt fennel_out vdd vss gp gn out pd pdb bpt bns
 
 * output devices
-XMP out gp vdd vdd sg13_hv_pmos w=304u l=0.5u ng=16 $ gm/ID 9.5 at 320 uA quiescent, sources 0.5 mA peak
+XMP dp gp vdd vdd sg13_hv_pmos w=304u l=0.5u ng=16 $ gm/ID 9.5 at 320 uA quiescent, sources 0.5 mA peak
 XMN out gn vss vss sg13_hv_nmos w=160u l=0.5u ng=16 $ gm/ID 10 at 0.6 mA, Vdsat 0.18 V at out = 0.25 V
+
+* upward swing limit
+* XMK stops out one body-affected NMOS threshold below vdd, just under the level where the sense tails
+* starve, so the loop never loses its feedback and out of range the current clips below the command.
+XMK dp vdd out vss sg13_hv_nmos w=208u l=0.5u ng=8 $ gm/ID 12 at the 0.5 mA peak
 
 * floating class-AB control
 XAP gn vabp gp vdd sg13_hv_pmos w=19u l=0.5u ng=1 $ copy of XRP2, closes the translinear loop of XMP

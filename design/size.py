@@ -17,6 +17,7 @@ SINK = 19 * UNIT          # 2 It + Ib
 BRANCH = SINK - 2 * TAIL  # Ib, folded-cascode branch
 QUIESCENT = 16 * UNIT     # MP and MN at zero output
 PEAK_SINK = 0.6e-3        # MN at the negative peak
+PEAK_SOURCE = 0.5e-3      # MP and the swing limit at the positive peak
 
 # Passives
 RSH_RPPD = 260.0          # ohm per square, typical
@@ -59,6 +60,8 @@ DEVICES = [
            ("fennel_out:XMP",)),
     Device("out.XMN", "nmos", 10.0, 0.5, PEAK_SINK, 16, 0.3, "output sink, 0.6 mA at Vds 0.25 V",
            ("fennel_out:XMN",)),
+    Device("out.XMK", "nmos", 12.0, 0.5, PEAK_SOURCE, 8, 0.3, "swing limit in MP's drain, gate on vdd",
+           ("fennel_out:XMK",)),
     Device("out.XAP", "pmos", 9.5, 0.5, UNIT, 1, 1.2, "floating class-AB device, replica of XRP2",
            ("fennel_out:XAP", "fennel_out:XRP2")),
     Device("out.XAN", "nmos", 10.0, 0.5, UNIT, 1, 1.2, "floating class-AB device, replica of XRN2",
