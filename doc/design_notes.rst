@@ -32,3 +32,46 @@ Latched state behind a blocking capacitor
 -----------------------------------------
 
 In the blocking bench the DC solver found a second state at ss_hot and ss_cold even with no added offset: iout at 2.96 V, out at the rail and the sense pair's tail without headroom. At 3.0 V, above about 1.9 V at iout, the sense pair leaves its common-mode range, the loop loses its gain, and nothing pulls the output back. The bench now raises the bleed resistance from 500 ohm to 100 kohm in a DC sweep, so the solution follows the working state up to the point where the output clips. The hazard itself stays: the electrode needs a DC path to vret, and the blocking rows stay open until the electrode DC servo is built.
+
+Current above the command out of range
+--------------------------------------
+
+With vret and the load's return stepped from 0.5 to 2.0 V at full drive, the current at ss_cold followed the command up to vret = 1.0 V and was clipped below it from 1.25 to 1.75 V. At 2.0 V the loop latched with out at 2.98 V, and the positive peak was 24% above the command. Above about 2.1 V at iout the sense tail XT4 starves. The sense pair then reads iout as higher than it is and the loop pushes out up. That raises iout further, so the state holds itself. Behind a charged blocking capacitor the same state rectifies the drive upward.
+
+Two clamps were tried first and dropped. A PMOS between out and gp, gated from a vdd-referred diode, conducted backwards whenever gp stood above out, and the output stuck high at every corner. A small PMOS pair that steered 200 to 400 uA into fb, and later into gp, once out neared a reference about 0.8 V below vdd, clipped the vret sweep correctly. Its tail had no headroom at the clamp point, though (cq at vdd), and behind a blocking capacitor charged to 2.2 V it was overpowered, so the current rectified upward at about +80 uA.
+
+The fix is XMK, an NMOS in MP's drain with its gate on vdd. out can then never rise above vdd less one body-affected NMOS threshold, which lies just under the level where the sense tails starve, at every corner. XMK can only cut the sourcing path, so it adds no loop. With XMK in place the current never exceeds the command at any vret level or corner (largest excess +0.61% at ff_hot and vret = 1.0 V, the same as without it). Behind 1 uF charged to put iout at 2.2 or 2.5 V at ss_cold, the current stays negative and pulls the electrode back at 120 to 150 uA. At vret = 1.0 V the function is unchanged (gm error -0.076% at ss_cold). The price is a narrower range within 1% at 3.0 V, up to about vret = 1.1 V. These figures came from scratch decks, not kept in the project, that step vret at full drive and wake behind a charged capacitor. The compliance bench and the recovery target now cover both cases.
+
+Second harmonic from the sense pair's common mode
+-------------------------------------------------
+
+One attempt was made to lower HD2 at ff_hot (-55.6 dBc, mostly from the sense pair's common-mode swing) before the DDA was drawn. Lengthening the pair devices at the same gm/ID was tried with the gm bench at ff_hot and the loop bench at ff_cold on 100 ohm (`signoff sim`, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - THD at ff_hot
+     - Phase margin at ff_cold, 100 ohm
+   * - none (0.5 um pairs)
+     - -55.6 dBc
+     - 68.5 deg
+   * - all four pair devices 1 um
+     - -59.4 dBc
+     - 56.6 deg
+   * - sense pair 1 um
+     - -59.3 dBc
+     - 57.3 deg
+   * - sense pair 0.75 um
+     - -58.4 dBc
+     - 63.6 deg
+   * - tails 5 um (twice as long and wide)
+     - -54.8 dBc
+     - not run
+
+The sense pair's gate and source capacitance sit inside the loop, so every gain in HD2 cost phase margin, and the 1 um sense pair missed the phase margin row. The pairs stay at 0.5 um. The 0.75 um sense pair was not taken either, because its 3.6 degrees of margin would not survive extraction. HD2 remains the limit on THD, which meets its row and misses the -60 dBc stretch.
+
+Nodes left to leakage in power-down
+-----------------------------------
+
+With pd high, the mirror gate ma and the translinear diode nodes rn and rp were held only by leakage, because both cascodes and both references were off. Small switches now pull ma and rn to ground and rp to vdd while pd is asserted.
