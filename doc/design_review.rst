@@ -95,3 +95,86 @@ Second review
      - moderate
      - Rows of the project's own: iout current from 1 us after pd rises at full drive, leakage with iout swept over the supply, and impedance at 500 kHz in power-down.
      - pd_current, pd_leakage and pd_impedance rows
+
+Review of the first cut, by simulation
+--------------------------------------
+
+The first cut was measured on its schematic outside CI: crossings of process, supply, temperature and passives, cases at limits and mode changes, the phase margin by other methods, Zout over frequency, the origin of HD2, noise and offset against common mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_cold, 1 mA p-p, with V(iout) at 2.0 V (vret at 2.0 V with the load returned to it, or behind a charged 1 uF), the sense tails XT3 and XT4 starve, out sticks at 2.98 V, and the current is 17.5% above the command.
+     - serious
+     - XMK, an NMOS in MP's drain with its gate on vdd, stops out below the level where the sense tails starve, so the current clips below the command.
+     - compliance row (excess at most +2% at every corner), recovery target
+   * - L2
+     - ff MOS at 3.0 V and 85 C, wcs passives, is worse than every locked corner on THD (-55.6 dBc), Gm error, function error, output DC current and Zout (113.2 kohm).
+     - serious
+     - A fifth locked corner, ff_hot.
+     - every row at ff_hot
+   * - L3
+     - The drive bench at ff with wcs passives reached its operating point only by ngspice's transient fallback, because ma and the translinear references floated in power-down.
+     - moderate
+     - Switches define ma, rn and rp while pd is asserted. The servo's nodes are defined in power-down too.
+     - no fallback note in any bench of the signoff run
+   * - L4
+     - The wake figure read 2.85 us at every corner, set by its one-period sliding window, while the current settled within 2% in about 1 us.
+     - moderate
+     - The wake time is the last instant at which the current differs from its fitted steady state by more than 2% of the amplitude.
+     - wakeup row, with a unit test of known answer
+   * - L5
+     - HD2 sets the THD (-55.6 dBc at ff_hot) and comes from the sense pair's common-mode swing.
+     - moderate
+     - One attempt, recorded in the design notes: longer sense devices lower HD2 by up to 3.8 dB but cost up to 12 degrees of phase margin, so the pairs stay at 0.5 um.
+     - thd row at ff_hot; thd_stretch missed
+   * - L6
+     - With vdd at 0 V and the electrode network at 1.0 V, 274 uA flows from iout through Rf and MP's drain junction into vdd.
+     - moderate
+     - The datasheet states the power sequencing.
+     - datasheet, not written yet
+   * - L7
+     - Zout is limited by the loop gain, so more bandwidth alone cannot reach the 300 kohm stretch.
+     - moderate
+     - None yet. A compensation that raises the gain at 500 kHz without moving the crossover is left until the specification stands.
+     - zout_stretch row, missed
+
+Review of the electrode DC servo
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At 3.0 V, ss, -20 C, waking at full drive behind 1 uF with iout at 2.2 V, the sense tails starve on positive peaks and the rectified +0.1 mA is three times the servo's range, so the DC settles near 2.4 V.
+     - serious
+     - The swing limit XMK (see L1) makes the current clip below the command, so the rectified error points back toward vret.
+     - compliance row, recovery target
+   * - V2
+     - A sense stage in weak inversion is linear over only about 70 mV, so at full drive its averaged gain and G0 fall to a fifth and the shift at -20 uA is four times the limit.
+     - serious
+     - A degenerated sense pair linear over 0.3 V, the leak's current defined on the same resistor type, and the blocking case run at full drive.
+     - blocking rows at full drive, at every corner and over 30 mismatch samples
+   * - V3
+     - A second servo pole leaves 11 to 16 degrees of margin with the electrode open on the 100 kohm bleed.
+     - moderate
+     - A first-order servo with fp near 400 Hz.
+     - servo row (at least 45 degrees), with the bleed-only case
+   * - V4
+     - A model without the servo gives 10 Mohm at 1 kHz where the servo sets Zout to about 7 kohm.
+     - moderate
+     - The model carries Ys (G0 and fp) from the servo bench at each corner.
+     - model bench, not built yet
