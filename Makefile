@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(foreach d,nmos pmos,$(foreach c,tt ss_cold ss_hot ff_cold,design/tables/sg13_hv_$(d)_$(c).csv))
 
-.PHONY: all tables sizes sim test unit signoff plots clean
+.PHONY: all tables sizes sim test unit signoff plots layout picture clean
 
-all: tables sizes
+all: tables sizes layout
 
 # gm/ID tables, regenerated from the kit's models
 tables: $(TABLES)
@@ -24,8 +24,19 @@ sim: tables
 unit: tables
 	$(PYTHON) -m pytest -q tests
 
+# drawn core, from the layout script
+LAYOUT := build/gds/fennel_dda.gds build/gds/fennel_rf.gds
+layout: $(LAYOUT)
+$(LAYOUT) &: layout/core.py cells/fennel_dda.spice cells/fennel_rf.spice
+	$(PYTHON) layout/core.py
+
+# datasheet picture of the drawn core
+picture: doc/core.png
+doc/core.png: layout/picture.py $(LAYOUT)
+	$(PYTHON) layout/picture.py
+
 # every configuration, whole; the pending list is printed last
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -42,17 +42,4 @@ XQ4 s4 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XQ5 fa pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XQ6 fb pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XQ7 ma pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ mirror gate, else held only by leakage with both cascodes off
-
-* estimated wire loads, dropped once the block is drawn
-XW1 s1 vss cparasitic c=5f
-XW2 s2 vss cparasitic c=5f
-XW3 s3 vss cparasitic c=5f
-XW4 s4 vss cparasitic c=5f
-XW5 fa vss cparasitic c=20f
-XW6 fb vss cparasitic c=20f
-XW7 ma vss cparasitic c=10f
-XW8 gp vss cparasitic c=20f
-XW9 gn vss cparasitic c=20f
-XW10 out vss cparasitic c=20f
-XW11 iout vss cparasitic c=20f
 .ends fennel_dda

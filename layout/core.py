@@ -1,0 +1,663 @@
+#!/usr/bin/env python3
+# Core layout: fennel_dda and fennel_rf
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_TEXT = (10, 25)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+
+TRACK_WIDTH = 0.5
+TRACK_PITCH = 1.0
+CHANNEL_MARGIN = 0.8
+STUB_WIDTH = 0.3
+VIA_SIZE = 0.19
+TAP_GAP = 1.0
+UNIT_GAP = 1.2
+WELL_GAP = 2.2
+BAR = 0.5
+BAR_OFFSET = 0.7
+
+
+def log(text):
+    print(f"layout: {text}", flush=True)
+
+
+def um(text):
+    """Value of a SPICE number with a unit suffix, in um."""
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unm]?)", text)
+    if not match:
+        raise ValueError(f"cannot read size {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def read_subckt(path, name):
+    """Devices of one subcircuit: instance name to nodes, model and parameters."""
+    devices = {}
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].upper().startswith("X"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        devices[words[0]] = {"nodes": plain[:-1], "model": plain[-1], "params": params}
+    if not devices:
+        raise SystemExit(f"layout: no devices of {name} in {path}")
+    return devices
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
+
+
+# Kit devices
+class Kit:
+    """The kit's PCells, generated one after another in KLayout and read back into gdstk."""
+
+    def __init__(self):
+        self.wanted = {}
+
+    def device(self, pcell, **params):
+        text = {key: (f"{value:g}u" if isinstance(value, float) else str(value)) for key, value in params.items()}
+        name = pcell.lower() + "_" + "_".join(f"{key}{value}" for key, value in text.items())
+        name = name.replace(".", "p")
+        self.wanted[name] = (pcell, text)
+        return name
+
+    def build(self, path):
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        base = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+        if not base.is_dir():
+            raise SystemExit(f"layout: the SG13G2 kit's KLayout library is missing under {base}")
+        sys.path += [str(base), str(base / "pycell4klayout-api" / "source" / "python")]
+        import klayout.db as db
+        sys.modules["pya"] = db
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        layout = db.Layout()
+        keep = []
+        for name, (pcell, params) in sorted(self.wanted.items()):
+            proxy = layout.create_cell(pcell, "SG13_dev", params)
+            if proxy is None:
+                raise SystemExit(f"layout: the kit has no PCell {pcell}")
+
+            # Copy each variant into a plain cell of its own name, since KLayout calls them
+            # pmosHV, pmosHV$1 and so on. Texts go, because the kit's 'well' and 'sub!' labels
+            # would name nets.
+            static = layout.create_cell(name)
+            static.copy_tree(proxy)
+            for index in layout.layer_indexes():
+                texts = [shape for shape in static.shapes(index).each() if shape.is_text()]
+                for shape in texts:
+                    static.shapes(index).erase(shape)
+            keep.append(static.cell_index())
+            log(f"generated {name}")
+
+        options = db.SaveLayoutOptions()
+        options.clear_cells()
+        for index in keep:
+            options.add_this_cell(index)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(path), options)
+        library = gdstk.read_gds(str(path))
+        return {cell.name: cell for cell in library.cells}
+
+
+# Transistor units
+class Unit:
+    """One PCell transistor with its fingers joined: a gate bar, a bar for the even strips (a)
+    and one for the odd strips (b), and an optional tap on its right.
+
+    Local frame: Activ from (0, 0) to (width, height); a, the gate bar and the gate pad lie
+    below, b above.
+    """
+
+    def __init__(self, kit_cells, name, device, pmos, finger_w, length, fingers, tap=None,
+                 tap_joined=True, dummy=False):
+        self.cell = gdstk.Cell(name)
+        self.pmos = pmos
+        self.height = finger_w
+        self.pitch = length + 0.38
+        self.width = fingers * self.pitch + 0.30
+        self.cell.add(gdstk.Reference(kit_cells[device]))
+        strips = [k * self.pitch + 0.07 for k in range(fingers + 1)]
+        last_gate = 0.34 + (fingers - 1) * self.pitch + length
+
+        # gate bar, contact and pad
+        rect(self.cell, GATPOLY, -0.85, -0.50, last_gate, -0.10)
+        rect(self.cell, CONT, -0.75, -0.38, -0.59, -0.22)
+        rect(self.cell, METAL1, -0.80, -0.43, -0.54, -0.17)
+        self.pins = {"g": (-0.80, -0.43, -0.54, -0.17)}
+
+        # strips to the a and b bars
+        even = strips[0::2]
+        odd = strips[1::2]
+        for x in even:
+            rect(self.cell, METAL1, x, -BAR_OFFSET, x + 0.16, 0.0)
+        for x in odd:
+            rect(self.cell, METAL1, x, self.height, x + 0.16, self.height + BAR_OFFSET)
+        a_left = -0.80 if dummy else even[0]
+        a_right = even[-1] + 0.16
+        b_left, b_right = odd[0], odd[-1] + 0.16
+        right = self.width
+
+        # tap on the right, joined to the a bar where it shares its net
+        if tap is not None:
+            tap_x = self.width + TAP_GAP
+            self.cell.add(gdstk.Reference(kit_cells[tap], (tap_x, 0.0)))
+            self.pins["t"] = (tap_x + 0.08, 0.0, tap_x + 0.92, self.height)
+            rect(self.cell, METAL1, *self.pins["t"])
+            if tap_joined:
+                rect(self.cell, METAL1, tap_x + 0.08, -BAR_OFFSET - BAR, tap_x + 0.92, 0.0)
+                a_right = tap_x + 0.92
+            if dummy:
+                rect(self.cell, METAL1, tap_x + 0.08, self.height, tap_x + 0.92,
+                     self.height + BAR_OFFSET + BAR)
+                b_right = tap_x + 0.92
+            right = tap_x + 1.0
+        if dummy:
+            rect(self.cell, METAL1, -0.80, -BAR_OFFSET - BAR, -0.54, -0.17)
+
+        rect(self.cell, METAL1, a_left, -BAR_OFFSET - BAR, a_right, -BAR_OFFSET)
+        rect(self.cell, METAL1, b_left, self.height + BAR_OFFSET, b_right, self.height + BAR_OFFSET + BAR)
+        self.pins["a"] = (a_left, -BAR_OFFSET - BAR, a_right, -BAR_OFFSET)
+        self.pins["b"] = (b_left, self.height + BAR_OFFSET, b_right, self.height + BAR_OFFSET + BAR)
+
+        # wells and thick oxide over the whole unit
+        self.left = -1.05
+        self.right = right + (0.7 if tap is not None else 0.62)
+        self.bottom = -BAR_OFFSET - BAR
+        self.top = self.height + BAR_OFFSET + BAR
+        self.oxide = (self.left, -0.62, self.right, self.height + 0.62)
+
+
+class Resistor:
+    """One rppd PCell: head a at the bottom, head b at the top."""
+
+    def __init__(self, kit_cells, name, device, width, length):
+        self.cell = gdstk.Cell(name)
+        self.cell.add(gdstk.Reference(kit_cells[device]))
+        self.width = width
+        self.height = length
+        self.pins = {"a": (0.02, -0.43, width - 0.02, -0.13),
+                     "b": (0.02, length + 0.13, width - 0.02, length + 0.43)}
+        self.left, self.right = -0.2, width + 0.2
+        self.bottom, self.top = -0.61, length + 0.61
+
+
+class Placed:
+    """A unit placed in the top cell, with its pins in the top cell's frame."""
+
+    def __init__(self, top, unit, x, y, flip=False):
+        self.unit = unit
+        self.flip = flip
+        top.add(gdstk.Reference(unit.cell, (x, y), x_reflection=flip))
+        self.pins = {key: self.map(box, x, y) for key, box in unit.pins.items()}
+        self.box = self.map((unit.left, unit.bottom, unit.right, unit.top), x, y)
+        if hasattr(unit, "oxide"):
+            self.oxide = self.map(unit.oxide, x, y)
+
+    def map(self, box, x, y):
+        x0, y0, x1, y1 = box
+        if self.flip:
+            return (x + x0, y - y1, x + x1, y - y0)
+        return (x + x0, y + y0, x + x1, y + y1)
+
+
+class Channel:
+    """Horizontal Metal2 tracks between two rows, reached by Metal1 stubs and Via1."""
+
+    def __init__(self, name, nets, y_top):
+        self.name = name
+        self.nets = list(nets)
+        self.y = {net: y_top - CHANNEL_MARGIN - (k + 0.5) * TRACK_PITCH for k, net in enumerate(self.nets)}
+        self.top = y_top
+        self.bottom = y_top - 2 * CHANNEL_MARGIN - len(self.nets) * TRACK_PITCH
+        self.span = {}
+        self.stubs = []
+
+    def extend(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def drop(self, cell, pin, net, x=None):
+        """Join a pin to its track with a Metal1 stub, at x or at the first free place."""
+        if net not in self.y:
+            raise SystemExit(f"layout: channel {self.name} has no track {net}")
+        x0, y0, x1, y1 = pin
+        y_track = self.y[net]
+        above = y0 >= y_track
+        stub_y0, stub_y1 = (y_track - 0.2, y0 + 0.1) if above else (y1 - 0.1, y_track + 0.2)
+        low, high = x0 + STUB_WIDTH / 2, x1 - STUB_WIDTH / 2
+        if high < low:
+            low = high = (x0 + x1) / 2
+        centre = (low + high) / 2 if x is None else x
+        candidates = [centre] + [centre + sign * step * 0.6 for step in range(1, 60) for sign in (1, -1)]
+        for xc in candidates:
+            if not low - 1e-9 <= xc <= high + 1e-9:
+                continue
+            box = (xc - STUB_WIDTH / 2, stub_y0, xc + STUB_WIDTH / 2, stub_y1)
+            shared = [other for other, other_net, other_x in self.stubs
+                      if other_net == net and abs(other_x - xc) < 1e-6]
+            if all(not overlaps(box, other, 0.3) for other, other_net, other_x in self.stubs
+                   if not (other_net == net and abs(other_x - xc) < 1e-6)):
+                break
+        else:
+            raise SystemExit(f"layout: no room for a stub of {net} in channel {self.name}")
+
+        # a stub of the same net at the same place from the other side shares its via
+        self.stubs.append((box, net, xc))
+        rect(cell, METAL1, *box)
+        if not shared:
+            via(cell, VIA1, xc, y_track)
+        self.extend(net, xc - 0.3)
+        self.extend(net, xc + 0.3)
+        return xc
+
+    def draw(self, cell):
+        for net, (low, high) in self.span.items():
+            y = self.y[net]
+            rect(cell, METAL2, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+
+
+def overlaps(a, b, space):
+    return not (a[2] + space <= b[0] or b[2] + space <= a[0] or a[3] + space <= b[1] or b[3] + space <= a[1])
+
+
+def via(cell, layer, x, y):
+    half = VIA_SIZE / 2
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def spine(cell, net, x, channels):
+    """Metal3 line joining the tracks of one net in several channels."""
+    ys = [channel.y[net] for channel in channels]
+    rect(cell, METAL3, x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2, max(ys) + TRACK_WIDTH / 2)
+    for channel in channels:
+        via(cell, VIA2, x, channel.y[net])
+        channel.extend(net, x - 0.3)
+        channel.extend(net, x + 0.3)
+
+
+def port(cell, channel, net, x=None):
+    """Label a net on its Metal2 track."""
+    low, high = channel.span[net]
+    label(cell, METAL2_TEXT, net, (low + high) / 2 if x is None else x, channel.y[net])
+
+
+# fennel_rf
+def draw_rf(kit_cells, devices):
+    rf = devices["XRf"]
+    width, length = um(rf["params"]["w"]), um(rf["params"]["l"])
+    top = gdstk.Cell("fennel_rf")
+    resistor = Resistor(kit_cells, "fennel_rf_body", kit_cells["rf_body"].name, width, length)
+    placed = Placed(top, resistor, 0.0, 0.0)
+
+    # substrate tie beside the body
+    tap = gdstk.Cell("fennel_rf_tie")
+    tap.add(gdstk.Reference(kit_cells["rf_tie"]))
+    tap_x = width + 2.0
+    top.add(gdstk.Reference(tap, (tap_x, 0.0)))
+
+    # ports on the heads and the tie
+    out_pin, iout_pin = placed.pins["b"], placed.pins["a"]
+    assert rf["nodes"][:3] == ["out", "iout", "vss"], rf["nodes"]
+    label(top, METAL1_TEXT, "out", (out_pin[0] + out_pin[2]) / 2, (out_pin[1] + out_pin[3]) / 2)
+    label(top, METAL1_TEXT, "iout", (iout_pin[0] + iout_pin[2]) / 2, (iout_pin[1] + iout_pin[3]) / 2)
+    label(top, METAL1_TEXT, "vss", tap_x + 0.5, 0.5)
+    return [top, resistor.cell, tap]
+
+
+def finger(device):
+    """Finger width, length and finger count of a MOS instance."""
+    params = device["params"]
+    fingers = int(params.get("ng", "1"))
+    return um(params["w"]) / fingers, um(params["l"]), fingers
+
+
+def split(fingers, parts):
+    """Finger counts of near-equal units, larger ones first."""
+    return [fingers // parts + (1 if k < fingers % parts else 0) for k in range(parts)]
+
+
+class Units:
+    """Unit cells of the DDA, requested from the kit first and drawn once it has built them."""
+
+    def __init__(self, kit):
+        self.kit = kit
+        self.specs = {}
+        self.made = {}
+
+    def request(self, key, model, finger_w, length, fingers, tap=True, tap_joined=True, dummy=False):
+        pmos = "pmos" in model
+        device = self.kit.device("pmosHV" if pmos else "nmosHV", w=finger_w * fingers, l=length, ng=fingers)
+        tap_device = None
+        if tap:
+            tap_device = self.kit.device("ntap1" if pmos else "ptap1", w=1.0, l=finger_w)
+        self.specs[key] = (device, pmos, finger_w, length, fingers, tap_device, tap_joined, dummy)
+        return key
+
+    def get(self, kit_cells, key):
+        if key not in self.made:
+            device, pmos, finger_w, length, fingers, tap_device, tap_joined, dummy = self.specs[key]
+            self.made[key] = Unit(kit_cells, f"dda_{key}", device, pmos, finger_w, length, fingers,
+                                  tap_device, tap_joined, dummy)
+        return self.made[key]
+
+
+def plan_dda(kit, devices):
+    """Unit cells and rows of the DDA, from the sizes in its netlist."""
+    units = Units(kit)
+    rows = {}
+
+    def unit_of(name, fingers, key, **options):
+        device = devices[name]
+        finger_w, length, _ = finger(device)
+        return units.request(f"{key}_{fingers}f", device["model"], finger_w, length, fingers, **options)
+
+    # tails: two units of half the fingers each, ABCDDCBA, dummies at both ends
+    tails = ["XT1", "XT2", "XT3", "XT4"]
+    half = finger(devices["XT1"])[2] // 2
+    tail = unit_of("XT1", half, "tail")
+    tail_dummy = unit_of("XT1", 1, "tail_dummy", dummy=True)
+    order = tails + tails[::-1]
+    rows["tails"] = [(tail_dummy, None)] + [(tail, name) for name in order] + [(tail_dummy, None)]
+
+    # mirror ABBA with dummies, its cascodes beside
+    half = finger(devices["XM1"])[2] // 2
+    mirror = unit_of("XM1", half, "mirror")
+    mirror_dummy = unit_of("XM1", 1, "mirror_dummy", dummy=True)
+    rows["mirror"] = [(mirror_dummy, None), (mirror, "XM1"), (mirror, "XM2"), (mirror, "XM2"),
+                      (mirror, "XM1"), (mirror_dummy, None)]
+    cascode_p = unit_of("XP1", finger(devices["XP1"])[2], "cascode_p", tap_joined=False)
+    rows["cascode_p"] = [(cascode_p, "XP1"), (cascode_p, "XP2")]
+
+    # pairs: two halves each, ABCD and DCBA around the degeneration resistors
+    half = finger(devices["XI1"])[2] // 2
+    pair = unit_of("XI1", half, "pair")
+    rows["pairs"] = [(pair, name) for name in ["XI1", "XI2", "XS1", "XS2"]]
+    switch = unit_of("XQ1", 1, "switch")
+    rows["switches"] = switch
+
+    # folding sinks: units of at most five fingers in two rows
+    sink_fingers = finger(devices["XK1"])[2]
+    parts = split(sink_fingers, -(-sink_fingers // 5))
+    sink_units = {count: unit_of("XK1", count, "sink") for count in set(parts)}
+    sink_dummy = unit_of("XK1", 1, "sink_dummy", dummy=True)
+    big, small = max(parts), min(parts)
+    rows["sinks_upper"] = [(sink_dummy, None), (sink_units[big], "XK1"), (sink_units[big], "XK2"),
+                           (sink_units[big], "XK2"), (sink_units[big], "XK1"), (sink_dummy, None)]
+    rows["sinks_lower"] = [(sink_dummy, None), (sink_units[small], "XK2"), (sink_units[big], "XK1"),
+                           (sink_units[small], "XK1"), (sink_units[big], "XK2"), (sink_dummy, None)]
+    counts = {"XK1": 0, "XK2": 0}
+    for row in ("sinks_upper", "sinks_lower"):
+        for key, name in rows[row]:
+            if name:
+                counts[name] += units.specs[key][4]
+    if counts != {"XK1": sink_fingers, "XK2": sink_fingers}:
+        raise SystemExit(f"layout: sink fingers {counts} do not add up to {sink_fingers}")
+
+    # NMOS cascodes with their own ties
+    cascode_n = unit_of("XC1", finger(devices["XC1"])[2], "cascode_n", tap_joined=False)
+    rows["cascode_n"] = cascode_n
+
+    # degeneration resistors in halves
+    width, length = um(devices["XR1"]["params"]["w"]), um(devices["XR1"]["params"]["l"])
+    rows["rdeg"] = (kit.device("rppd", w=width, l=round(length / 2, 4)), width, round(length / 2, 4))
+    return units, rows
+
+
+def mos_nets(device):
+    drain, gate, source, bulk = device["nodes"][:4]
+    return {"a": source, "b": drain, "g": gate, "t": bulk}
+
+
+class Floor:
+    """The DDA's top cell while it is placed and routed."""
+
+    def __init__(self, kit_cells, units, devices):
+        self.cell = gdstk.Cell("fennel_dda")
+        self.kit_cells = kit_cells
+        self.units = units
+        self.devices = devices
+        self.placed = []
+
+    def row(self, entries, x, y, flip, gap=UNIT_GAP, supply=None):
+        """Place units left to right from x; y is the Activ edge on the b side's far end
+        (top when not flipped it is the Activ bottom, flipped the Activ top)."""
+        placed = []
+        for key, name in entries:
+            unit = self.units.get(self.kit_cells, key)
+            x += -unit.left
+            item = Placed(self.cell, unit, x, y, flip)
+            if name is None:
+                item.nets = {"a": supply}
+            else:
+                item.nets = mos_nets(self.devices[name])
+                if self.units.specs[key][6] and item.nets["t"] != item.nets["a"]:
+                    raise SystemExit(f"layout: {name} has its tap joined to a source that is not its bulk")
+            item.name = name
+            item.joined = self.units.specs[key][6]
+            x += unit.right + gap
+            placed.append(item)
+            self.placed.append(item)
+        return placed, x - gap
+
+    def route(self, items, a_side, b_side):
+        """Drop every pin of the placed units into the channel on its side."""
+        for item in items:
+            for pin, net in item.nets.items():
+                if pin == "t" and item.joined:
+                    continue
+                channel = b_side if pin == "b" else a_side
+                if pin not in item.pins or channel is None:
+                    continue
+                channel.drop(self.cell, item.pins[pin], net)
+
+
+def draw_dda(kit_cells, units, rows, devices):
+    floor = Floor(kit_cells, units, devices)
+    cell = floor.cell
+    heights = {key: units.specs[key][2] for key in units.specs}
+
+    # top channel and the PMOS rows below it, sources up
+    c0 = Channel("c0", ["vdd", "bpt", "ma"], 0.0)
+    y_tails = c0.bottom - 1.4
+    tails, tails_right = floor.row(rows["tails"], 0.0, y_tails, True, supply="vdd")
+    tail_height = heights[rows["tails"][1][0]]
+    mirror, mirror_right = floor.row(rows["mirror"], tails_right + 2.0, y_tails, True, supply="vdd")
+    mirror_height = heights[rows["mirror"][1][0]]
+    cm = Channel("cm", ["m1", "m2", "bpc", "vdd"], y_tails - mirror_height - 1.4)
+    y_cascode_p = cm.bottom - 1.4
+    cascode_p, cascode_p_right = floor.row(rows["cascode_p"], tails_right + 2.0 + 4.0, y_cascode_p, True)
+    floor.route(tails, c0, None)
+    floor.route(mirror, c0, cm)
+    vdd_region = [item.oxide for item in tails + mirror + cascode_p]
+    well = (min(b[0] for b in vdd_region), min(b[1] for b in vdd_region),
+            max(b[2] for b in vdd_region), max(b[3] for b in vdd_region))
+    rect(cell, NWELL, *well)
+    rect(cell, THICK_OXIDE, *well)
+
+    # channel of the pair sources and gates
+    c1 = Channel("c1", ["ma", "gp", "s1", "s2", "s3", "s4", "inp", "inn", "out", "iout"],
+                 y_tails - tail_height - 1.4)
+    for item in tails:
+        if item.name:
+            c1.drop(cell, item.pins["b"], item.nets["b"])
+    floor.route(cascode_p, cm, c1)
+
+    # pair row: switches, ABCD, resistors, DCBA, switches
+    y_pairs = c1.bottom - 1.4
+    pair_key = rows["pairs"][0][0]
+    pair_height = heights[pair_key]
+    switch_key = rows["switches"]
+    switch_height = heights[switch_key]
+    x = 0.0
+    left_switches, x = floor.row([(switch_key, "XQ1"), (switch_key, "XQ2")], x, y_pairs - switch_height, False)
+    pairs_left, x = floor.row(rows["pairs"], x + WELL_GAP, y_pairs, True, gap=WELL_GAP)
+    device, width, length = rows["rdeg"]
+    resistor = Resistor(kit_cells, "dda_rdeg", device, width, length)
+    y_resistor = y_pairs + 0.77 - length
+    heads = {}
+    x += WELL_GAP
+    for name, net, mid in [("XR1", "s1", "r1"), ("XR2", "s3", "r2"), ("XR2", "s4", "r2"), ("XR1", "s2", "r1")]:
+        x += -resistor.left
+        item = Placed(cell, resistor, x, y_resistor)
+        c1.drop(cell, item.pins["b"], net)
+        heads.setdefault(mid, []).append(item.pins["a"])
+        x += resistor.right + 1.0
+    pairs_right, x = floor.row(rows["pairs"][::-1], x - 1.0 + WELL_GAP, y_pairs, True, gap=WELL_GAP)
+    right_switches, x = floor.row([(switch_key, "XQ3"), (switch_key, "XQ4")], x + WELL_GAP,
+                                  y_pairs - switch_height, False)
+    pairs_right_edge = x
+    for nodes, name in [(devices["XR1"]["nodes"], "XR1"), (devices["XR2"]["nodes"], "XR2")]:
+        if nodes[2] != "vss":
+            raise SystemExit(f"layout: {name} has its body on {nodes[2]}, drawn on the substrate")
+
+    # join the resistor halves at their far heads
+    r2a, r2b = heads["r2"]
+    rect(cell, METAL1, r2a[0], r2a[1], r2b[2], r2a[3])
+    r1a, r1b = heads["r1"]
+    y_mid = (r1a[1] + r1a[3]) / 2
+    for head in (r1a, r1b):
+        xc = (head[0] + head[2]) / 2
+        via(cell, VIA1, xc, y_mid)
+    rect(cell, METAL2, (r1a[0] + r1a[2]) / 2 - 0.3, y_mid - 0.25, (r1b[0] + r1b[2]) / 2 + 0.3, y_mid + 0.25)
+    for item in pairs_left + pairs_right:
+        rect(cell, NWELL, *item.oxide)
+        rect(cell, THICK_OXIDE, *item.oxide)
+    for item in left_switches + right_switches:
+        rect(cell, THICK_OXIDE, *item.oxide)
+
+    # channel of the folding nodes
+    y_pair_bottom = min(r1a[1], y_pairs - pair_height - 1.2) - 0.6
+    c2 = Channel("c2", ["fa", "fb", "vss", "pd"], y_pair_bottom)
+    for item in pairs_left + pairs_right:
+        c1.drop(cell, item.pins["a"], item.nets["a"])
+        c1.drop(cell, item.pins["g"], item.nets["g"])
+        c2.drop(cell, item.pins["b"], item.nets["b"])
+    floor.route(left_switches + right_switches, c2, c1)
+
+    # folding sinks in two rows facing a shared source channel
+    sink_key = rows["sinks_upper"][1][0]
+    sink_height = heights[sink_key]
+    y_upper = c2.bottom - 1.4 - sink_height
+    upper, x = floor.row(rows["sinks_upper"], 0.0, y_upper, False, supply="vss")
+    switches_fold, x = floor.row([(switch_key, "XQ5"), (switch_key, "XQ6")], x + UNIT_GAP,
+                                 y_upper + sink_height - switch_height, False)
+    c3 = Channel("c3", ["vss", "bns", "pd"], y_upper - 1.4)
+    floor.route(upper + switches_fold, c3, c2)
+    y_lower = c3.bottom - 1.4
+    lower, x = floor.row(rows["sinks_lower"], 0.0, y_lower, True, supply="vss")
+    for group in (upper + switches_fold, lower):
+        region = [item.oxide for item in group]
+        rect(cell, THICK_OXIDE, min(b[0] for b in region), min(b[1] for b in region),
+             max(b[2] for b in region), max(b[3] for b in region))
+
+    # NMOS cascodes and the mirror-gate switch
+    c4 = Channel("c4", ["fa", "fb", "bnc", "vss", "pd"], y_lower - sink_height - 1.4)
+    floor.route(lower, c3, c4)
+    cascode_key = rows["cascode_n"]
+    y_cascode_n = c4.bottom - 1.4
+    cascode_height = heights[cascode_key]
+    bottom_row, x = floor.row([(switch_key, "XQ7"), (cascode_key, "XC1"), (cascode_key, "XC2")],
+                              40.0, y_cascode_n, True, gap=2.0)
+    c5 = Channel("c5", ["ma", "gn"], y_cascode_n - cascode_height - 1.4)
+    floor.route(bottom_row, c4, c5)
+    region = [item.oxide for item in bottom_row]
+    rect(cell, THICK_OXIDE, min(b[0] for b in region), min(b[1] for b in region),
+         max(b[2] for b in region), max(b[3] for b in region))
+
+    # spines on the right
+    channels = [c0, cm, c1, c2, c3, c4, c5]
+    right = max(mirror_right, pairs_right_edge, x, max(item.box[2] for item in floor.placed)) + 2.0
+    for k, (net, members) in enumerate([("vdd", [c0, cm]), ("ma", [c0, c1, c5]), ("fa", [c2, c4]),
+                                        ("fb", [c2, c4]), ("vss", [c2, c3, c4]), ("pd", [c2, c3, c4])]):
+        spine(cell, net, right + k * TRACK_PITCH, members)
+
+    # ports
+    for net, channel in [("vdd", c0), ("bpt", c0), ("bpc", cm), ("inp", c1), ("inn", c1), ("out", c1),
+                         ("iout", c1), ("gp", c1), ("fa", c2), ("fb", c2), ("vss", c3), ("bns", c3),
+                         ("pd", c3), ("bnc", c4), ("gn", c5)]:
+        port(cell, channel, net)
+    for channel in channels:
+        channel.draw(cell)
+    return cell
+
+
+def kit_requests(kit, rf_devices):
+    rf = rf_devices["XRf"]["params"]
+    names = {
+        "rf_body": kit.device("rppd", w=um(rf["w"]), l=um(rf["l"])),
+        "rf_tie": kit.device("ptap1", w=1.0, l=1.0),
+    }
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw fennel_dda and fennel_rf")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"), help="folder for the GDS files")
+    args = parser.parse_args()
+    out = Path(args.out)
+
+    rf_devices = read_subckt(CELLS / "fennel_rf.spice", "fennel_rf")
+    dda_devices = read_subckt(CELLS / "fennel_dda.spice", "fennel_dda")
+    kit = Kit()
+    names = kit_requests(kit, rf_devices)
+    units, rows = plan_dda(kit, dda_devices)
+    generated = kit.build(out / "kit_devices.gds")
+    kit_cells = {key: generated[name] for key, name in names.items()}
+    kit_cells.update(generated)
+
+    # write fennel_rf
+    cells = draw_rf(kit_cells, rf_devices)
+    library = gdstk.Library("fennel_rf")
+    library.add(cells[0], *cells[0].dependencies(True))
+    library.write_gds(str(out / "fennel_rf.gds"))
+    log(f"wrote {out / 'fennel_rf.gds'}")
+
+    # write fennel_dda
+    top = draw_dda(kit_cells, units, rows, dda_devices)
+    library = gdstk.Library("fennel_dda")
+    library.add(top, *top.dependencies(True))
+    library.write_gds(str(out / "fennel_dda.gds"))
+    log(f"wrote {out / 'fennel_dda.gds'}")
+
+
+if __name__ == "__main__":
+    main()
