@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(foreach d,nmos pmos,$(foreach c,tt ss_cold ss_hot ff_cold,design/tables/sg13_hv_$(d)_$(c).csv))
 
-.PHONY: all tables sizes sim test unit signoff plots layout picture clean
+.PHONY: all tables sizes sim test unit signoff plots layout netlist picture clean
 
-all: tables sizes layout
+all: tables sizes layout netlist
 
 # gm/ID tables, regenerated from the kit's models
 tables: $(TABLES)
@@ -30,13 +30,20 @@ layout: $(LAYOUT)
 $(LAYOUT) &: layout/core.py cells/fennel_dda.spice cells/fennel_rf.spice
 	$(PYTHON) layout/core.py
 
+# extracted DDA with each device's fingers merged, as the benches simulate it
+NETLIST := build/netlist/fennel_dda.spice
+netlist: $(NETLIST)
+$(NETLIST): build/gds/fennel_dda.gds layout/fingers.py layout/extract.toml cells/fennel_dda.spice
+	$(SIGNOFF) extract layout/extract.toml fennel_dda
+	$(PYTHON) layout/fingers.py build/extracted/fennel_dda.spice cells/fennel_dda.spice $@ --cell fennel_dda
+
 # datasheet picture of the drawn core
 picture: doc/core.png
 doc/core.png: layout/picture.py $(LAYOUT)
 	$(PYTHON) layout/picture.py
 
 # every configuration, whole; the pending list is printed last
-signoff: layout
+signoff: layout netlist
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

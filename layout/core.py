@@ -12,7 +12,6 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -22,7 +21,6 @@ METAL2_TEXT = (10, 25)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
-METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
@@ -117,8 +115,7 @@ class Kit:
                 raise SystemExit(f"layout: the kit has no PCell {pcell}")
 
             # Copy each variant into a plain cell of its own name, since KLayout calls them
-            # pmosHV, pmosHV$1 and so on. Texts go, because the kit's 'well' and 'sub!' labels
-            # would name nets.
+            # pmosHV, pmosHV$1 and so on. Texts go, so that only the port labels name nets.
             static = layout.create_cell(name)
             static.copy_tree(proxy)
             for index in layout.layer_indexes():
@@ -350,6 +347,14 @@ def finger(device):
     return um(params["w"]) / fingers, um(params["l"]), fingers
 
 
+def same_size(devices, names):
+    """Finger width, length and count shared by matched devices."""
+    sizes = {finger(devices[name]) for name in names}
+    if len(sizes) != 1:
+        raise SystemExit(f"layout: {', '.join(names)} differ in size, so they cannot share units")
+    return sizes.pop()
+
+
 def split(fingers, parts):
     """Finger counts of near-equal units, larger ones first."""
     return [fingers // parts + (1 if k < fingers % parts else 0) for k in range(parts)]
@@ -392,30 +397,30 @@ def plan_dda(kit, devices):
 
     # tails: two units of half the fingers each, ABCDDCBA, dummies at both ends
     tails = ["XT1", "XT2", "XT3", "XT4"]
-    half = finger(devices["XT1"])[2] // 2
+    half = same_size(devices, tails)[2] // 2
     tail = unit_of("XT1", half, "tail")
     tail_dummy = unit_of("XT1", 1, "tail_dummy", dummy=True)
     order = tails + tails[::-1]
     rows["tails"] = [(tail_dummy, None)] + [(tail, name) for name in order] + [(tail_dummy, None)]
 
     # mirror ABBA with dummies, its cascodes beside
-    half = finger(devices["XM1"])[2] // 2
+    half = same_size(devices, ["XM1", "XM2"])[2] // 2
     mirror = unit_of("XM1", half, "mirror")
     mirror_dummy = unit_of("XM1", 1, "mirror_dummy", dummy=True)
     rows["mirror"] = [(mirror_dummy, None), (mirror, "XM1"), (mirror, "XM2"), (mirror, "XM2"),
                       (mirror, "XM1"), (mirror_dummy, None)]
-    cascode_p = unit_of("XP1", finger(devices["XP1"])[2], "cascode_p", tap_joined=False)
+    cascode_p = unit_of("XP1", same_size(devices, ["XP1", "XP2"])[2], "cascode_p", tap_joined=False)
     rows["cascode_p"] = [(cascode_p, "XP1"), (cascode_p, "XP2")]
 
     # pairs: two halves each, ABCD and DCBA around the degeneration resistors
-    half = finger(devices["XI1"])[2] // 2
+    half = same_size(devices, ["XI1", "XI2", "XS1", "XS2"])[2] // 2
     pair = unit_of("XI1", half, "pair")
     rows["pairs"] = [(pair, name) for name in ["XI1", "XI2", "XS1", "XS2"]]
-    switch = unit_of("XQ1", 1, "switch")
+    switch = unit_of("XQ1", same_size(devices, [f"XQ{k}" for k in range(1, 8)])[2], "switch")
     rows["switches"] = switch
 
     # folding sinks: units of at most five fingers in two rows
-    sink_fingers = finger(devices["XK1"])[2]
+    sink_fingers = same_size(devices, ["XK1", "XK2"])[2]
     parts = split(sink_fingers, -(-sink_fingers // 5))
     sink_units = {count: unit_of("XK1", count, "sink") for count in set(parts)}
     sink_dummy = unit_of("XK1", 1, "sink_dummy", dummy=True)
@@ -433,12 +438,14 @@ def plan_dda(kit, devices):
         raise SystemExit(f"layout: sink fingers {counts} do not add up to {sink_fingers}")
 
     # NMOS cascodes with their own ties
-    cascode_n = unit_of("XC1", finger(devices["XC1"])[2], "cascode_n", tap_joined=False)
+    cascode_n = unit_of("XC1", same_size(devices, ["XC1", "XC2"])[2], "cascode_n", tap_joined=False)
     rows["cascode_n"] = cascode_n
 
     # degeneration resistors in halves
-    width, length = um(devices["XR1"]["params"]["w"]), um(devices["XR1"]["params"]["l"])
-    rows["rdeg"] = (kit.device("rppd", w=width, l=round(length / 2, 4)), width, round(length / 2, 4))
+    rows["rdeg"] = {}
+    for name in ("XR1", "XR2"):
+        width, length = um(devices[name]["params"]["w"]), round(um(devices[name]["params"]["l"]) / 2, 4)
+        rows["rdeg"][name] = (kit.device("rppd", w=width, l=length), width, length)
     return units, rows
 
 
@@ -477,6 +484,10 @@ class Floor:
             placed.append(item)
             self.placed.append(item)
         return placed, x - gap
+
+    def width(self, entries, gap=UNIT_GAP):
+        units = [self.units.get(self.kit_cells, key) for key, _ in entries]
+        return sum(unit.right - unit.left for unit in units) + gap * (len(units) - 1)
 
     def route(self, items, a_side, b_side):
         """Drop every pin of the placed units into the channel on its side."""
@@ -530,16 +541,15 @@ def draw_dda(kit_cells, units, rows, devices):
     x = 0.0
     left_switches, x = floor.row([(switch_key, "XQ1"), (switch_key, "XQ2")], x, y_pairs - switch_height, False)
     pairs_left, x = floor.row(rows["pairs"], x + WELL_GAP, y_pairs, True, gap=WELL_GAP)
-    device, width, length = rows["rdeg"]
-    resistor = Resistor(kit_cells, "dda_rdeg", device, width, length)
-    y_resistor = y_pairs + 0.77 - length
+    resistors = {name: Resistor(kit_cells, f"dda_rdeg_{name.lower()}", *rows["rdeg"][name]) for name in ("XR1", "XR2")}
     heads = {}
     x += WELL_GAP
-    for name, net, mid in [("XR1", "s1", "r1"), ("XR2", "s3", "r2"), ("XR2", "s4", "r2"), ("XR1", "s2", "r1")]:
+    for name, end in [("XR1", 0), ("XR2", 0), ("XR2", 1), ("XR1", 1)]:
+        resistor = resistors[name]
         x += -resistor.left
-        item = Placed(cell, resistor, x, y_resistor)
-        c1.drop(cell, item.pins["b"], net)
-        heads.setdefault(mid, []).append(item.pins["a"])
+        item = Placed(cell, resistor, x, y_pairs + 0.77 - resistor.height)
+        c1.drop(cell, item.pins["b"], devices[name]["nodes"][end])
+        heads.setdefault(name, []).append(item.pins["a"])
         x += resistor.right + 1.0
     pairs_right, x = floor.row(rows["pairs"][::-1], x - 1.0 + WELL_GAP, y_pairs, True, gap=WELL_GAP)
     right_switches, x = floor.row([(switch_key, "XQ3"), (switch_key, "XQ4")], x + WELL_GAP,
@@ -550,9 +560,9 @@ def draw_dda(kit_cells, units, rows, devices):
             raise SystemExit(f"layout: {name} has its body on {nodes[2]}, drawn on the substrate")
 
     # join the resistor halves at their far heads
-    r2a, r2b = heads["r2"]
+    r2a, r2b = heads["XR2"]
     rect(cell, METAL1, r2a[0], r2a[1], r2b[2], r2a[3])
-    r1a, r1b = heads["r1"]
+    r1a, r1b = heads["XR1"]
     y_mid = (r1a[1] + r1a[3]) / 2
     for head in (r1a, r1b):
         xc = (head[0] + head[2]) / 2
@@ -565,7 +575,7 @@ def draw_dda(kit_cells, units, rows, devices):
         rect(cell, THICK_OXIDE, *item.oxide)
 
     # channel of the folding nodes
-    y_pair_bottom = min(r1a[1], y_pairs - pair_height - 1.2) - 0.6
+    y_pair_bottom = min(r1a[1], r2a[1], y_pairs - pair_height - 1.2) - 0.6
     c2 = Channel("c2", ["fa", "fb", "vss", "pd"], y_pair_bottom)
     for item in pairs_left + pairs_right:
         c1.drop(cell, item.pins["a"], item.nets["a"])
@@ -595,8 +605,8 @@ def draw_dda(kit_cells, units, rows, devices):
     cascode_key = rows["cascode_n"]
     y_cascode_n = c4.bottom - 1.4
     cascode_height = heights[cascode_key]
-    bottom_row, x = floor.row([(switch_key, "XQ7"), (cascode_key, "XC1"), (cascode_key, "XC2")],
-                              40.0, y_cascode_n, True, gap=2.0)
+    entries = [(switch_key, "XQ7"), (cascode_key, "XC1"), (cascode_key, "XC2")]
+    bottom_row, x = floor.row(entries, x - floor.width(entries, 2.0), y_cascode_n, True, gap=2.0)
     c5 = Channel("c5", ["ma", "gn"], y_cascode_n - cascode_height - 1.4)
     floor.route(bottom_row, c4, c5)
     region = [item.oxide for item in bottom_row]

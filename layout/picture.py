@@ -55,6 +55,7 @@ def main():
     view = lay.LayoutView()
     index = view.load_layout(str(_write(layout)), True)
     view.max_hier()
+    view.clear_layers()
     for layer, datatype, colour, pattern in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
@@ -64,6 +65,7 @@ def main():
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
     view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.zoom_fit()
 
     # write the picture

@@ -22,30 +22,51 @@ fennel-drive is a wideband current driver for one electrode of a wearable electr
 
 ## Results
 
-Every figure below comes from the schematic (transistors in ngspice, junction areas from the kit's models and estimated wire loads), from one `signoff run signoff/fennel_drive.toml` of this version, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -20 C, bcs passives). Nothing is drawn or extracted yet.
+Every figure below comes from one `signoff run signoff/fennel_drive.toml` of this version, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only), fennel_bias and fennel_out from their schematics with junction areas and estimated wire loads.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.030% | tt | met |
-| Output current against Vin/Rf after wake-up | within ±2% | -0.070% | ss_hot | met |
+| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.031% | tt | met |
+| Output current against Vin/Rf after wake-up | within ±2% | -0.163% | ff_hot | met |
 | Wake-up from pd falling | at most 5 us | 2.85 us | all | met |
-| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.077% | ss_cold | met |
-| Output impedance at 500 kHz | at least 100 kohm | 113.9 kohm | ss_hot | met |
-| Output impedance at 500 kHz, stretch | at least 300 kohm | 113.9 kohm | ss_hot | missed (stretch) |
-| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -57.8 dBc | ss_hot | met |
-| THD, stretch | at most -60 dBc | -57.8 dBc | ss_hot | missed (stretch) |
-| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 68.5 deg | ff_cold, 100 ohm | met |
-| Output DC current, 30 mismatch samples | within ±20 uA | 12.2 uA | tt | met |
+| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.142% | ff_hot | met |
+| Output impedance at 500 kHz | at least 100 kohm | 115.5 kohm | ff_hot | met |
+| Output impedance at 500 kHz, stretch | at least 300 kohm | 115.5 kohm | ff_hot | missed (stretch) |
+| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -55.4 dBc | ff_hot | met |
+| THD, stretch | at most -60 dBc | -55.4 dBc | ff_hot | missed (stretch) |
+| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 70.5 deg | ff_cold, 100 ohm | met |
+| Output DC current, 30 mismatch samples | within ±20 uA | 10.6 uA | tt | met |
 | Quiescent supply current | at most 3 mA | 1.26 mA | tt | met |
 | Model Gm against transistors | within ±0.5% | | | not built |
-| Saturation margin of tails, sinks and MN | at least 50 mV | 90 mV | ff_cold | met |
-| iout current 1 us after pd rises at full drive | at most 1 uA | 0.27 nA | ss_hot | met |
-| iout leakage in power-down, 0 V to vdd | at most 1 uA | 0.71 nA | ff_cold | met |
-| iout impedance at 500 kHz in power-down | at least 100 kohm | 224 kohm | ss_hot | met |
+| Saturation margin of tails, sinks and MN | at least 50 mV | 90.5 mV | ff_cold | met |
+| iout current 1 us after pd rises at full drive | at most 1 uA | 5.1 nA | ff_hot | met |
+| iout leakage in power-down, 0 V to vdd | at most 1 uA | 3.7 nA | ff_hot | met |
+| iout impedance at 500 kHz in power-down | at least 100 kohm | 256 kohm | ff_hot | met |
 | V(iout) shift behind 1 uF and 100 kohm, +20 uA | at most 50 mV | +2.59 V | ff_cold | missed, open |
 | V(iout) shift behind 1 uF and 100 kohm, -20 uA | at least -50 mV | -1.01 V | ss_hot | missed, open |
 
 The last four rows are the project's own, and the others are the specification's. Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints.
+
+## Drawn core
+
+![fennel_dda (left) and fennel_rf (right)](doc/core.png)
+
+fennel_dda and fennel_rf are drawn by layout/core.py in gdstk, from the kit's PCells, with every size read from cells/fennel_dda.spice and cells/fennel_rf.spice. The tails (ABCDDCBA in units of four fingers), the mirror (ABBA) and the folding sinks (two rows of five-finger units) carry a dummy at each end. The input and sense pairs are split into halves of five fingers, each in its own n-well tied to its source, and placed ABCD and DCBA around the halves of the two degeneration resistors (XR1, XR2, XR2, XR1), so both pairs and both resistors share one centroid. Metal2 tracks between the rows carry the nets, and Metal3 lines on the right join the tracks of one net. Every port is labelled on its track.
+
+Magic extracts every finger as a device of its own. The DDA is simulated from that extraction with each device's fingers merged again by layout/fingers.py (make netlist), because ngspice finds the closed loop's operating point only by its transient fallback with 150 separate fingers, and because the merged devices keep the schematic's names, which the headroom bench probes.
+
+signoff/core.toml holds DRC, LVS and extraction of both cells and one row on each block alone. The figures come from `signoff run signoff/core.toml` of this version, on the extracted cells, at the five corners.
+
+| Row | Limit | Least | Greatest |
+|---|---|---|---|
+| DDA Gm1, input pair to the gp and gn current into fennel_out's gates at 1 MHz | 0.20 to 0.30 mS | 0.215 mS (ff_hot) | 0.271 mS (ff_cold) |
+| Drawn Rf against the kit's rppd of the schematic's size | within ±0.5% | 0.000% | 0.000% |
+
+The extracted wiring adds 22 fF to iout (21.7 fF in fennel_dda, of which 13.5 fF couples to XS2's own source s4, and 0.7 fF in fennel_rf), against the 0.3 pF that the IP may add there.
+
+To draw the core, merge its extracted fingers and redraw the picture:
+
+    make layout netlist picture
 
 ## Setting up
 
@@ -76,5 +97,6 @@ Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The benches compare 
 | design/ | gm/ID table generator and the sizing script |
 | fennel/ | measurement code used by the benches, and the gm/ID lookup |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | layout script of the drawn core, the finger merge and the picture script |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the picture of the drawn core |
