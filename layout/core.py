@@ -144,10 +144,9 @@ class Unit:
     below, b above.
     """
 
-    def __init__(self, kit_cells, name, device, pmos, finger_w, length, fingers, tap=None,
+    def __init__(self, kit_cells, name, device, finger_w, length, fingers, tap=None,
                  tap_joined=True, dummy=False):
         self.cell = gdstk.Cell(name)
-        self.pmos = pmos
         self.height = finger_w
         self.pitch = length + 0.38
         self.width = fingers * self.pitch + 0.30
@@ -380,7 +379,7 @@ class Units:
     def get(self, kit_cells, key):
         if key not in self.made:
             device, pmos, finger_w, length, fingers, tap_device, tap_joined, dummy = self.specs[key]
-            self.made[key] = Unit(kit_cells, f"dda_{key}", device, pmos, finger_w, length, fingers,
+            self.made[key] = Unit(kit_cells, f"dda_{key}", device, finger_w, length, fingers,
                                   tap_device, tap_joined, dummy)
         return self.made[key]
 
@@ -465,8 +464,7 @@ class Floor:
         self.placed = []
 
     def row(self, entries, x, y, flip, gap=UNIT_GAP, supply=None):
-        """Place units left to right from x; y is the Activ edge on the b side's far end
-        (top when not flipped it is the Activ bottom, flipped the Activ top)."""
+        """Place units left to right from x, with their Activ bottom at y (top when flipped)."""
         placed = []
         for key, name in entries:
             unit = self.units.get(self.kit_cells, key)
