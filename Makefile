@@ -24,10 +24,10 @@ sim: tables
 unit: tables
 	$(PYTHON) -m pytest -q tests
 
-# drawn core, from the layout script
-LAYOUT := build/gds/fennel_dda.gds build/gds/fennel_rf.gds
+# drawn core and its assembly, from the layout script
+LAYOUT := build/gds/fennel_dda.gds build/gds/fennel_rf.gds build/gds/fennel_core.gds
 layout: $(LAYOUT)
-$(LAYOUT) &: layout/core.py cells/fennel_dda.spice cells/fennel_rf.spice
+$(LAYOUT) &: layout/core.py cells/fennel_dda.spice cells/fennel_rf.spice cells/fennel_core.spice
 	$(PYTHON) layout/core.py
 
 # extracted DDA with each device's fingers merged, as the benches simulate it

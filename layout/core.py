@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-# Core layout: fennel_dda and fennel_rf
+# Core layout: fennel_dda, fennel_rf and fennel_core
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -336,7 +337,7 @@ def draw_rf(kit_cells, devices):
     label(top, METAL1_TEXT, "out", (out_pin[0] + out_pin[2]) / 2, (out_pin[1] + out_pin[3]) / 2)
     label(top, METAL1_TEXT, "iout", (iout_pin[0] + iout_pin[2]) / 2, (iout_pin[1] + iout_pin[3]) / 2)
     label(top, METAL1_TEXT, "vss", tap_x + 0.5, 0.5)
-    return [top, resistor.cell, tap]
+    return top, {"out": out_pin, "iout": iout_pin}
 
 
 def finger(device):
@@ -618,14 +619,77 @@ def draw_dda(kit_cells, units, rows, devices):
                                         ("fb", [c2, c4]), ("vss", [c2, c3, c4]), ("pd", [c2, c3, c4])]):
         spine(cell, net, right + k * TRACK_PITCH, members)
 
+    # run out and iout to the left edge, where Rf is placed in fennel_core
+    left = min(item.box[0] for item in floor.placed)
+    edge = {}
+    for net in ("out", "iout"):
+        c1.extend(net, left)
+        edge[net] = (left, c1.y[net])
+        port(cell, c1, net, left + 0.5)
+
     # ports
-    for net, channel in [("vdd", c0), ("bpt", c0), ("bpc", cm), ("inp", c1), ("inn", c1), ("out", c1),
-                         ("iout", c1), ("gp", c1), ("fa", c2), ("fb", c2), ("vss", c3), ("bns", c3),
-                         ("pd", c3), ("bnc", c4), ("gn", c5)]:
+    for net, channel in [("vdd", c0), ("bpt", c0), ("bpc", cm), ("inp", c1), ("inn", c1), ("gp", c1),
+                         ("fa", c2), ("fb", c2), ("vss", c3), ("bns", c3), ("pd", c3), ("bnc", c4),
+                         ("gn", c5)]:
         port(cell, channel, net)
     for channel in channels:
         channel.draw(cell)
-    return cell
+    return cell, edge
+
+
+# fennel_core
+def draw_core(dda, edge, rf, heads, core_devices):
+    """fennel_dda with fennel_rf beside its left edge, iout head level with the iout track."""
+    models = sorted(device["model"] for device in core_devices.values())
+    if models != ["fennel_dda", "fennel_rf"]:
+        raise SystemExit(f"layout: fennel_core holds {models}, drawn as one fennel_dda and one fennel_rf")
+    ports = {text.text for text in dda.labels}
+    for name, device in core_devices.items():
+        if device["model"] == "fennel_dda" and set(device["nodes"]) != ports:
+            raise SystemExit(f"layout: {name} joins nets {device['nodes']}, drawn on the DDA's own port names")
+        if device["model"] == "fennel_rf" and device["nodes"] != ["out", "iout", "vss"]:
+            raise SystemExit(f"layout: {name} joins {device['nodes']}, drawn on out, iout and vss")
+    top = gdstk.Cell("fennel_core")
+    top.add(gdstk.Reference(dda))
+
+    # Mirror Rf so that its body, not its tie, faces the DDA, and leave room between them
+    # for the Metal2 riser that carries out up to the far head.
+    x_edge, y_iout = edge["iout"]
+    _, y_out = edge["out"]
+    riser = x_edge - 1.0
+    origin_x = riser - TRACK_WIDTH / 2 - 0.6 + rf.bounding_box()[0][0]
+    iout_head, out_head = heads["iout"], heads["out"]
+    origin_y = y_iout - (iout_head[1] + iout_head[3]) / 2
+    top.add(gdstk.Reference(rf, (origin_x, origin_y), rotation=math.pi, x_reflection=True))
+
+    def head_centre(box):
+        return origin_x - (box[0] + box[2]) / 2, origin_y + (box[1] + box[3]) / 2
+
+    # iout straight along its track onto the near head
+    x_head, y_head = head_centre(iout_head)
+    rect(top, METAL2, x_head - 0.3, y_iout - TRACK_WIDTH / 2, x_edge, y_iout + TRACK_WIDTH / 2)
+    via(top, VIA1, x_head, y_head)
+
+    # out up the riser and across onto the far head
+    x_head, y_head = head_centre(out_head)
+    rect(top, METAL2, riser - TRACK_WIDTH / 2, y_out - TRACK_WIDTH / 2, x_edge, y_out + TRACK_WIDTH / 2)
+    rect(top, METAL2, riser - TRACK_WIDTH / 2, y_out - TRACK_WIDTH / 2, riser + TRACK_WIDTH / 2,
+         y_head + TRACK_WIDTH / 2)
+    rect(top, METAL2, x_head - 0.3, y_head - TRACK_WIDTH / 2, riser + TRACK_WIDTH / 2, y_head + TRACK_WIDTH / 2)
+    via(top, VIA1, x_head, y_head)
+
+    # ports, labelled again in the top cell
+    for text in dda.labels:
+        label(top, (text.layer, text.texttype), text.text, *text.origin)
+    return top
+
+
+def write(out, top):
+    library = gdstk.Library(top.name)
+    library.add(top, *top.dependencies(True))
+    path = out / f"{top.name}.gds"
+    library.write_gds(str(path))
+    log(f"wrote {path}")
 
 
 def kit_requests(kit, rf_devices):
@@ -638,13 +702,14 @@ def kit_requests(kit, rf_devices):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw fennel_dda and fennel_rf")
+    parser = argparse.ArgumentParser(description="Draw fennel_dda, fennel_rf and fennel_core")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"), help="folder for the GDS files")
     args = parser.parse_args()
     out = Path(args.out)
 
     rf_devices = read_subckt(CELLS / "fennel_rf.spice", "fennel_rf")
     dda_devices = read_subckt(CELLS / "fennel_dda.spice", "fennel_dda")
+    core_devices = read_subckt(CELLS / "fennel_core.spice", "fennel_core")
     kit = Kit()
     names = kit_requests(kit, rf_devices)
     units, rows = plan_dda(kit, dda_devices)
@@ -652,19 +717,12 @@ def main():
     kit_cells = {key: generated[name] for key, name in names.items()}
     kit_cells.update(generated)
 
-    # write fennel_rf
-    cells = draw_rf(kit_cells, rf_devices)
-    library = gdstk.Library("fennel_rf")
-    library.add(cells[0], *cells[0].dependencies(True))
-    library.write_gds(str(out / "fennel_rf.gds"))
-    log(f"wrote {out / 'fennel_rf.gds'}")
-
-    # write fennel_dda
-    top = draw_dda(kit_cells, units, rows, dda_devices)
-    library = gdstk.Library("fennel_dda")
-    library.add(top, *top.dependencies(True))
-    library.write_gds(str(out / "fennel_dda.gds"))
-    log(f"wrote {out / 'fennel_dda.gds'}")
+    # write fennel_rf, fennel_dda and their assembly
+    rf, heads = draw_rf(kit_cells, rf_devices)
+    write(out, rf)
+    dda, edge = draw_dda(kit_cells, units, rows, dda_devices)
+    write(out, dda)
+    write(out, draw_core(dda, edge, rf, heads, core_devices))
 
 
 if __name__ == "__main__":

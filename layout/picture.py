@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Picture of the drawn core
 #
-# Makes doc/core.png, the committed picture of fennel_dda and fennel_rf (make picture).
+# Makes doc/core.png, the committed picture of fennel_core (make picture).
 
 import argparse
 import os
@@ -32,28 +32,19 @@ def main():
     import klayout.db as db
     import klayout.lay as lay
 
-    # load both cells side by side
-    sources = [Path(args.gds) / "fennel_dda.gds", Path(args.gds) / "fennel_rf.gds"]
-    for source in sources:
-        if not source.is_file():
-            raise SystemExit(f"picture: missing {source}; run make layout first")
+    # load the assembly
+    source = Path(args.gds) / "fennel_core.gds"
+    if not source.is_file():
+        raise SystemExit(f"picture: missing {source}; run make layout first")
     layout = db.Layout()
-    top = layout.create_cell("core")
-    x = 0.0
-    for source in sources:
-        part = db.Layout()
-        part.read(str(source))
-        cell = part.top_cell()
-        box = cell.dbbox()
-        target = layout.create_cell(cell.name)
-        target.copy_tree(cell)
-        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + 10.0
-        print(f"picture: placed {cell.name} ({box.width():.1f} by {box.height():.1f} um)", flush=True)
+    layout.read(str(source))
+    top = layout.top_cell()
+    box = top.dbbox()
+    print(f"picture: loaded {top.name} ({box.width():.1f} by {box.height():.1f} um)", flush=True)
 
     # show the chosen layers only
     view = lay.LayoutView()
-    index = view.load_layout(str(_write(layout)), True)
+    index = view.load_layout(str(source), True)
     view.max_hier()
     view.clear_layers()
     for layer, datatype, colour, pattern in LAYERS:
@@ -69,17 +60,10 @@ def main():
     view.zoom_fit()
 
     # write the picture
-    box = top.dbbox()
     height = int(args.width * box.height() / box.width())
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     view.save_image(args.out, args.width, height)
     print(f"picture: wrote {args.out} ({os.path.getsize(args.out) // 1024} kB)", flush=True)
-
-
-def _write(layout):
-    path = ROOT / "build" / "gds" / "core_picture.gds"
-    layout.write(str(path))
-    return path
 
 
 if __name__ == "__main__":
