@@ -7,6 +7,7 @@ Xbias vdd 0 iref pd pdb bpt bns bnc bpc fennel_bias
 Xdda vdd 0 inp inn out iout gp gn bpt bns bnc bpc pd fa fb fennel_dda
 Xout vdd 0 gp gn drv pd pdb bpt bns fennel_out
 Xrf out iout 0 fennel_rf
+Xservo vdd 0 iout ret fa fb bpt pd fennel_servo
 Vpd pd 0 0
 
 * Tian probe: drv is the driver side, out the load side

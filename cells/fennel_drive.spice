@@ -4,10 +4,12 @@
 .include fennel_dda.spice
 .include fennel_out.spice
 .include fennel_rf.spice
+.include fennel_servo.spice
 
 .subckt fennel_drive vdd vss inp inn iout vret iref pd
 Xbias vdd vss iref pd pdb bpt bns bnc bpc fennel_bias
 Xdda vdd vss inp inn out iout gp gn bpt bns bnc bpc pd fa fb fennel_dda
 Xout vdd vss gp gn out pd pdb bpt bns fennel_out
 Xrf out iout vss fennel_rf
+Xservo vdd vss iout vret fa fb bpt pd fennel_servo
 .ends fennel_drive

@@ -26,6 +26,17 @@ RDEG = 6.8e3
 RF = 1.0e3
 CM_EACH = 0.25e-12
 
+# Electrode DC servo
+SENSE = 0.4e-6            # each sense pair device, one tail split by two resistors
+INJECT = 6e-6             # each injection pair device
+REPLICA = 8               # leak pair is this fraction of the injection pair
+DIVIDE = 32               # leak output mirror ratio
+LEAK = INJECT / REPLICA   # each leak pair device
+NULL = 1e-6               # null reference branch
+R_SENSE = 2.0e6           # It R = 0.8 V, It being SENSE
+R_INJECT = 80e3
+R_REF = 120e3             # lifts the null above the sense diode
+C_SLOW = 30e-12
 
 @dataclass
 class Device:
@@ -38,6 +49,7 @@ class Device:
     vds: float
     reason: str
     instances: tuple
+    stack: int = 1
 
 
 DEVICES = [
@@ -70,6 +82,19 @@ DEVICES = [
            ("fennel_bias:XD3",)),
     Device("bias.XD4", "pmos", 4.0, 2.0, UNIT, 1, 1.1, "PMOS cascode bias, Vsg of a cascode plus 0.3 V",
            ("fennel_bias:XD4",)),
+    # fennel_servo
+    Device("servo.XS", "pmos", 17.0, 2.0, SENSE, 1, 0.6, "sense pair, degeneration dominant, gate bootstrapped",
+           ("fennel_servo:XS1", "fennel_servo:XS2")),
+    Device("servo.XM", "nmos", 7.0, 5.0, SENSE, 1, 0.3, "sense mirror, six in series for matching",
+           tuple(f"fennel_servo:XM{side}{k}" for side in "DO" for k in range(1, 7)), stack=6),
+    Device("servo.XRD", "nmos", 7.0, 5.0, NULL, 1, 0.3, "null reference, the sense diode at the null current",
+           tuple(f"fennel_servo:XRD{k}" for k in range(1, 7)), stack=6),
+    Device("servo.XJ", "pmos", 13.0, 1.0, INJECT, 2, 1.2, "injection pair, short for little drain capacitance on fa, fb",
+           ("fennel_servo:XJ1", "fennel_servo:XJ2")),
+    Device("servo.XLA", "nmos", 18.0, 5.0, LEAK, DIVIDE, 0.6, "leak divider diode, DIVIDE units of XLC",
+           ("fennel_servo:XLA", "fennel_servo:XLB")),
+    Device("servo.XLC", "nmos", 18.0, 5.0, LEAK / DIVIDE, 1, 0.6, "leak divider output unit",
+           ("fennel_servo:XLC", "fennel_servo:XLD")),
 ]
 
 # Devices that copy a fraction of a sized one at the same L
@@ -78,6 +103,15 @@ RATIOS = [
     ("out.XMP", 16, "translinear reference of MP", ("fennel_out:XRP1",)),
     ("dda.XT", 8, "one tail finger", ("fennel_bias:XD1", "fennel_bias:XP2", "fennel_bias:XP3", "fennel_out:XIN")),
     ("dda.XK", 19, "one sink finger", ("fennel_bias:XD2", "fennel_bias:XN4", "fennel_out:XIP")),
+    ("servo.XJ", REPLICA, "servo leak pair", ("fennel_servo:XL1", "fennel_servo:XL2")),
+]
+
+# Servo tails, copies of one tail finger of UNIT at the tail's length, scaled to their current
+TAILS = [
+    (2 * SENSE, "servo sense tail", ("fennel_servo:XTS",)),
+    (NULL, "servo null reference", ("fennel_servo:XTR",)),
+    (2 * INJECT, "servo injection tail", ("fennel_servo:XTJ",)),
+    (2 * LEAK, "servo leak tail", ("fennel_servo:XTL",)),
 ]
 
 
@@ -93,9 +127,13 @@ def rppd_length(ohms, w_um):
 
 
 def sized(device):
-    """The table's operating point of a device and its drawn width."""
+    """The table's operating point of a device and its drawn width.
+
+    A stack of k devices in series is taken as one device k times as long, so each is k times
+    as wide as a single one of its length would be.
+    """
     point = gmid.size(device.kind, device.gm_id, device.l_um, device.current, vds=device.vds)
-    return point, finger_width(point.w_um, device.fingers)
+    return point, finger_width(point.w_um * device.stack, device.fingers)
 
 
 def sizes():
@@ -110,7 +148,15 @@ def sizes():
     for parent, ratio, _, instances in RATIOS:
         for instance in instances:
             table[instance] = (widths[parent] / ratio, lengths[parent])
+    for current, _, instances in TAILS:
+        for instance in instances:
+            table[instance] = (tail_width(widths, current), lengths["dda.XT"])
     return table
+
+
+def tail_width(widths, current):
+    """Width of a tail copy carrying current, from one of the 8 tail fingers of UNIT."""
+    return widths["dda.XT"] / 8 * current / UNIT
 
 
 def main():
@@ -127,6 +173,8 @@ def main():
               f"{width:7.1f} {device.fingers:3d} {point.vgs:6.3f} {point.vdsat:6.3f} {point.ft_hz/1e9:7.2f}  {device.reason}")
     for parent, ratio, reason, instances in RATIOS:
         print(f"{' '.join(instances)}: {widths[parent] / ratio:.2f} um wide, 1/{ratio} of {parent}, {reason}")
+    for current, reason, instances in TAILS:
+        print(f"{' '.join(instances)}: {tail_width(widths, current):.4g} um wide, {current*1e6:.3g} uA, {reason}")
 
     # Loop budget
     pair = gmid.lookup("pmos", 10.3, 0.5, 1.2)
@@ -143,6 +191,20 @@ def main():
     side = math.sqrt(CM_EACH / CMIM_AREA)
     print(f"Cm each {CM_EACH*1e12:.2f} pF: cap_cmim {side:.1f} um square")
 
+    # Servo budget, G0 = 8 DIVIDE REPLICA g_sense and fp = g_inject / (pi REPLICA DIVIDE C)
+    sense = gmid.lookup("pmos", 17.0, 2.0, 0.6)
+    inject = gmid.lookup("pmos", 13.0, 1.0, 1.2)
+    g_sense = 1 / (R_SENSE + 2 / (sense.gm_id * SENSE))
+    g_inject = 1 / (R_INJECT + 2 / (inject.gm_id * INJECT))
+    folding_gain = (RDEG + 2 / gm_pair) / RF
+    g0 = folding_gain * DIVIDE * REPLICA * g_sense
+    pole = g_inject / (math.pi * REPLICA * DIVIDE * C_SLOW)
+    print(f"servo: It R = {SENSE * R_SENSE:.2f} V, folding gain {folding_gain:.2f}, G0 = {g0*1e3:.3f} mS, "
+          f"fp = {pole:.0f} Hz, injection range +-{INJECT*1e6:.1f} uA")
+    for name, ohms in (("sense half", R_SENSE / 2), ("injection half", R_INJECT / 2),
+                       ("leak half", REPLICA * R_INJECT / 2), ("null lift", R_REF)):
+        print(f"servo {name} {ohms/1e3:.0f} kohm: w 0.5 um, l {rppd_length(ohms, 0.5):.2f} um")
+    print(f"servo slow capacitor {C_SLOW*1e12:.0f} pF: cap_cmim {math.sqrt(C_SLOW / CMIM_AREA):.1f} um square")
 
 if __name__ == "__main__":
     main()

@@ -83,8 +83,8 @@ Second review
    * - S1
      - Behind the 1 uF blocking capacitor and 100 kohm bleed, the permitted 20 uA of output DC error heads for a 2 V shift with a 0.1 s time constant, although V(iout) moves only 20 mV in the first 1 ms. One sigma of offset already gives 0.44 V against 50 mV of headroom.
      - serious (system)
-     - Open. The blocking bench now reports the settled shift at +20 and -20 uA, and both rows stand in signoff/pending until the electrode DC servo is built.
-     - blocking_shift_pos and blocking_shift_neg rows
+     - An electrode DC servo of about 0.85 mS turns the error into a settled shift of about 25 mV.
+     - blocking_shift_pos and blocking_shift_neg rows at full drive, at every corner and over 30 mismatch samples
    * - S2
      - With Rf 10% high at ss_cold, a fixed 1 V p-p input gives only 0.91 mA p-p, so the Gm and THD rows would pass without the specified drive.
      - moderate
@@ -95,3 +95,39 @@ Second review
      - moderate
      - Rows of the project's own: iout current from 1 us after pd rises at full drive, leakage with iout swept over the supply, and impedance at 500 kHz in power-down.
      - pd_current, pd_leakage and pd_impedance rows
+
+Servo review
+------------
+
+The electrode DC servo changes the architecture, so its plan was reviewed the same way before the servo was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At 3.0 V, ss and -20 C, waking behind 1 uF with iout at 2.2 V, the sense tails starve on positive peaks and the rectified +0.1 mA is three times the servo's range, so the electrode settles near 2.4 V.
+     - serious
+     - Out of range the driver clips below the command, so the rectified error points back toward vret. Recovery from a charged capacitor is a recorded make target.
+     - compliance row and recovery target, not built yet
+   * - V2
+     - A sense stage in weak inversion is linear over only about ±70 mV, so at ±0.25 V of signal G0 falls to a fifth and the shift at -20 uA reaches about 0.2 V.
+     - serious
+     - A degenerated sense pair with It R of 0.8 V, the leak defined on rppd like the sense degeneration, and the blocking case run at full drive.
+     - blocking rows at full drive and servo_gain row
+   * - V3
+     - Two coincident 400 Hz poles under a loop gain of 50 to 100 leave 11 to 16 deg of margin with the electrode open on the bleed.
+     - moderate
+     - A first-order servo with fp near 400 Hz, and a 500 kHz budget on the real part of Ys.
+     - servo_margin row, bleed-alone case included, and servo_admittance_500k row
+   * - V4
+     - The model leaves the servo out, so at 1 kHz it gives 10 Mohm where the servo sets Zout to about 7 kohm.
+     - moderate
+     - The model carries Ys from the servo bench at each corner.
+     - model bench, not built yet
+

@@ -191,15 +191,15 @@ def require_finite(figures, what):
     return figures
 
 
-def constant_value(values, what, relative=1e-3):
-    """Mean of a column that must be constant and positive (for example Rf in ohm)."""
+def constant_value(values, what, relative=1e-3, positive=True):
+    """Mean of a column that must be constant and, unless told otherwise, positive (for example Rf in ohm)."""
     values = np.asarray(values, dtype=float)
-    if not np.all(np.isfinite(values)):
+    if values.size < 1 or not np.all(np.isfinite(values)):
         raise MeasureError(f"{what}: NaN or infinite value")
     mean = float(values.mean())
-    if not mean > 0:
+    if positive and not mean > 0:
         raise MeasureError(f"{what}: must be positive, got {mean:.6g}")
-    if values.max() - values.min() > relative * mean:
+    if mean == 0 or values.max() - values.min() > relative * abs(mean):
         raise MeasureError(f"{what}: varies from {values.min():.6g} to {values.max():.6g}, expected a constant")
     return mean
 
@@ -405,24 +405,27 @@ def falling_through(axis, values, level):
     return axis[i] + fraction * (axis[i + 1] - axis[i])
 
 
-def loop_figures(frequency, ratio):
-    """Phase margin, crossover, gain margin and low-frequency gain of a return ratio T(f)."""
+def phase_margin(frequency, ratio, what="loop"):
+    """Phase margin and crossover of a return ratio T(f), with its unwrapped phase and gain.
+
+    Returns (margin in deg, crossover in Hz, phase in deg, gain in dB, log10 of frequency).
+    """
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
     if frequency.ndim != 1 or frequency.size < 2 or ratio.shape != frequency.shape:
-        raise MeasureError("loop: need at least 2 frequency points with one T each")
+        raise MeasureError(f"{what}: need at least 2 frequency points with one T each")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(ratio))):
-        raise MeasureError("loop: NaN or infinite value")
+        raise MeasureError(f"{what}: NaN or infinite value")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("loop: frequency must be positive and rising")
+        raise MeasureError(f"{what}: frequency must be positive and rising")
     if np.any(ratio == 0):
-        raise MeasureError("loop: T is zero at some frequency")
+        raise MeasureError(f"{what}: T is zero at some frequency")
 
     # unwrap the phase from the lowest frequency
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     if abs(phase[0]) >= 135:
         raise MeasureError(
-            f"loop: T has phase {phase[0]:.1f} deg at {frequency[0]:.4g} Hz, not positive for negative feedback; "
+            f"{what}: T has phase {phase[0]:.1f} deg at {frequency[0]:.4g} Hz, not positive for negative feedback; "
             "check the probe polarity")
     gain_db = 20 * np.log10(np.abs(ratio))
     axis = np.log10(frequency)
@@ -431,17 +434,23 @@ def loop_figures(frequency, ratio):
     crossing = falling_through(axis, gain_db, 0.0)
     if crossing is None:
         raise MeasureError(
-            f"loop: |T| does not fall through 1 in the sweep {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz")
+            f"{what}: |T| does not fall through 1 in the sweep {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz")
     margin = 180 + np.interp(crossing, axis, phase)
+    return margin, 10 ** crossing, phase, gain_db, axis
+
+
+def loop_figures(frequency, ratio):
+    """Phase margin, crossover, gain margin and low-frequency gain of a return ratio T(f)."""
+    margin, crossover, phase, gain_db, axis = phase_margin(frequency, ratio)
 
     # find where the phase first reaches -180 deg
     inversion = falling_through(axis, phase, -180.0)
     if inversion is None:
         raise MeasureError(
-            f"loop: the phase of T does not reach -180 deg by {frequency[-1]:.4g} Hz, so the gain margin is unknown")
+            f"loop: the phase of T does not reach -180 deg by {10 ** axis[-1]:.4g} Hz, so the gain margin is unknown")
     figures = {
         "pm_deg": margin,
-        "crossover_mhz": 10 ** crossing / 1e6,
+        "crossover_mhz": crossover / 1e6,
         "gain_margin_db": -np.interp(inversion, axis, gain_db),
         "t_lf_db": gain_db[0],
     }
@@ -459,33 +468,6 @@ def headroom_figures(time, columns):
         if least < worst_value:
             worst_name, worst_value = name, least
     return require_finite({"headroom_mv": worst_value * 1e3}, "headroom"), worst_name
-
-
-def blocking_figures(time, viout, min_duration=1e-3):
-    """End-to-start drift of V(iout) and the slope of its least-squares line.
-
-    Each sample is weighted by its share of the time axis, so that the line fits the waveform
-    and not the places where the simulator took small steps.
-    """
-    time, viout = clean_trace(time, viout, name="blocking")
-    duration = time[-1] - time[0]
-    if duration < min_duration - edge_tolerance(time):
-        raise MeasureError(f"blocking: record is {duration * 1e3:.4g} ms, need {min_duration * 1e3:.4g} ms")
-
-    # fit a line with trapezoid weights
-    weight = np.zeros_like(time)
-    weight[:-1] += 0.5 * np.diff(time)
-    weight[1:] += 0.5 * np.diff(time)
-    centre = np.sum(weight * time) / np.sum(weight)
-    mean = np.sum(weight * viout) / np.sum(weight)
-    slope = np.sum(weight * (time - centre) * (viout - mean)) / np.sum(weight * (time - centre) ** 2)
-
-    # note that 1 V/s is 1 mV/ms
-    figures = {
-        "drift_mv": (viout[-1] - viout[0]) * 1e3,
-        "drift_mv_per_ms": slope,
-    }
-    return require_finite(figures, "blocking")
 
 
 def pdoff_figures(time, iout, pd, viref, delay=1e-6, average=1e-6):
@@ -525,3 +507,240 @@ def zoff_figures(frequency, viout, iiout, at=500e3):
     """Output impedance in power-down at the signal frequency, with the columns of zout_figures."""
     impedance = impedance_at(frequency, viout, iiout, at, "pdoff_ac")
     return require_finite({"zoff_kohm": abs(impedance) / 1e3}, "pdoff_ac")
+
+
+# Servo
+
+def servo_loop_figures(frequency, viout, vsense, what="servo"):
+    """Phase margin and crossover of the servo loop, broken by a voltage probe at its sense gate.
+
+    The probe source sits between iout and the gate, and the gate draws no current, so the
+    return ratio is exactly T = -v(iout)/v(gate).
+    """
+    viout = np.asarray(viout, dtype=complex)
+    vsense = np.asarray(vsense, dtype=complex)
+    if viout.shape != vsense.shape:
+        raise MeasureError(f"{what}: v(iout) and v(gate) have different lengths")
+    if not (np.all(np.isfinite(viout)) and np.all(np.isfinite(vsense))):
+        raise MeasureError(f"{what}: NaN or infinite value")
+    if np.any(vsense == 0):
+        raise MeasureError(f"{what}: the gate voltage is zero at some frequency")
+    margin, crossover, phase, gain_db, axis = phase_margin(frequency, -viout / vsense, what)
+
+    # at low frequency the servo loop is a gain (bleed) or an integrator (blocking capacitor)
+    if not -100 < phase[0] < 10:
+        raise MeasureError(
+            f"{what}: T has phase {phase[0]:.1f} deg at {frequency[0]:.4g} Hz, neither a gain nor an integrator, "
+            "so check the probe polarity")
+
+    # a second crossing would make the margin meaningless
+    if np.any(gain_db[axis > np.log10(crossover)] >= 0):
+        raise MeasureError(f"{what}: |T| rises through 1 again above the crossover at {crossover:.4g} Hz")
+    figures = {"pm_deg": margin, "crossover_hz": crossover, "t_lf_db": gain_db[0]}
+    return require_finite(figures, what)
+
+
+def worst_case(values):
+    """Least value of a dict of named values, and its name."""
+    if not values:
+        raise MeasureError("no cases to compare")
+    name = min(values, key=lambda key: values[key])
+    return values[name], name
+
+
+def noise_block(vector):
+    """Block instance of an ngspice noise vector name, or None for a top-level device."""
+    parts = vector[len("onoise_"):].split(".")
+    return parts[1] if len(parts) >= 3 else None
+
+
+def noise_figures(spectra, servo, driver, relative=1e-3):
+    """Output noise of the servo's devices and of the driver's other blocks, from one noise point.
+
+    spectra maps ngspice's noise vectors (onoise_spectrum and every onoise_<device>[_<source>])
+    to one density each. A device's total is the vector that no other vector extends, and the
+    totals must add in power to onoise_spectrum. servo and driver are sets of block instances.
+    """
+    if "onoise_spectrum" not in spectra:
+        raise MeasureError("noise: onoise_spectrum is missing")
+    names = [name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names
+              if not any(other != name and (name.startswith(other + "_") or name.startswith(other + " "))
+                         for other in names)]
+    if not totals:
+        raise MeasureError("noise: no device noise vectors")
+    values = {name: float(spectra[name]) for name in totals}
+    if not all(np.isfinite(value) and value >= 0 for value in values.values()):
+        raise MeasureError("noise: a device's noise is negative or not a finite number")
+
+    # check the shares against the total
+    total = float(spectra["onoise_spectrum"])
+    summed = np.sqrt(sum(value ** 2 for value in values.values()))
+    if not total > 0 or abs(summed - total) > relative * total:
+        raise MeasureError(f"noise: the devices' shares add to {summed:.6g}, not to onoise_spectrum {total:.6g}")
+
+    # group by block
+    def share(blocks):
+        found = [value for name, value in values.items() if noise_block(name) in blocks]
+        if not found:
+            raise MeasureError(f"noise: no device of {', '.join(sorted(blocks))}")
+        return float(np.sqrt(sum(value ** 2 for value in found)))
+
+    servo_noise = share(servo)
+    driver_noise = share(driver)
+    figures = {
+        "noise_total_pa": total * 1e12,
+        "noise_servo_pa": servo_noise * 1e12,
+        "noise_driver_pa": driver_noise * 1e12,
+        "noise_ratio": servo_noise / driver_noise,
+    }
+    return require_finite(figures, "noise")
+
+
+# Blocking capacitor at full drive
+
+def cycle_means(time, values, frequency, start, what="cycle means"):
+    """Mean of a trace over each whole period from start to the end of the record.
+
+    Returns the middle times and the means.
+    """
+    time, values = clean_trace(time, values, name=what)
+    period = 1.0 / frequency
+    count = int(np.floor((time[-1] + edge_tolerance(time) - start) / period))
+    if count < 1:
+        raise MeasureError(f"{what}: less than one period after {start:.9g} s")
+    check_window(time, start, start + count * period, what)
+    edges = start + period * np.arange(count + 1)
+
+    # integrate the piecewise-linear trace once, then read it at every edge
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, time.size - 2)
+    at_edges = np.interp(edges, time, values)
+    integral = running[index] + 0.5 * (values[index] + at_edges) * (edges - time[index])
+    return edges[:-1] + period / 2, np.diff(integral) / period
+
+
+def mode_basis(time, poles):
+    """Columns exp(p t) for real poles, exp(a t) cos(b t) and sin(b t) for each complex pair."""
+    columns = []
+    done = set()
+    for index, pole in enumerate(poles):
+        if index in done:
+            continue
+        if abs(pole.imag) <= 1e-9 * abs(pole):
+            columns.append(np.exp(pole.real * time))
+            continue
+        partner = [k for k in range(len(poles)) if k != index and k not in done
+                   and abs(poles[k] - np.conj(pole)) <= 1e-6 * abs(pole)]
+        if not partner:
+            raise MeasureError(f"a complex pole {pole:.6g} has no conjugate")
+        done.add(partner[0])
+        columns.append(np.exp(pole.real * time) * np.cos(abs(pole.imag) * time))
+        columns.append(np.exp(pole.real * time) * np.sin(abs(pole.imag) * time))
+    return np.column_stack(columns)
+
+
+def settled_value(time, values, poles, what="settled value"):
+    """Final value of a record that relaxes through known poles, by least squares.
+
+    Fits values = a + sum of the modes of poles (rad/s) and returns a, the rms residual and
+    the part of the fitted transient still left at the end of the record.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    poles = np.asarray(poles, dtype=complex)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise MeasureError(f"{what}: times and values do not match")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.isfinite(poles))):
+        raise MeasureError(f"{what}: NaN or infinite value")
+    if np.any(poles.real >= 0):
+        raise MeasureError(f"{what}: a pole is not in the left half plane, so nothing settles")
+    if time.size < 3 * (poles.size + 1):
+        raise MeasureError(f"{what}: {time.size} points are too few to fit {poles.size} modes")
+
+    # fit from the start of the record so the modes stay well scaled
+    since = time - time[0]
+    modes = mode_basis(since, poles)
+    matrix = np.column_stack((np.ones_like(since), modes))
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    fitted = matrix @ solution
+    residual = float(np.sqrt(np.mean((values - fitted) ** 2)))
+    remaining = float(fitted[-1] - solution[0])
+    return float(solution[0]), residual, remaining
+
+
+def first_order_fit(frequency, admittance, band=(0.1, 10e3), tolerance=0.1, what="servo fit"):
+    """G0 and pole frequency of Ys = G0/(1 + jf/fp) fitted to a measured admittance over a band.
+
+    1/Ys = (1 + jf/fp)/G0 is linear in 1/G0 and 1/(G0 fp), which a least-squares fit weighted
+    by |Ys| finds directly. Returns G0, fp and the largest relative deviation of the fit in the
+    band, which must stay within tolerance for the servo to count as first order.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.ndim != 1 or admittance.shape != frequency.shape:
+        raise MeasureError(f"{what}: frequency and admittance do not match")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))):
+        raise MeasureError(f"{what}: NaN or infinite value")
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"{what}: fewer than 10 points from {band[0]:.4g} Hz to {band[1]:.4g} Hz")
+    if np.any(admittance[inside] == 0):
+        raise MeasureError(f"{what}: the admittance is zero at some frequency")
+    frequency = frequency[inside]
+    admittance = admittance[inside]
+
+    # fit the inverse, each point weighted by the admittance it stands for
+    weight = np.abs(admittance)
+    inverse = 1 / admittance
+    matrix = np.vstack((np.column_stack((weight, np.zeros_like(weight))),
+                        np.column_stack((np.zeros_like(weight), weight * frequency))))
+    target = np.concatenate((weight * inverse.real, weight * inverse.imag))
+    (resistance, slope), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if not resistance > 0 or not slope > 0:
+        raise MeasureError(f"{what}: the admittance does not fall as one pole with a positive DC value")
+    g0 = 1 / resistance
+    pole = resistance / slope
+    deviation = float(np.max(np.abs(g0 / (1 + 1j * frequency / pole) / admittance - 1)))
+    if deviation > tolerance:
+        raise MeasureError(f"{what}: the first-order fit deviates by {deviation:.1%}, more than {tolerance:.0%}")
+    return g0, pole, deviation
+
+
+def blocking_poles(g0, pole, bleed, electrode, blocking):
+    """Slow poles in rad/s of a first-order servo G0/(1 + s/wp) on an electrode behind its blocking capacitor.
+
+    They are the roots of G0 (1 + s Rl Cb) + (1/Rb)(1 + s/wp)(1 + s Rl Cb) + s Cb (1 + s/wp), with the
+    bleed Rb in parallel and the electrode Rl in series with Cb. The driver's own output admittance
+    and the load capacitance are left out, being below a thousandth of the servo's there.
+    """
+    values = np.array([g0, pole, bleed, electrode, blocking], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("blocking poles: G0, fp, bleed, electrode and capacitor must be positive")
+    wp = 2 * np.pi * pole
+    tau = electrode * blocking
+    return np.roots([tau / (bleed * wp) + blocking / wp,
+                     g0 * tau + (tau + 1 / wp) / bleed + blocking,
+                     g0 + 1 / bleed])
+
+
+def blocking_figures(time, viout, vret, frequency, poles, skip=10e-6, min_duration=0.5e-3):
+    """Settled shift of V(iout) from vret at full drive, fitted through the slow poles.
+
+    Returns the shift in mV with the fit's rms residual and the transient still left at the end
+    of the record (both in uV), and the shift over the last whole period.
+    """
+    time, viout, vret = clean_trace(time, viout, vret, name="blocking")
+    if time[-1] - time[0] < min_duration - edge_tolerance(time):
+        raise MeasureError(
+            f"blocking: record is {(time[-1] - time[0]) * 1e3:.4g} ms, need {min_duration * 1e3:.4g} ms")
+    reference = constant_value(vret, "blocking vret")
+    middle, means = cycle_means(time, viout, frequency, time[0] + skip, "blocking iout")
+    settled, residual, remaining = settled_value(middle, means, poles, "blocking fit")
+    figures = {
+        "shift_mv": (settled - reference) * 1e3,
+        "residual_uv": residual * 1e6,
+        "remaining_uv": remaining * 1e6,
+        "end_mv": (means[-1] - reference) * 1e3,
+    }
+    return require_finite(figures, "blocking")

@@ -110,6 +110,70 @@ def column(columns, name, filename, is_complex):
     return values
 
 
+def read_ascii_raw(path):
+    """Real vectors of an ngspice ASCII rawfile (`set filetype=ascii`, then `write`), by name.
+
+    Names may hold spaces, as ngspice's noise sources do, so each variable line is read as
+    index, tab, name, tab, type.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing file {path}")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    # read the header up to the variable list
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path.name}: no variable or point count in the header") from None
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path.name}: flags are {header.get('Flags')!r}, expected real")
+    if count < 2 or points < 1 or index + count + 1 >= len(lines):
+        raise MeasureError(f"{path.name}: {count} variables and {points} points do not fit the file")
+
+    # read the names
+    names = []
+    for number, line in enumerate(lines[index + 1:index + 1 + count]):
+        fields = line.strip("\n").split("\t")
+        fields = [field for field in fields if field != ""]
+        if len(fields) != 3 or fields[0].strip() != str(number):
+            raise MeasureError(f"{path.name}: variable line {line!r} is not index, name and type")
+        names.append(fields[1])
+    if len(set(names)) != len(names):
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        note(f"{path.name}: repeated names kept once with their first values: {', '.join(repeated[:3])}")
+
+    # read the values, each point an index followed by one number a variable
+    if lines[index + 1 + count].strip() != "Values:":
+        raise MeasureError(f"{path.name}: no Values: line after the variables")
+    tokens = " ".join(lines[index + 2 + count:]).split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path.name}: {len(tokens)} numbers, expected {points * (count + 1)}")
+    try:
+        numbers = np.array([float(token) for token in tokens]).reshape(points, count + 1)
+    except ValueError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    if not np.array_equal(numbers[:, 0], np.arange(points)):
+        raise MeasureError(f"{path.name}: point indices are not 0 to {points - 1}")
+    if not np.all(np.isfinite(numbers)):
+        raise MeasureError(f"{path.name}: NaN or infinite value")
+    vectors = {}
+    for column, name in enumerate(names, start=1):
+        vectors.setdefault(name, numbers[:, column])
+    note(f"read {path.name}, {points} points, {count} variables")
+    return vectors
+
+
 # Benches
 
 def bench_gm(directory):
@@ -160,8 +224,36 @@ def bench_headroom(directory):
 
 
 def bench_blocking(directory):
-    time, viout = load(directory, "blocking.dat", "time", ("viout",))
-    return measure.blocking_figures(time, viout)
+    figures = {}
+    runs = {}
+    for sign in ("pos", "neg"):
+        time, viout, vret, error, bleed, electrode, blocking = load(
+            directory, f"blocking_{sign}.dat", "time", ("viout", "vr", "ierr", "rb", "rl", "cb"))
+        network = [measure.constant_value(values, f"blocking_{sign}.dat {name}")
+                   for name, values in (("rb", bleed), ("rl", electrode), ("cb", blocking))]
+        error = measure.constant_value(error, f"blocking_{sign}.dat ierr", positive=False)
+
+        # slow poles of the servo loop on this electrode, from the servo admittance at the settled state
+        frequency, admittance = load(directory, f"blocking_{sign}_ys.dat", "frequency", complex_names=("ys",))
+        g0, pole, deviation = measure.first_order_fit(frequency, admittance, what=f"blocking_{sign}_ys.dat")
+        poles = measure.blocking_poles(g0, pole, *network)
+        note(f"{sign}: servo {g0 * 1e3:.4g} mS to {pole:.4g} Hz (fit within {deviation:.2%}), "
+             f"slow poles {', '.join(f'{p / (2 * math.pi):.4g}' for p in poles)} Hz")
+
+        result = measure.blocking_figures(time, viout, vret, SIGNAL_FREQUENCY, poles)
+        for name, value in result.items():
+            figures[name.replace("_", f"_{sign}_", 1)] = value
+        runs[sign] = (error, network[0], result["shift_mv"])
+
+    # servo gain at full drive from the two settled shifts, the bleed taken off
+    (error_pos, bleed, shift_pos), (error_neg, _, shift_neg) = runs["pos"], runs["neg"]
+    if not error_pos > error_neg:
+        raise MeasureError(f"blocking: the positive run's error ({error_pos:.4g} A) is not above the negative one's")
+    if not shift_pos > shift_neg:
+        raise MeasureError(f"blocking: the shift at {error_pos * 1e6:.4g} uA ({shift_pos:.4g} mV) is not above "
+                           f"the one at {error_neg * 1e6:.4g} uA ({shift_neg:.4g} mV), so the servo does not hold iout")
+    figures["g0_full_ms"] = ((error_pos - error_neg) / ((shift_pos - shift_neg) * 1e-3) - 1 / bleed) * 1e3
+    return figures
 
 
 def bench_pdoff(directory):
@@ -181,6 +273,40 @@ def bench_pdleak(directory):
     return figures
 
 
+SERVO_CASES = ("r100", "r100_bleed", "r500", "r500_bleed", "bleed")
+SERVO_BLOCKS = {"xservo"}
+DRIVER_BLOCKS = {"xbias", "xdda", "xout", "xrf"}
+
+
+def bench_servo(directory):
+    figures = {}
+
+    # the servo must stay first order to 10 kHz, some twenty times its pole
+    frequency, admittance = load(directory, "servo_ys.dat", "frequency", complex_names=("ys",))
+    g0, pole, deviation = measure.first_order_fit(frequency, admittance, what="servo_ys.dat")
+    note(f"first-order fit: {g0 * 1e3:.4g} mS to {pole:.4g} Hz")
+    figures["ys_fit_dev_pct"] = deviation * 100
+
+    margins = {}
+    for case in SERVO_CASES:
+        frequency, viout, vsense = load(directory, f"servo_{case}.dat", "frequency", complex_names=("vx", "vs"))
+        result = measure.servo_loop_figures(frequency, viout, vsense, what=f"servo_{case}.dat")
+        figures[f"pm_{case}_deg"] = result["pm_deg"]
+        figures[f"fc_{case}_hz"] = result["crossover_hz"]
+        margins[case] = result["pm_deg"]
+    figures["pm_deg"], worst = measure.worst_case(margins)
+    note(f"least servo phase margin on electrode case {worst}")
+
+    # output noise at 500 kHz, the servo's share against the driver's own
+    spectra = read_ascii_raw(Path(directory) / "servo_noise.raw")
+    frequency = spectra.get("frequency")
+    if frequency is None or frequency.size != 1 or abs(frequency[0] - SIGNAL_FREQUENCY) > 1e-6 * SIGNAL_FREQUENCY:
+        raise MeasureError(f"servo_noise.raw: expected one point at {SIGNAL_FREQUENCY:.6g} Hz")
+    figures.update(measure.noise_figures({name: values[0] for name, values in spectra.items()},
+                                         SERVO_BLOCKS, DRIVER_BLOCKS))
+    return figures
+
+
 BENCHES = {
     "gm": bench_gm,
     "drive": bench_drive,
@@ -189,6 +315,7 @@ BENCHES = {
     "loop": bench_loop,
     "headroom": bench_headroom,
     "blocking": bench_blocking,
+    "servo": bench_servo,
     "pdoff": bench_pdoff,
     "pdleak": bench_pdleak,
 }

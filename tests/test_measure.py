@@ -380,29 +380,264 @@ def test_headroom_rejects_no_devices():
         measure.headroom_figures(np.linspace(0, 1, 3), {})
 
 
-# Blocking
+# Servo
 
-def test_blocking_drift_and_fitted_slope():
-    # a parabola over 1 ms fits a line of slope k * 1 ms, whatever the sampling
-    time = np.concatenate((np.linspace(0, 0.1e-3, 2000), np.linspace(0.1e-3, 1e-3, 50)[1:]))
-    curvature = 5e3
-    viout = 1.0 + curvature * time ** 2
-    figures = measure.blocking_figures(time, viout)
-    assert figures["drift_mv"] == pytest.approx(curvature * 1e-6 * 1e3, rel=1e-9)
-    assert figures["drift_mv_per_ms"] == pytest.approx(curvature * 1e-3, rel=2e-3)
+def first_order_servo_loop(frequency, g0=0.8e-3, pole=400.0, blocking=1e-6, electrode=100.0):
+    """Return ratio of a first-order servo driving a blocking capacitor in series with a resistor."""
+    s = 2j * np.pi * np.asarray(frequency)
+    return g0 / (1 + s / (2 * np.pi * pole)) * (electrode + 1 / (s * blocking))
 
 
-def test_blocking_slope_sign_and_units():
-    time = np.linspace(0, 1e-3, 101)
-    figures = measure.blocking_figures(time, 1.0 - 0.004 * time / 1e-3)
-    assert figures["drift_mv_per_ms"] == pytest.approx(-4.0, rel=1e-9)
-    assert figures["drift_mv"] == pytest.approx(-4.0, rel=1e-9)
+def probe_voltages(ratio):
+    """v(iout) and v(gate) with a 1 V probe in series with the gate: v(gate) = v(iout) + 1, T = -v(iout)/v(gate)."""
+    gate = 1 / (1 + ratio)
+    return gate - 1, gate
 
 
-def test_blocking_rejects_short_record():
-    time = np.linspace(0, 0.5e-3, 101)
-    with pytest.raises(MeasureError, match="need 1 ms"):
-        measure.blocking_figures(time, np.ones_like(time))
+def reference_servo_margin(**values):
+    """Crossover and phase margin of first_order_servo_loop by bisection on |T| = 1."""
+    low, high = 1.0, 1e4
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(first_order_servo_loop(middle, **values)) > 1 else (low, middle)
+    crossover = np.sqrt(low * high)
+    return crossover, 180 + np.degrees(np.angle(first_order_servo_loop(crossover, **values)))
+
+
+@pytest.mark.parametrize("electrode", [100.0, 500.0])
+def test_servo_loop_margin_of_first_order_servo(electrode):
+    frequency = np.logspace(-1, 7, 8 * 40 + 1)
+    viout, vgate = probe_voltages(first_order_servo_loop(frequency, electrode=electrode))
+    figures = measure.servo_loop_figures(frequency, viout, vgate)
+    crossover, margin = reference_servo_margin(electrode=electrode)
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=1e-3)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+
+    # a servo of twice the gain crosses over about twice as high
+    doubled = measure.servo_loop_figures(frequency, *probe_voltages(first_order_servo_loop(frequency, g0=1.6e-3,
+                                                                                          electrode=electrode)))
+    crossover_doubled, margin_doubled = reference_servo_margin(g0=1.6e-3, electrode=electrode)
+    assert 1.5 * crossover < doubled["crossover_hz"] < 2.5 * crossover
+    assert doubled["crossover_hz"] == pytest.approx(crossover_doubled, rel=1e-3)
+    assert doubled["pm_deg"] == pytest.approx(margin_doubled, abs=0.05)
+
+
+def test_servo_loop_on_the_bleed_alone():
+    # 0.8 mS on 100 kohm, one pole at 400 Hz: T(0) = 80, crossover near 80 * 400 Hz, margin near 90 deg
+    frequency = np.logspace(-1, 7, 321)
+    ratio = 0.8e-3 * 1e5 / (1 + 1j * frequency / 400)
+    figures = measure.servo_loop_figures(frequency, *probe_voltages(ratio))
+    assert figures["crossover_hz"] == pytest.approx(400 * np.sqrt(80 ** 2 - 1), rel=1e-3)
+    assert figures["pm_deg"] == pytest.approx(90 + np.degrees(np.arctan(1 / np.sqrt(80 ** 2 - 1))), abs=0.01)
+    assert figures["t_lf_db"] == pytest.approx(db(80), abs=0.01)
+
+
+@pytest.mark.parametrize("ratio", [
+    first_order_servo_loop(np.logspace(-1, 7, 321)),
+    0.8e-3 * 1e5 / (1 + 1j * np.logspace(-1, 7, 321) / 400),
+])
+def test_servo_loop_rejects_inverted_servo(ratio):
+    # an integrator reads +90 deg and a plain gain 180 deg when the sign is wrong
+    frequency = np.logspace(-1, 7, 321)
+    with pytest.raises(MeasureError, match="probe polarity"):
+        measure.servo_loop_figures(frequency, *probe_voltages(-ratio))
+
+
+def test_servo_loop_rejects_second_crossing():
+    frequency = np.logspace(-1, 7, 321)
+    ratio = first_order_servo_loop(frequency)
+    resonant = ratio + 5 / (1 + 1j * (frequency / 1e5 - 1e5 / frequency) * 20)
+    with pytest.raises(MeasureError, match="rises through 1 again"):
+        measure.servo_loop_figures(frequency, *probe_voltages(resonant))
+
+
+def test_servo_loop_rejects_mismatched_and_bad_input():
+    frequency = np.logspace(-1, 7, 321)
+    viout, vgate = probe_voltages(first_order_servo_loop(frequency))
+    with pytest.raises(MeasureError, match="different lengths"):
+        measure.servo_loop_figures(frequency, viout[:-1], vgate)
+    vgate[10] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.servo_loop_figures(frequency, viout, vgate)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"r100": 78.0, "bleed": 74.0}, (74.0, "bleed")),
+    ({"bleed": 74.0, "r100": 78.0}, (74.0, "bleed")),
+    ({"r100": 70.0, "bleed": 74.0}, (70.0, "r100")),
+])
+def test_worst_case_takes_least_in_either_order(values, expected):
+    assert measure.worst_case(values) == expected
+
+
+def test_worst_case_rejects_no_cases():
+    with pytest.raises(MeasureError, match="no cases"):
+        measure.worst_case({})
+
+
+def noise_spectra(servo=3e-12, driver=40e-12, bench=4e-12):
+    """Noise vectors as ngspice names them: device totals, their sources, and the sum."""
+    spectra = {
+        "onoise_n.xservo.xj1.nsg13_hv_pmos": servo * np.sqrt(0.5),
+        "onoise_n.xservo.xj1.nsg13_hv_pmos_idid": servo * np.sqrt(0.5),
+        "onoise_n.xservo.xrj1.nr1": servo * np.sqrt(0.5),
+        "onoise_n.xservo.xrj1.nr1_body thermal noise": servo * np.sqrt(0.5),
+        "onoise_n.xdda.xk1.nsg13_hv_nmos": driver * 0.6,
+        "onoise_n.xout.xmp.nsg13_hv_pmos": driver * 0.8,
+        "onoise_n.xout.xmp.nsg13_hv_pmos_flicker": driver * 0.1,
+        "onoise_rsp": bench,
+        "onoise_rsp_thermal": bench,
+    }
+    spectra["onoise_spectrum"] = np.sqrt(servo ** 2 + driver ** 2 + bench ** 2)
+    return spectra
+
+
+def test_noise_shares_by_block():
+    figures = measure.noise_figures(noise_spectra(), {"xservo"}, {"xdda", "xout"})
+    assert figures["noise_servo_pa"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["noise_driver_pa"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["noise_total_pa"] == pytest.approx(np.sqrt(9 + 1600 + 16), rel=1e-9)
+    assert figures["noise_ratio"] == pytest.approx(0.075, rel=1e-9)
+
+
+def test_noise_rejects_shares_that_do_not_add_up():
+    spectra = noise_spectra()
+    spectra["onoise_spectrum"] *= 2
+    with pytest.raises(MeasureError, match="add to"):
+        measure.noise_figures(spectra, {"xservo"}, {"xdda", "xout"})
+
+
+def test_noise_rejects_missing_sum_and_missing_block():
+    spectra = noise_spectra()
+    with pytest.raises(MeasureError, match="no device of xbias"):
+        measure.noise_figures(spectra, {"xbias"}, {"xdda", "xout"})
+    del spectra["onoise_spectrum"]
+    with pytest.raises(MeasureError, match="onoise_spectrum is missing"):
+        measure.noise_figures(spectra, {"xservo"}, {"xdda", "xout"})
+
+
+# Blocking capacitor at full drive
+
+def test_cycle_means_of_a_ramped_sine():
+    time = uneven_grid(40 * PERIOD, PERIOD / 300, PERIOD / 60)
+    values = 1.02 + 0.25 * np.sin(OMEGA * time + 0.3) + 30.0 * time
+    middle, means = measure.cycle_means(time, values, FREQUENCY, 5 * PERIOD)
+    assert middle.size == 35
+    assert middle[0] == pytest.approx(5.5 * PERIOD, rel=1e-12)
+    np.testing.assert_allclose(means, 1.02 + 30.0 * middle, atol=2e-5)
+
+
+def test_cycle_means_rejects_short_record():
+    time = np.linspace(0, 1.5 * PERIOD, 301)
+    with pytest.raises(MeasureError, match="less than one period"):
+        measure.cycle_means(time, np.zeros_like(time), FREQUENCY, PERIOD)
+
+
+def servo_network_poles(g0, pole, bleed, electrode, blocking):
+    """Poles as the eigenvalues of the two slow states, the servo's current x and the capacitor voltage u."""
+    wp = 2 * np.pi * pole
+    # at iout, x + v/Rb + (v - u)/Rl = 0 gives v in terms of u and x
+    conductance = 1 / bleed + 1 / electrode
+    dv_du, dv_dx = 1 / electrode / conductance, -1 / conductance
+    # Cb u' = (v - u)/Rl and x' = wp (G0 v - x)
+    matrix = np.array([[(dv_du - 1) / (electrode * blocking), dv_dx / (electrode * blocking)],
+                       [wp * g0 * dv_du, wp * (g0 * dv_dx - 1)]])
+    return np.linalg.eigvals(matrix)
+
+
+@pytest.mark.parametrize("electrode", [100.0, 500.0])
+def test_blocking_poles_match_state_space(electrode):
+    found = measure.blocking_poles(0.8e-3, 400.0, 1e5, electrode, 1e-6)
+    expected = servo_network_poles(0.8e-3, 400.0, 1e5, electrode, 1e-6)
+    np.testing.assert_allclose(sorted(found, key=lambda p: (p.real, p.imag)),
+                               sorted(expected, key=lambda p: (p.real, p.imag)), rtol=1e-9)
+
+
+def test_blocking_poles_reject_nonpositive_values():
+    with pytest.raises(MeasureError, match="must be positive"):
+        measure.blocking_poles(-0.8e-3, 400.0, 1e5, 500.0, 1e-6)
+
+
+@pytest.mark.parametrize("g0, pole", [(0.8e-3, 400.0), (0.5e-3, 650.0)])
+def test_first_order_fit_reads_g0_and_pole(g0, pole):
+    frequency = np.logspace(-1, 7, 161)
+    admittance = g0 / (1 + 1j * frequency / pole) * (1 + 1j * frequency / 5e6) / (1 + 1j * frequency / 2.5e6)
+    found_g0, found_pole, deviation = measure.first_order_fit(frequency, admittance)
+    assert found_g0 == pytest.approx(g0, rel=1e-4)
+    assert found_pole == pytest.approx(pole, rel=1e-3)
+    assert deviation < 0.01
+
+
+def test_first_order_fit_rejects_second_pole_and_wrong_sign():
+    frequency = np.logspace(-1, 7, 161)
+    two_poles = 0.8e-3 / (1 + 1j * frequency / 400) ** 2
+    with pytest.raises(MeasureError, match="first-order fit deviates"):
+        measure.first_order_fit(frequency, two_poles)
+    with pytest.raises(MeasureError, match="positive DC value"):
+        measure.first_order_fit(frequency, -0.8e-3 / (1 + 1j * frequency / 400))
+
+
+def test_first_order_fit_rejects_narrow_sweep():
+    frequency = np.logspace(5, 7, 21)
+    with pytest.raises(MeasureError, match="fewer than 10"):
+        measure.first_order_fit(frequency, np.ones(21, complex))
+
+
+@pytest.mark.parametrize("poles", [
+    (-2 * np.pi * 480.0, -2 * np.pi * 115.0),
+    (-2 * np.pi * (218 + 92j), -2 * np.pi * (218 - 92j)),
+])
+def test_settled_value_of_two_modes(poles):
+    time = np.linspace(0, 0.5e-3, 250)
+    values = 1.0224 + mode_sum(time, poles, (3e-3, -1.5e-3))
+    settled, residual, remaining = measure.settled_value(time, values, poles)
+    assert settled == pytest.approx(1.0224, abs=1e-12)
+    assert residual < 1e-12
+    assert remaining == pytest.approx(values[-1] - 1.0224, abs=1e-12)
+
+
+def mode_sum(time, poles, amplitudes):
+    """Real sum of two modes: two real exponentials, or the real part of one complex pair."""
+    if abs(poles[0].imag) > 0:
+        return amplitudes[0] * np.real(np.exp(poles[0] * time) * (1 + 2j))
+    return amplitudes[0] * np.exp(poles[0].real * time) + amplitudes[1] * np.exp(poles[1].real * time)
+
+
+def test_settled_value_rejects_unstable_pole_and_short_record():
+    time = np.linspace(0, 0.5e-3, 250)
+    with pytest.raises(MeasureError, match="left half plane"):
+        measure.settled_value(time, np.ones_like(time), [-100.0, 5.0])
+    with pytest.raises(MeasureError, match="too few"):
+        measure.settled_value(time[:8], np.ones(8), [-100.0, -500.0])
+
+
+def blocking_record(shift, poles=(-3000.0, -700.0), amplitudes=(0.4e-3, -0.2e-3), stop=0.5e-3):
+    time = uneven_grid(stop, PERIOD / 400, PERIOD / 200)
+    slow = mode_sum(time, np.asarray(poles, dtype=complex), amplitudes)
+    viout = 1.0 + shift + slow + 0.25 * np.sin(OMEGA * time)
+    return time, viout, np.full_like(time, 1.0)
+
+
+@pytest.mark.parametrize("shift", [22.4e-3, -26.0e-3])
+def test_blocking_settled_shift_through_the_sine(shift):
+    time, viout, vret = blocking_record(shift)
+    poles = np.array([-3000.0, -700.0], dtype=complex)
+    figures = measure.blocking_figures(time, viout, vret, FREQUENCY, poles)
+    assert figures["shift_mv"] == pytest.approx(shift * 1e3, abs=2e-3)
+    assert figures["residual_uv"] < 0.5
+    expected_left = 0.4e-3 * np.exp(-3000 * 0.5e-3) - 0.2e-3 * np.exp(-700 * 0.5e-3)
+    assert figures["remaining_uv"] == pytest.approx(expected_left * 1e6, abs=2.0)
+    assert figures["end_mv"] == pytest.approx(shift * 1e3 + expected_left * 1e3, abs=0.01)
+
+
+def test_blocking_rejects_short_record_and_moving_vret():
+    time, viout, vret = blocking_record(0.02, stop=0.3e-3)
+    with pytest.raises(MeasureError, match="need 0.5 ms"):
+        measure.blocking_figures(time, viout, vret, FREQUENCY, [-3000.0, -700.0])
+    time, viout, vret = blocking_record(0.02)
+    vret[-10:] += 0.01
+    with pytest.raises(MeasureError, match="expected a constant"):
+        measure.blocking_figures(time, viout, vret, FREQUENCY, [-3000.0, -700.0])
 
 
 # Power-down

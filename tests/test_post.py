@@ -11,7 +11,7 @@ import pytest
 
 from fennel import measure
 from fennel.measure import MeasureError
-from fennel.post import main, read_wrdata
+from fennel.post import main, read_ascii_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 500e3
@@ -157,9 +157,54 @@ def write_headroom(directory, order):
     write_wrdata(directory / "headroom.dat", ("time", time), columns)
 
 
-def write_blocking(directory):
-    time = np.linspace(0, 1e-3, 201)
-    write_wrdata(directory / "blocking.dat", ("time", time), {"viout": 1.0 + 2.0 * time})
+def write_blocking(directory, shifts=(22.4e-3, -26.0e-3), slope=0.0):
+    """Both runs of the blocking bench, settled at shifts, with a first-order servo of 0.8 mS at 400 Hz."""
+    time = uneven_grid(0.5e-3, PERIOD / 300, PERIOD / 150)
+    frequency = np.logspace(-1, 4, 51)
+    admittance = 0.8e-3 / (1 + 1j * frequency / 400)
+    for sign, error, shift in (("pos", 20e-6, shifts[0]), ("neg", -20e-6, shifts[1])):
+        viout = 1.0 + shift + 0.25 * np.sin(OMEGA * time) + slope * time
+        columns = {"viout": viout, "vr": np.full_like(time, 1.0), "ierr": np.full_like(time, error),
+                   "rb": np.full_like(time, 1e5), "rl": np.full_like(time, 500.0),
+                   "cb": np.full_like(time, 1e-6)}
+        write_wrdata(directory / f"blocking_{sign}.dat", ("time", time), columns)
+        write_wrdata(directory / f"blocking_{sign}_ys.dat", ("frequency", frequency), {"ys": admittance})
+
+
+SERVO_CASES = ("r100", "r100_bleed", "r500", "r500_bleed", "bleed")
+
+
+def write_ascii_raw(path, names, points):
+    """A real ASCII rawfile as ngspice writes it, one row of values a point."""
+    lines = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_servo(directory, margins=None):
+    """Five electrode cases of one first-order servo and a noise point with servo and driver shares."""
+    frequency = np.logspace(-1, 7, 161)
+    s = 2j * np.pi * frequency
+    servo = 0.8e-3 / (1 + s / (2 * np.pi * 400))
+    write_wrdata(directory / "servo_ys.dat", ("frequency", frequency), {"ys": servo})
+    for case in SERVO_CASES:
+        bleed = 1e5 if case.endswith("bleed") else np.inf
+        electrode = {"r100": 100.0, "r500": 500.0}.get(case.split("_")[0])
+        load = 1 / bleed + (0 if electrode is None else 1 / (electrode + 1 / (s * 1e-6)))
+        ratio = servo / load
+        gate = 1 / (1 + ratio)
+        write_wrdata(directory / f"servo_{case}.dat", ("frequency", frequency), {"vx": gate - 1, "vs": gate})
+    names = ["frequency", "onoise_spectrum", "onoise_n.xservo.xj1.nsg13_hv_pmos",
+             "onoise_n.xservo.xj1.nsg13_hv_pmos_idid", "onoise_n.xdda.xk1.nsg13_hv_nmos",
+             "onoise_n.xrf.xrf.nr1", "onoise_n.xrf.xrf.nr1_body thermal noise", "onoise_rsp"]
+    values = [500e3, np.sqrt(3e-12 ** 2 + 48e-12 ** 2 + 14e-12 ** 2 + 4e-12 ** 2),
+              3e-12, 3e-12, 48e-12, 14e-12, 14e-12, 4e-12]
+    write_ascii_raw(directory / "servo_noise.raw", names, [values])
 
 
 def write_pdoff(directory):
@@ -184,6 +229,7 @@ WRITERS = {
     "loop": write_loop,
     "headroom": lambda directory: write_headroom(directory, ("m_tail", "m_sink")),
     "blocking": write_blocking,
+    "servo": write_servo,
     "pdoff": write_pdoff,
     "pdleak": write_pdleak,
 }
@@ -195,7 +241,12 @@ NAMES = {
     "zout": ["zout_kohm", "zout_phase_deg"],
     "loop": ["pm_deg", "crossover_mhz", "gain_margin_db", "t_lf_db"],
     "headroom": ["headroom_mv"],
-    "blocking": ["drift_mv", "drift_mv_per_ms"],
+    "blocking": [f"{name}_{sign}_{unit}" for sign in ("pos", "neg")
+                 for name, unit in (("shift", "mv"), ("residual", "uv"), ("remaining", "uv"), ("end", "mv"))]
+    + ["g0_full_ms"],
+    "servo": ["ys_fit_dev_pct"]
+    + [f"{name}_{case}_{unit}" for case in SERVO_CASES for name, unit in (("pm", "deg"), ("fc", "hz"))]
+    + ["pm_deg", "noise_total_pa", "noise_servo_pa", "noise_driver_pa", "noise_ratio"],
     "pdoff": ["ioff_ua", "viref_run_v", "viref_pd_v", "viref_entry_mv"],
     "pdleak": ["ileak_ua", "zoff_kohm"],
 }
@@ -232,22 +283,81 @@ def test_drive_values(tmp_path, post):
     assert "note: pd falls at 2.0" in run.stdout
 
 
-def test_idle_zout_blocking_pdoff_values(tmp_path, post):
-    for bench in ("idle", "zout", "blocking", "pdoff", "pdleak"):
+def test_idle_zout_pdoff_values(tmp_path, post):
+    for bench in ("idle", "zout", "pdoff", "pdleak"):
         WRITERS[bench](tmp_path)
     figures = {}
-    for bench in ("idle", "zout", "blocking", "pdoff", "pdleak"):
+    for bench in ("idle", "zout", "pdoff", "pdleak"):
         figures.update(post(bench, tmp_path)[1])
     expected = rc_impedance(500e3)
     assert figures["idc_ua"] == pytest.approx(-7.0, rel=1e-6)
     assert figures["idd_ma"] == pytest.approx(2.5, rel=1e-6)
     assert figures["zout_kohm"] == pytest.approx(abs(expected) / 1e3, rel=1e-3)
     assert figures["zout_phase_deg"] == pytest.approx(np.degrees(np.angle(expected)), abs=0.1)
-    assert figures["drift_mv"] == pytest.approx(2.0, rel=1e-6)
-    assert figures["drift_mv_per_ms"] == pytest.approx(2.0, rel=1e-6)
     assert figures["ioff_ua"] == pytest.approx(2.0, rel=1e-6)
     assert figures["ileak_ua"] == pytest.approx(5e-9 * 3.3 * 1e6, rel=1e-6)
     assert figures["zoff_kohm"] == pytest.approx(figures["zout_kohm"], rel=1e-9)
+
+
+def test_blocking_values(tmp_path, post):
+    write_blocking(tmp_path)
+    run, figures = post("blocking", tmp_path)
+    assert figures["shift_pos_mv"] == pytest.approx(22.4, abs=0.01)
+    assert figures["shift_neg_mv"] == pytest.approx(-26.0, abs=0.01)
+    assert abs(figures["remaining_pos_uv"]) < 1.0
+    assert figures["end_neg_mv"] == pytest.approx(-26.0, abs=0.01)
+    assert figures["g0_full_ms"] == pytest.approx(40e-6 / 48.4e-3 * 1e3 - 0.01, rel=1e-3)
+    assert any(line.startswith("note: pos: servo 0.8 mS to 400 Hz") for line in run.stdout.splitlines())
+
+
+def test_blocking_with_shifts_in_the_wrong_order_fails(tmp_path, post):
+    write_blocking(tmp_path, shifts=(-26.0e-3, 22.4e-3))
+    assert_fails(*post("blocking", tmp_path), "does not hold iout")
+
+
+def test_blocking_with_a_missing_admittance_file_fails(tmp_path, post):
+    write_blocking(tmp_path)
+    (tmp_path / "blocking_neg_ys.dat").unlink()
+    assert_fails(*post("blocking", tmp_path), "blocking_neg_ys.dat")
+
+
+def test_servo_values(tmp_path, post):
+    write_servo(tmp_path)
+    run, figures = post("servo", tmp_path)
+    frequency = np.logspace(-1, 7, 161)
+    bleed_alone = measure.servo_loop_figures(
+        frequency, *(lambda gate: (gate - 1, gate))(1 / (1 + 80 / (1 + 1j * frequency / 400))))
+    assert figures["pm_bleed_deg"] == pytest.approx(bleed_alone["pm_deg"], abs=1e-3)
+    assert figures["fc_bleed_hz"] == pytest.approx(400 * np.sqrt(80 ** 2 - 1), rel=1e-3)
+    cases = {case: figures[f"pm_{case}_deg"] for case in SERVO_CASES}
+    assert figures["pm_deg"] == min(cases.values())
+    assert f"note: least servo phase margin on electrode case {min(cases, key=cases.get)}" in run.stdout
+    assert figures["noise_servo_pa"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["noise_driver_pa"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["noise_ratio"] == pytest.approx(0.06, rel=1e-6)
+    assert figures["ys_fit_dev_pct"] < 1e-6
+    assert "note: first-order fit: 0.8 mS to 400 Hz" in run.stdout
+
+
+def test_servo_with_a_second_pole_fails(tmp_path, post):
+    write_servo(tmp_path)
+    frequency = np.logspace(-1, 7, 161)
+    write_wrdata(tmp_path / "servo_ys.dat", ("frequency", frequency),
+                 {"ys": 0.8e-3 / (1 + 1j * frequency / 400) ** 2})
+    assert_fails(*post("servo", tmp_path), "first-order fit deviates")
+
+
+def test_servo_noise_at_the_wrong_frequency_fails(tmp_path, post):
+    write_servo(tmp_path)
+    path = tmp_path / "servo_noise.raw"
+    path.write_text(path.read_text().replace(" 0\t5.000000000000000e+05", " 0\t4.000000000000000e+05"))
+    assert_fails(*post("servo", tmp_path), "one point at 500000 Hz")
+
+
+def test_servo_with_a_missing_case_fails(tmp_path, post):
+    write_servo(tmp_path)
+    (tmp_path / "servo_r500.dat").unlink()
+    assert_fails(*post("servo", tmp_path), "servo_r500.dat")
 
 
 def test_loop_values(tmp_path, post):
@@ -326,9 +436,9 @@ def test_truncated_row_fails(tmp_path, post):
 
 @pytest.mark.parametrize("text", ["nan", "-nan", "inf"])
 def test_nan_fails(text, tmp_path):
-    write_blocking(tmp_path)
-    replace_line(tmp_path / "blocking.dat", 7, lambda line: line.split()[0] + " " + text)
-    assert_fails(*command("blocking", tmp_path), "not a finite number")
+    write_idle(tmp_path)
+    replace_line(tmp_path / "idle.dat", 7, lambda line: line.split()[0] + " " + text + " " + line.split()[2])
+    assert_fails(*command("idle", tmp_path), "not a finite number")
 
 
 def test_header_of_numbers_fails(tmp_path, post):
@@ -403,3 +513,33 @@ def test_reader_rejects_empty_file(tmp_path):
     path.write_text("\n")
     with pytest.raises(MeasureError, match="empty"):
         read_wrdata(path)
+
+
+def test_raw_reader_keeps_names_with_spaces(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_ascii_raw(path, ["frequency", "onoise_spectrum", "onoise_n.x1.nr1_body thermal noise"],
+                    [[1e5, 2e-12, 1e-12], [2e5, 3e-12, 1.5e-12]])
+    vectors = read_ascii_raw(path)
+    assert list(vectors) == ["frequency", "onoise_spectrum", "onoise_n.x1.nr1_body thermal noise"]
+    np.testing.assert_allclose(vectors["onoise_n.x1.nr1_body thermal noise"], [1e-12, 1.5e-12])
+    np.testing.assert_allclose(vectors["frequency"], [1e5, 2e5])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("No. Points: 2", "No. Points: 3"), "numbers, expected"),
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "expected real"),
+    (lambda text: text.replace("Values:", "Valuez:"), "no Values: line"),
+    (lambda text: text.replace("\t2.000000000000000e-12", "\t2.0000x0000000000e-12"), "could not convert"),
+    (lambda text: text.replace("No. Variables: 3\n", ""), "no variable or point count"),
+])
+def test_raw_reader_rejects_garbled_file(change, message, tmp_path):
+    path = tmp_path / "noise.raw"
+    write_ascii_raw(path, ["frequency", "onoise_spectrum", "onoise_rsp"], [[1e5, 2e-12, 1e-12], [2e5, 3e-12, 1.5e-12]])
+    path.write_text(change(path.read_text()))
+    with pytest.raises(MeasureError, match=message):
+        read_ascii_raw(path)
+
+
+def test_raw_reader_rejects_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="missing file"):
+        read_ascii_raw(tmp_path / "noise.raw")

@@ -9,6 +9,7 @@ fennel-drive is a wideband current driver for one electrode of a wearable electr
       ┌─► sense pair ──┘                                            │        │
       │                                                             │        │
       └─────────────── out and iout, the two ends of Rf ◄───────────┴────────┘
+ fennel_servo: V(iout) - vret, low-pass near 400 Hz ─► current into the folding nodes fa, fb
  iref, pd ─► fennel_bias ─► bias lines and power-down to every block
 ```
 
@@ -18,34 +19,44 @@ fennel-drive is a wideband current driver for one electrode of a wearable electr
 | fennel_dda | cells/fennel_dda.spice | degenerated PMOS input and sense pairs with split tails, folded cascode, cascoded mirror |
 | fennel_out | cells/fennel_out.spice | output devices, floating class-AB control with translinear references, Miller capacitors, power-down clamps |
 | fennel_rf | cells/fennel_rf.spice | Rf, one rppd resistor between out and iout |
-| fennel_drive | cells/fennel_drive.spice | top level, connects the four blocks (ports vdd vss inp inn iout iref pd) |
+| fennel_servo | cells/fennel_servo.spice | electrode DC servo: degenerated sense pair on iout and vret, first-order low-pass on a 30 pF cap_cmim, degenerated injection pair into the folding nodes |
+| fennel_drive | cells/fennel_drive.spice | top level, connects the five blocks (ports vdd vss inp inn iout vret iref pd) |
 
 ## Results
 
-Every figure below comes from the schematic (transistors in ngspice, junction areas from the kit's models and estimated wire loads), from one `signoff run signoff/fennel_drive.toml` of this version, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -20 C, bcs passives). Nothing is drawn or extracted yet.
+Every figure below comes from the schematic (transistors in ngspice, junction areas from the kit's models and estimated wire loads), from one `signoff run signoff/fennel_drive.toml` of this version, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). Nothing is drawn or extracted yet.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.030% | tt | met |
-| Output current against Vin/Rf after wake-up | within ±2% | -0.070% | ss_hot | met |
-| Wake-up from pd falling | at most 5 us | 2.85 us | all | met |
-| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.077% | ss_cold | met |
-| Output impedance at 500 kHz | at least 100 kohm | 113.9 kohm | ss_hot | met |
-| Output impedance at 500 kHz, stretch | at least 300 kohm | 113.9 kohm | ss_hot | missed (stretch) |
-| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -57.8 dBc | ss_hot | met |
-| THD, stretch | at most -60 dBc | -57.8 dBc | ss_hot | missed (stretch) |
-| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 68.5 deg | ff_cold, 100 ohm | met |
-| Output DC current, 30 mismatch samples | within ±20 uA | 12.2 uA | tt | met |
-| Quiescent supply current | at most 3 mA | 1.26 mA | tt | met |
+| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.011% | tt | met |
+| Output current against Vin/Rf after wake-up | within ±2% | -0.103% | ff_hot | met |
+| Wake-up from pd falling | at most 5 us | 2.85 us | tt | met |
+| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.082% | ff_hot | met |
+| Output impedance at 500 kHz | at least 100 kohm | 119.7 kohm | ff_hot | met |
+| Output impedance at 500 kHz, stretch | at least 300 kohm | 119.7 kohm | ff_hot | missed (stretch) |
+| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -55.9 dBc | ff_hot | met |
+| THD, stretch | at most -60 dBc | -55.9 dBc | ff_hot | missed (stretch) |
+| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 67.4 deg | ff_cold, 100 ohm | met |
+| Output DC current, 30 mismatch samples | within ±20 uA | -9.2 uA | tt | met |
+| Quiescent supply current | at most 3 mA | 1.30 mA | tt | met |
 | Model Gm against transistors | within ±0.5% | | | not built |
-| Saturation margin of tails, sinks and MN | at least 50 mV | 90 mV | ff_cold | met |
-| iout current 1 us after pd rises at full drive | at most 1 uA | 0.27 nA | ss_hot | met |
-| iout leakage in power-down, 0 V to vdd | at most 1 uA | 0.71 nA | ff_cold | met |
-| iout impedance at 500 kHz in power-down | at least 100 kohm | 224 kohm | ss_hot | met |
-| V(iout) shift behind 1 uF and 100 kohm, +20 uA | at most 50 mV | +2.59 V | ff_cold | missed, open |
-| V(iout) shift behind 1 uF and 100 kohm, -20 uA | at least -50 mV | -1.01 V | ss_hot | missed, open |
+| Saturation margin of tails, sinks and MN | at least 50 mV | 97 mV | ff_cold | met |
+| iout current 1 us after pd rises at full drive | at most 1 uA | 4.9 nA | ss_hot | met |
+| iout leakage in power-down, 0 V to vdd | at most 1 uA | 3.7 nA | ff_hot | met |
+| iout impedance at 500 kHz in power-down | at least 100 kohm | 209 kohm | ff_hot | met |
+| V(iout) shift behind 1 uF and 100 kohm at full drive, +20 uA | at most 50 mV | +25.3 mV | ss_hot | met |
+| V(iout) shift behind 1 uF and 100 kohm at full drive, -20 uA | at least -50 mV | -27.3 mV | ff_hot | met |
+| The same, +20 uA, 30 mismatch samples | at most 50 mV | +38.7 mV | tt | met |
+| The same, -20 uA, 30 mismatch samples | at least -50 mV | -37.6 mV | tt | met |
+| Servo loop phase margin, 1 uF with 100 or 500 ohm, with and without 100 kohm bleed, and the bleed alone | at least 45 deg | 69.2 deg | ff_cold, bleed alone | met |
+| Servo transadmittance G0 at full drive | 0.5 to 1 mS | 0.955 mS | ff_cold | met |
+| Real part of the servo transadmittance at 500 kHz | at most 0.2 uS | -0.138 uS | ss_cold | met |
+| Servo output noise at 500 kHz over the driver's own | at most 0.1 | 0.063 | ss_hot | met |
+| Servo supply current | at most 50 uA | 17.5 uA | ff_cold | met |
+| Servo injection with iout at vret + 1.2 V | at most -4 uA | -6.44 uA | ss_hot | met |
+| Servo injection with iout at vret - 0.7 V | at least 4 uA | 6.41 uA | ff_hot | met |
 
-The last four rows are the project's own, and the others are the specification's. Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints.
+The rows from the saturation margin down are the project's own, and the others are the specification's. Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Setting up
 
@@ -63,7 +74,9 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
 ## Using the IP
 
-The loop holds only the AC current. At DC the voltage across Rf equals the DDA's offset, so the electrode needs a DC path to its return voltage. A series blocking capacitor alone leaves the output DC undefined, and the offset current then drives iout to a rail, where the loop can latch. The blocking bench shows this, and its rows stay open until an electrode DC servo is added.
+The main loop holds only the AC current. The electrode DC servo (fennel_servo) compares V(iout) with vret and, below a few hundred hertz, steers the output current through the folding nodes, so an electrode behind a series blocking capacitor settles within a few tens of millivolts of vret. It acts as a transadmittance G0/(1 + jf/fp) from V(iout) - V(vret) to the output current, with G0 of 0.76 to 0.96 mS and fp of 340 to 540 Hz over the corners. It injects up to ±6.4 uA at the folding nodes, about ±50 uA at iout at tt. With a load returned straight to vret, the servo lowers the DC transconductance by 1/(1 + G0 Rload), and below about 10 kHz it sets the output impedance. At 500 kHz its admittance is below 1 uS and mostly imaginary.
+
+Connect vret to the electrode's return. Only the servo's sense gate loads it.
 
 Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The benches compare Gm with an Rf taken from a second fennel_rf at the same corner.
 
