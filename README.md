@@ -74,7 +74,7 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
 ## Using the IP
 
-The main loop holds only the AC current. The electrode DC servo (fennel_servo) compares V(iout) with vret and, below a few hundred hertz, steers the output current through the folding nodes, so an electrode behind a series blocking capacitor settles within a few tens of millivolts of vret. It acts as a transadmittance G0/(1 + jf/fp) from V(iout) - V(vret) to the output current, with G0 of 0.76 to 0.96 mS and fp of 340 to 540 Hz over the corners. It injects up to ±6.4 uA at the folding nodes, about ±50 uA at iout at tt. With a load returned straight to vret, the servo lowers the DC transconductance by 1/(1 + G0 Rload), and below about 10 kHz it sets the output impedance. At 500 kHz its admittance is at most about 1 uS and mostly imaginary.
+The main loop holds only the AC current. The electrode DC servo (fennel_servo) compares V(iout) with vret and, below a few hundred hertz, steers the output current through the folding nodes, so an electrode behind a series blocking capacitor settles within a few tens of millivolts of vret. It acts as a transadmittance G0/(1 + jf/fp) from V(iout) - V(vret) to the output current, with G0 of 0.76 to 0.96 mS and fp of 340 to 540 Hz over the corners. It injects at least ±6.4 uA at the folding nodes, about ±50 uA at iout at tt. With a load returned straight to vret, the servo lowers the DC transconductance by 1/(1 + G0 Rload), and below about 10 kHz it sets the output impedance. At 500 kHz its admittance is at most about 1 uS and mostly imaginary.
 
 Connect vret to the electrode's return. Only the servo's sense gate loads it.
 
