@@ -75,3 +75,48 @@ Nodes left to leakage in power-down
 -----------------------------------
 
 With pd high, the mirror gate ma and the translinear diode nodes rn and rp were held only by leakage, because both cascodes and both references were off. Small switches now pull ma and rn to ground and rp to vdd while pd is asserted.
+
+Servo leak divider offset
+-------------------------
+
+The two 30 nA outputs of the servo's leak divider first sat at very different drain voltages (2.6 V and 0.59 V), and their unequal output conductance gave about 1.6 mV of offset at the sense input. The sourcing half of the leak now steals current from the sense diode, so both divider outputs sit near the slow node and no PMOS mirror is needed.
+
+Servo slow node out of range
+----------------------------
+
+At ff_hot with -20 uA of added error the slow node fell to 0.28 V, below the saturation of the sense mirror's output stack, and the incremental G0 dropped to 0.29 mS. The null reference is now lifted by an rppd resistor, so the slow node sits in the middle of its range.
+
+Servo range short in one mismatch sample
+----------------------------------------
+
+Mismatch sample 22 needs about 33 uA of correction at iout. With the first injection pair the slow node reached the top of its range and the settled shift was 67 mV. The injection tail is now 12 uA with 2 x 40 kohm, the leak division 32 and the sense tail 0.8 uA with 2 x 1 Mohm. The range is about +-6.4 uA at the folding nodes (about +-50 uA at iout), and that sample settles at 38.7 mV.
+
+Operating points behind the blocking capacitor
+----------------------------------------------
+
+With iout held only by the 100 kohm bleed, Newton did not converge, and ngspice's transient fallback then started the full-drive run from an unsettled state (13.9 mV at the end of the run where the settled value is 24.7 mV, ss_cold). A 1 GH choke, an ngspice switch (open in AC), a nodeset on the slow node, rshunt and itl1 did not help. The blocking bench now holds iout through a 1 kH choke from a DC feed, finds the feed voltage that draws no current with a DC sweep from vret, and sets abstol = 1e-10 in the blocking and servo decks. No bench has needed the fallback since.
+
+Blocking shift from a second-order fit
+--------------------------------------
+
+A second-order rational fit of Z(iout) returned a right-half-plane pole at ss_hot and ff_hot, so the extrapolated shift was wrong. The bench now fits Ys to first order (within 0.5%) and takes the two slow modes' poles in closed form from that fit and the bench's Cb, Rl and Rb. At ss_hot and +20 uA the fit of 0.5 ms reads 25.254 mV, and a 4 ms run of the same case fitted the same way gives 25.2525 mV.
+
+Servo admittance at 500 kHz
+---------------------------
+
+The real part of Ys at 500 kHz is negative (-0.14 to -0.24 uS over the corners), because the sense mirror's pole near 1 MHz adds phase beyond the servo's own pole. A negative conductance at iout raises |Zout| slightly, and the zout row, measured with the servo in the circuit, holds at every corner. The row on Re Ys keeps the plan's bound of at most 0.2 uS, and its figure is listed as signed (as_printed), so a negative value is judged as it is.
+
+Layout: well and metal rules
+----------------------------
+
+The first DDA layout had three DRC faults. The n-well enclosed the well taps by only 0.5 um inside thick oxide, where 0.62 um is needed (NW.e1), so the margin is now 0.7 um. Metal1 notches of 0.01 um appeared where the routing met the taps' own Metal1, whose end offsets differ between ntap1 and ptap1 (M1.b), so Metal1 is now drawn over each tap's full length. Two stubs of one net from rows on either side put their Via1 0.2 um apart (V1.b), so close stubs are refused by the script and stubs at the same x share one via.
+
+Layout: wire loads and the extracted DDA
+----------------------------------------
+
+LVS counted the DDA schematic's estimated wire loads as ideal elements, so they were deleted once the block was drawn. Magic extracts every finger as a device of its own. With about 150 of them, ngspice found the closed loop's operating point only by its transient fallback (gm, loop and pdoff at several corners), and the headroom bench lost its probes to the renamed devices. layout/fingers.py now merges each device's fingers back into one instance with the schematic's name, and both configurations simulate that netlist. At ss_cold it finds the operating point that the fallback reached, within 1e-8 V. The circuit fault rdeg_mismatch was no longer caught once the DDA was simulated from its layout, because the patch changed only the schematic. The layout now draws each resistor at its netlist size, and the fault rebuilds the layout and the netlist.
+
+Layout: iout capacitance bench
+------------------------------
+
+The first iout_cap bench held only out, and with the DDA's outputs free gn swung widely and moved fb by about 1 V, which changed XS2's gate-to-drain capacitance. The bench read 49.4 fF extracted. It now holds gp and gn at 500 kHz too, and reads 47.3 fF (extracted, tt) and 60.6 fF (schematic). The schematic reads higher because the extracted transistors carry pre_layout = 0, which removes the model's gate fringe and part of its overlap capacitance. Whether Magic extracts that fringe was not checked.
