@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(foreach d,nmos pmos,$(foreach c,tt ss_cold ss_hot ff_cold,design/tables/sg13_hv_$(d)_$(c).csv))
 
-.PHONY: all tables sizes sim test unit signoff plots clean
+.PHONY: all tables sizes sim test unit signoff plots recovery crossings clean
 
 all: tables sizes
 
@@ -34,6 +35,15 @@ signoff:
 	exit $$status
 
 test: unit signoff
+
+# outside CI: wake behind a charged 1 uF, each case bounded at 30 ms of simulated time
+recovery:
+	$(SIGNOFF) sim design/recovery.toml recovery --corner tt,ss_cold --at vstart=0.3,2.0,2.2,2.5 -j $(JOBS)
+
+# outside CI: the shortest bench of each block at the crossings beyond the locked corners
+CROSSING_BENCHES := drive gm loop idle zout headroom
+crossings:
+	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner ss_bcs,ff_cold_wcs,tt_low_cold --samples 0 -j $(JOBS)
 
 plots: tables
 	$(PYTHON) doc/plots.py

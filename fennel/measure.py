@@ -107,10 +107,11 @@ def edge_time(time, control, direction, name="pd"):
     # take the one edge, with no opposite edge after it
     edges = crossings(time, control, level, direction)
     opposite = crossings(time, control, level, "fall" if direction == "rise" else "rise")
+    word = {"rise": "rising", "fall": "falling"}[direction]
     if edges.size != 1:
-        raise MeasureError(f"{name}: expected one {direction}ing edge through {level:.4g} V, found {edges.size}")
+        raise MeasureError(f"{name}: expected one {word} edge through {level:.4g} V, found {edges.size}")
     if np.any(opposite > edges[0]):
-        raise MeasureError(f"{name}: returns after its {direction}ing edge at {edges[0]:.9g} s")
+        raise MeasureError(f"{name}: returns after its {word} edge at {edges[0]:.9g} s")
     return float(edges[0])
 
 
@@ -149,33 +150,50 @@ def harmonic_phasors(time, values, frequency, start, periods, orders, points_per
     return 2.0 / count * np.sum(kernel * samples, axis=1)
 
 
-def sliding_amplitude(time, values, frequency, start, steps_per_period=40, points_per_period=400,
-                      what="sliding amplitude"):
-    """Fundamental amplitude over one-period windows that start at start and step by a fraction of a period.
+def periodic_fit(time, values, frequency, start, periods, orders=5, what="fit"):
+    """DC level and peak phasors of harmonics 1 to orders over whole periods from start."""
+    dc = window_mean(time, values, start, start + periods / frequency, what)
+    phasors = harmonic_phasors(time, values, frequency, start, periods, np.arange(1, orders + 1), what=what)
+    return dc, phasors
 
-    Returns the window end times and the amplitudes.
+
+def fitted_waveform(time, dc, phasors, frequency):
+    """Periodic waveform of a DC level and harmonic phasors, at absolute times."""
+    time = np.asarray(time, dtype=float)
+    orders = np.arange(1, len(phasors) + 1)
+    rotation = np.exp(2j * np.pi * frequency * np.outer(time, orders))
+    return dc + np.real(rotation @ np.asarray(phasors))
+
+
+def settling_time(time, values, frequency, begin, start, periods, band, orders=5, what="settling"):
+    """Last time after begin where a trace leaves its steady-state waveform by more than band.
+
+    The steady state is fitted over whole periods from start (DC and harmonics, phase included),
+    and the time is interpolated between the samples either side of the last exit from the band.
+    Returns that time, the DC level and the phasors of the fit.
     """
     time, values = clean_trace(time, values, name=what)
-    period = 1.0 / frequency
-    if points_per_period % steps_per_period:
-        raise MeasureError(f"{what}: {points_per_period} points per period is not a multiple of the step")
-    slack = edge_tolerance(time)
-    windows = int(np.floor((time[-1] + slack - start - period) / period * steps_per_period)) + 1
-    if windows < 1:
-        raise MeasureError(f"{what}: less than one period of record after {start:.9g} s")
-    stop = start + period * (1 + (windows - 1) / steps_per_period)
-    check_window(time, start, stop, what)
-    check_step(time, start, stop, period * COARSEST_STEP, what)
+    if not band > 0:
+        raise MeasureError(f"{what}: band must be positive, got {band}")
+    if not begin < start:
+        raise MeasureError(f"{what}: the fit window at {start:.9g} s must start after {begin:.9g} s")
+    dc, phasors = periodic_fit(time, values, frequency, start, periods, orders, what)
 
-    # sum one period of the DFT kernel by running totals
-    count = int(round((stop - start) / period * points_per_period))
-    grid, samples = resample(time, values, start, stop, count)
-    products = samples * np.exp(-2j * np.pi * frequency * grid)
-    totals = np.concatenate(([0], np.cumsum(products)))
-    first = np.arange(windows) * (points_per_period // steps_per_period)
-    phasors = 2.0 / points_per_period * (totals[first + points_per_period] - totals[first])
-    ends = start + period * (1 + np.arange(windows) / steps_per_period)
-    return ends, np.abs(phasors)
+    # find the last sample outside the band
+    error = np.abs(values - fitted_waveform(time, dc, phasors, frequency))
+    outside = np.flatnonzero((error > band) & (time >= begin))
+    if outside.size == 0:
+        raise MeasureError(f"{what}: within the band from {begin:.9g} s on, so no settling was seen")
+    last = outside[-1]
+    if last + 1 >= time.size or time[last + 1] > start:
+        raise MeasureError(
+            f"{what}: outside the band until {time[last] * 1e6:.4g} us, not settled before the fit window "
+            f"at {start * 1e6:.4g} us")
+
+    # interpolate the exit between samples
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    settle = time[last] + fraction * (time[last + 1] - time[last])
+    return float(settle), dc, phasors
 
 
 def principal_degrees(angle_radians):
@@ -240,13 +258,14 @@ def gm_figures(time, vin, iout, rf, frequency=500e3, periods=8, record_periods=2
 
 
 def drive_figures(time, vin, iout, rf, pd, viref, frequency=500e3, window=(10e-6, 18e-6), tolerance=0.02,
-                  steps_per_period=40, average=1e-6):
+                  orders=5, average=1e-6):
     """Function error and wake-up time after pd falls, and the reference step.
 
-    Returns the figures and the pd fall time in s.
+    The wake-up time ends where iout last leaves its final waveform, fitted over the window,
+    by more than tolerance times its fundamental amplitude. Returns the figures and the pd fall
+    time in s.
     """
     time, vin, iout, rf, pd, viref = clean_trace(time, vin, iout, rf, pd, viref, name="drive")
-    period = 1.0 / frequency
     wake = edge_time(time, pd, "fall")
 
     # measure the final amplitude over whole periods
@@ -264,16 +283,9 @@ def drive_figures(time, vin, iout, rf, pd, viref, frequency=500e3, window=(10e-6
     if final == 0 or abs(voltage) == 0:
         raise MeasureError("drive: fundamental of vin or iout is zero")
 
-    # find the last window outside the band
-    ends, amplitude = sliding_amplitude(time, iout, frequency, wake, steps_per_period, what="drive wake")
-    outside = np.flatnonzero(np.abs(amplitude - final) > tolerance * final)
-    if outside.size == 0:
-        raise MeasureError("drive: iout is within the band from the first window after pd falls, so no wake-up was seen")
-    settle = ends[outside[-1]]
-    if settle >= start:
-        raise MeasureError(
-            f"drive: iout amplitude is outside {tolerance:.0%} of final until {settle * 1e6:.4g} us, "
-            f"not settled before {start * 1e6:.4g} us")
+    # find where iout last leaves its final waveform
+    settle, _, _ = settling_time(time, iout, frequency, wake, start, periods, tolerance * final, orders,
+                                 "drive wake")
 
     # average the reference either side of the edge
     off = window_mean(time, viref, wake - average, wake, "drive viref before pd falls")
@@ -287,6 +299,170 @@ def drive_figures(time, vin, iout, rf, pd, viref, frequency=500e3, window=(10e-6
         "viref_step_mv": (on - off) * 1e3,
     }
     return require_finite(figures, "drive"), wake
+
+
+def compliance_level(time, vin, iout, rf, frequency=500e3, periods=4, settle=4e-6):
+    """Excess over the command and Gm error at one vret level, over the last whole periods.
+
+    The excess is the largest of the positive peak, the negative peak's magnitude and the
+    fundamental, over the command amplitude Vin/Rf, less one.
+    """
+    time, vin, iout, rf = clean_trace(time, vin, iout, rf, name="compliance")
+    start = time[-1] - periods / frequency
+    if start < time[0] + settle - edge_tolerance(time):
+        raise MeasureError(
+            f"compliance: record is {(time[-1] - time[0]) * 1e6:.4g} us, need {settle * 1e6:.4g} us "
+            f"of settling and {periods} periods")
+
+    # take fundamentals, Rf and peaks
+    current = harmonic_phasors(time, iout, frequency, start, periods, [1], what="compliance iout")[0]
+    voltage = harmonic_phasors(time, vin, frequency, start, periods, [1], what="compliance vin")[0]
+    if abs(voltage) == 0:
+        raise MeasureError("compliance: fundamental of vin is zero")
+    resistance = constant_value(window_samples(time, rf, start, time[-1]), "compliance rf")
+    command = abs(voltage) / resistance
+    samples = window_samples(time, iout, start, time[-1])
+
+    largest = max(samples.max(), -samples.min(), abs(current))
+    figures = {
+        "excess_pct": (largest / command - 1) * 100,
+        "gm_error_pct": (abs(current) / command - 1) * 100,
+        "positive_pct": (samples.max() / command - 1) * 100,
+        "negative_pct": (-samples.min() / command - 1) * 100,
+    }
+    return require_finite(figures, "compliance")
+
+
+def compliance_figures(levels, nominal=1.0, gm_tolerance=1.0):
+    """Worst excess over the vret levels, and the span of levels around nominal where |Gm error| holds.
+
+    levels maps each vret in V to the figures of compliance_level. Returns the figures, the level
+    of the worst excess, and the span's lowest and highest vret (None when Gm misses at nominal).
+    """
+    if not levels:
+        raise MeasureError("compliance: no vret levels")
+    voltages = sorted(levels)
+    if not any(abs(voltage - nominal) < 1e-6 for voltage in voltages):
+        raise MeasureError(f"compliance: no level at the nominal vret of {nominal:g} V")
+
+    # pick the worst excess
+    worst = max(voltages, key=lambda voltage: levels[voltage]["excess_pct"])
+
+    # widen the span from nominal while Gm holds
+    index = next(i for i, voltage in enumerate(voltages) if abs(voltage - nominal) < 1e-6)
+    holds = [abs(levels[voltage]["gm_error_pct"]) <= gm_tolerance for voltage in voltages]
+    span = None
+    if holds[index]:
+        low = high = index
+        while low > 0 and holds[low - 1]:
+            low -= 1
+        while high < len(voltages) - 1 and holds[high + 1]:
+            high += 1
+        span = (voltages[low], voltages[high])
+
+    figures = {"excess_pct": levels[worst]["excess_pct"]}
+    if span is not None:
+        figures["span_low_v"], figures["span_high_v"] = span
+    for voltage in voltages:
+        suffix = f"{round(voltage * 1000):d}mv"
+        figures[f"excess_pct_{suffix}"] = levels[voltage]["excess_pct"]
+        figures[f"gm_error_pct_{suffix}"] = levels[voltage]["gm_error_pct"]
+    return require_finite(figures, "compliance"), worst, span
+
+
+def leadoff_figures(time, vin, iout, rf, link, frequency=500e3, window=(36e-6, 44e-6), tolerance=0.02,
+                    orders=5):
+    """Recovery of iout after the electrode is reconnected.
+
+    The recovery ends where iout last leaves its final waveform, fitted over the window, by more
+    than tolerance times the command Vin/Rf; the final amplitude must itself be within tolerance
+    of the command. Returns the figures and the reconnection time in s.
+    """
+    time, vin, iout, rf, link = clean_trace(time, vin, iout, rf, link, name="leadoff")
+    reconnect = edge_time(time, link, "rise", name="leadoff link")
+
+    # measure the command and the final amplitude over whole periods
+    start, stop = window
+    periods = int(np.floor((stop - start) * frequency + 1e-6))
+    if periods < 1:
+        raise MeasureError(f"leadoff: window {start:.9g} s to {stop:.9g} s holds no whole period")
+    check_window(time, start, stop, "leadoff window")
+    voltage = harmonic_phasors(time, vin, frequency, start, periods, [1], what="leadoff vin")[0]
+    if abs(voltage) == 0:
+        raise MeasureError("leadoff: fundamental of vin is zero")
+    command = abs(voltage) / constant_value(window_samples(time, rf, start, stop), "leadoff rf")
+    _, current = periodic_fit(time, iout, frequency, start, periods, orders, "leadoff iout")
+    error = abs(current[0]) / command - 1
+    if abs(error) > tolerance:
+        raise MeasureError(
+            f"leadoff: the current does not return within {tolerance:.0%} of the command, "
+            f"its final amplitude is {error * 100:+.2f}% off")
+
+    # find where iout last leaves its final waveform
+    settle, _, _ = settling_time(time, iout, frequency, reconnect, start, periods, tolerance * command, orders,
+                                 "leadoff iout")
+    figures = {
+        "recovery_us": (settle - reconnect) * 1e6,
+        "final_error_pct": error * 100,
+    }
+    return require_finite(figures, "leadoff"), reconnect
+
+
+def period_statistics(time, values, frequency, start, periods, points_per_period=128):
+    """Mean and fundamental amplitude of each whole period from start."""
+    stop = start + periods / frequency
+    _, samples = resample(time, values, start, stop, periods * points_per_period)
+    samples = samples.reshape(periods, points_per_period)
+    kernel = np.exp(-2j * np.pi * np.arange(points_per_period) / points_per_period)
+    return samples.mean(axis=1), 2.0 / points_per_period * np.abs(samples @ kernel)
+
+
+def recovery_figures(time, vin, iout, rf, pd, viout, vret, frequency=500e3, current_tolerance=0.02,
+                     voltage_tolerance=0.05, reference_periods=4):
+    """Time from pd falling until the current is within tolerance of the command and V(iout) near vret.
+
+    Each whole period after pd falls is judged by its fundamental amplitude against Vin/Rf and
+    by its mean of V(iout) - vret. Returns the figures, the pd fall time in s and whether the
+    last period met both bands.
+    """
+    time, vin, iout, rf, pd, viout, vret = clean_trace(time, vin, iout, rf, pd, viout, vret, name="recovery")
+    wake = edge_time(time, pd, "fall")
+    period = 1.0 / frequency
+    periods = int(np.floor((time[-1] + edge_tolerance(time) - wake) / period))
+    if periods < reference_periods:
+        raise MeasureError(f"recovery: {periods} whole periods after pd falls, need {reference_periods}")
+    check_step(time, wake, wake + periods * period, period * COARSEST_STEP, "recovery")
+
+    # take the command from the last periods
+    start = wake + (periods - reference_periods) * period
+    voltage = harmonic_phasors(time, vin, frequency, start, reference_periods, [1], what="recovery vin")[0]
+    if abs(voltage) == 0:
+        raise MeasureError("recovery: fundamental of vin is zero")
+    command = abs(voltage) / constant_value(window_samples(time, rf, wake, time[-1]), "recovery rf")
+
+    # judge every period after pd falls
+    _, amplitude = period_statistics(time, iout, frequency, wake, periods)
+    shift, _ = period_statistics(time, viout - vret, frequency, wake, periods)
+    current_error = amplitude / command - 1
+    ends = wake + period * np.arange(1, periods + 1)
+
+    figures = {
+        "record_ms": (ends[-1] - wake) * 1e3,
+        "end_error_pct": current_error[-1] * 100,
+        "end_shift_mv": shift[-1] * 1e3,
+    }
+    current_out = np.flatnonzero(np.abs(current_error) > current_tolerance)
+    voltage_out = np.flatnonzero(np.abs(shift) > voltage_tolerance)
+    recovered = True
+    for name, outside in (("current_ms", current_out), ("shift_ms", voltage_out)):
+        if outside.size and outside[-1] == periods - 1:
+            recovered = False
+            continue
+        figures[name] = (ends[outside[-1]] - wake) * 1e3 if outside.size else 0.0
+    if recovered:
+        figures["recovery_ms"] = max(figures["current_ms"], figures["shift_ms"])
+    figures["recovered"] = 1.0 if recovered else 0.0
+    return require_finite(figures, "recovery"), wake, recovered
 
 
 def idle_figures(time, iout, idd, average=1e-6):

@@ -181,6 +181,45 @@ def bench_pdleak(directory):
     return figures
 
 
+COMPLIANCE_LEVELS_MV = (500, 750, 1000, 1250, 1500, 1750, 2000)
+
+
+def bench_compliance(directory):
+    levels = {}
+    for level in COMPLIANCE_LEVELS_MV:
+        filename = f"compliance_{level}.dat"
+        time, vin, iout, rf, vret = load(directory, filename, "time", ("vin", "iout", "rf", "vret"))
+        held = measure.constant_value(vret, f"{filename} vret")
+        if abs(held * 1e3 - level) > 1.0:
+            raise MeasureError(f"{filename}: vret is {held:.4g} V, expected {level / 1e3:.4g} V")
+        levels[level / 1e3] = measure.compliance_level(time, vin, iout, rf, frequency=SIGNAL_FREQUENCY)
+    figures, worst, span = measure.compliance_figures(levels)
+    note(f"largest excess at vret = {worst:.2f} V")
+    if span is None:
+        note("Gm is off by more than 1% at the nominal vret, so there is no span")
+    else:
+        note(f"Gm within 1% for vret from {span[0]:.2f} to {span[1]:.2f} V")
+    return figures
+
+
+def bench_leadoff(directory):
+    time, vin, iout, rf, link = load(directory, "leadoff.dat", "time", ("vin", "iout", "rf", "link"))
+    figures, reconnect = measure.leadoff_figures(time, vin, iout, rf, link, frequency=SIGNAL_FREQUENCY)
+    note(f"electrode reconnected at {reconnect * 1e6:.4f} us")
+    return figures
+
+
+def bench_recovery(directory):
+    time, vin, iout, rf, pd, viout, vret = load(
+        directory, "recovery.dat", "time", ("vin", "iout", "rf", "pd", "viout", "vret"))
+    figures, wake, recovered = measure.recovery_figures(time, vin, iout, rf, pd, viout, vret,
+                                                        frequency=SIGNAL_FREQUENCY)
+    note(f"pd falls at {wake * 1e6:.4f} us, V(iout) starts at {viout[0]:.3f} V")
+    if not recovered:
+        note(f"not recovered within {figures['record_ms']:.3g} ms of pd falling")
+    return figures
+
+
 BENCHES = {
     "gm": bench_gm,
     "drive": bench_drive,
@@ -191,6 +230,9 @@ BENCHES = {
     "blocking": bench_blocking,
     "pdoff": bench_pdoff,
     "pdleak": bench_pdleak,
+    "compliance": bench_compliance,
+    "leadoff": bench_leadoff,
+    "recovery": bench_recovery,
 }
 
 

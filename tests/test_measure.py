@@ -138,10 +138,48 @@ def test_drive_reads_function_error_and_reference_step():
     assert figures["viref_step_mv"] == pytest.approx(150.0, abs=1e-6)
 
 
-def test_drive_wake_is_end_of_last_window_outside_band():
-    # iout turns on at 2.5 us, so the last window that holds zero ends a period later, less one step
+def test_drive_wake_ends_where_iout_turns_on():
+    # iout turns on at 2.5 us, at a peak of the sine, so it enters the band there
     figures, _ = measure.drive_figures(*drive_record())
-    assert figures["wake_us"] == pytest.approx(0.5 + 2.0 - 0.05, abs=0.03)
+    assert figures["wake_us"] == pytest.approx(0.5, abs=0.02)
+
+
+def settling_record(stop=18e-6, turn_on=2.3e-6, tau=0.4e-6, start=0.1, seed=6):
+    """pd falls at 2 us and iout turns on into a distorted, phase-shifted steady state, with a DC
+    error that decays from turn_on and falls through 2% of the fundamental at turn_on + tau * ln(start / 0.02).
+    """
+    time = uneven_grid(stop, PERIOD / 300, PERIOD / 100, seed)
+    pd = np.interp(time, [0, 1.99e-6, 2.01e-6, stop], [1.2, 1.2, 0.0, 0.0])
+    amplitude = 0.5e-3
+    steady = (amplitude * np.cos(OMEGA * time + np.radians(50))
+              + 0.05 * amplitude * np.cos(2 * OMEGA * time - 0.7)
+              + 0.03 * amplitude * np.cos(3 * OMEGA * time + 1.9)
+              + 4e-6)
+    error = start * amplitude * np.exp(-np.clip(time - turn_on, 0, None) / tau)
+    iout = np.where(time < turn_on, 0.0, steady + error)
+    vin = 0.5 * np.cos(OMEGA * time)
+    return time, vin, iout, np.full_like(time, 1000.0), pd, np.full_like(time, 1.1)
+
+
+def test_settling_time_of_a_decaying_error():
+    time, _, iout, *_ = settling_record()
+    settle, dc, phasors = measure.settling_time(time, iout, FREQUENCY, 2e-6, 10e-6, 4, 0.02 * 0.5e-3)
+    assert settle == pytest.approx(2.3e-6 + 0.4e-6 * np.log(5), abs=5e-9)
+    assert dc == pytest.approx(4e-6, abs=1e-8)
+    assert phasors[0] == pytest.approx(0.5e-3 * np.exp(1j * np.radians(50)), rel=1e-3)
+    assert phasors[1] == pytest.approx(0.025e-3 * np.exp(-0.7j), rel=1e-2)
+
+
+def test_drive_wake_resolves_settling_below_one_period():
+    figures, wake = measure.drive_figures(*settling_record())
+    assert wake == pytest.approx(2e-6, abs=1e-9)
+    assert figures["wake_us"] == pytest.approx(0.3 + 0.4 * np.log(5), abs=0.01)
+
+
+def test_settling_time_needs_the_harmonics_in_the_fit():
+    time, _, iout, *_ = settling_record()
+    with pytest.raises(MeasureError, match="not settled before"):
+        measure.settling_time(time, iout, FREQUENCY, 2e-6, 10e-6, 4, 0.02 * 0.5e-3, orders=1)
 
 
 @pytest.mark.parametrize("excursions", [
@@ -150,17 +188,22 @@ def test_drive_wake_is_end_of_last_window_outside_band():
 ])
 def test_drive_wake_takes_the_later_excursion(excursions):
     figures, _ = measure.drive_figures(*drive_record(excursions))
-    assert figures["wake_us"] == pytest.approx(5.5 - 2.0 + 2.0 - 0.05, abs=0.03)
+    assert figures["wake_us"] == pytest.approx(5.5 - 2.0, abs=0.02)
 
 
 def test_drive_wake_ignores_excursion_just_inside_band():
     figures, _ = measure.drive_figures(*drive_record([(4.5e-6, 5.5e-6, 1.015)]))
-    assert figures["wake_us"] == pytest.approx(2.45, abs=0.03)
+    assert figures["wake_us"] == pytest.approx(0.5, abs=0.02)
 
 
 def test_drive_rejects_late_settling():
-    with pytest.raises(MeasureError, match="not settled before 10 us"):
-        measure.drive_figures(*drive_record([(8.0e-6, 9.0e-6, 2.0)]))
+    with pytest.raises(MeasureError, match="not settled before the fit window at 10 us"):
+        measure.drive_figures(*drive_record([(9.5e-6, 10.5e-6, 2.0)]))
+
+
+def test_drive_rejects_current_already_on_at_pd_fall():
+    with pytest.raises(MeasureError, match="no settling was seen"):
+        measure.drive_figures(*drive_record(turn_on=1.0e-6))
 
 
 def test_drive_rejects_short_run():
@@ -446,3 +489,194 @@ def test_leakage_takes_largest_magnitude(sign):
     sweep = np.linspace(0, 3.3, 34)
     iout = sign * np.array([1e-9] * 20 + [-4e-9] + [2e-9] * 13)
     assert measure.leakage_figures(sweep, iout)["ileak_ua"] == pytest.approx(4e-3, rel=1e-9)
+
+
+# Compliance
+
+def compliance_record(gain=1.005, second=0.03, offset=0.0, stop=12e-6, seed=7):
+    """Current of gain times the command, with a second harmonic that sets one peak, on Rf = 1 kohm.
+
+    With theta the fundamental's phase, the peaks sit at theta = 0 and pi, so the positive peak is
+    (gain + second + offset) and the negative one (gain - second - offset) times the command.
+    """
+    time = uneven_grid(stop, PERIOD / 300, PERIOD / 100, seed)
+    theta = OMEGA * time + 0.6
+    command = 0.5 / 1000.0
+    vin = 0.5 * np.cos(OMEGA * time + 0.2)
+    iout = command * (gain * np.cos(theta) + second * np.cos(2 * theta) + offset)
+    return time, vin, iout, np.full_like(time, 1000.0)
+
+
+@pytest.mark.parametrize("second, positive, negative", [(0.03, 3.5, -2.5), (-0.03, -2.5, 3.5)])
+def test_compliance_level_reads_peaks_with_their_sign(second, positive, negative):
+    figures = measure.compliance_level(*compliance_record(second=second))
+    assert figures["positive_pct"] == pytest.approx(positive, abs=0.06)
+    assert figures["negative_pct"] == pytest.approx(negative, abs=0.06)
+    assert figures["gm_error_pct"] == pytest.approx(0.5, abs=0.005)
+    assert figures["excess_pct"] == pytest.approx(3.5, abs=0.06)
+
+
+def test_compliance_level_counts_dc_in_the_peaks():
+    figures = measure.compliance_level(*compliance_record(second=0.0, offset=0.02))
+    assert figures["positive_pct"] == pytest.approx(2.5, abs=0.06)
+    assert figures["negative_pct"] == pytest.approx(-1.5, abs=0.06)
+    assert figures["excess_pct"] == pytest.approx(2.5, abs=0.06)
+
+
+def test_compliance_level_takes_the_fundamental_when_peaks_are_clipped():
+    time, vin, iout, rf = compliance_record(gain=1.04, second=0.0)
+    clipped = np.clip(iout, -0.5e-3, 0.5e-3)
+    figures = measure.compliance_level(time, vin, clipped, rf)
+    assert figures["positive_pct"] == pytest.approx(0.0, abs=0.03)
+    assert figures["excess_pct"] == pytest.approx(figures["gm_error_pct"], abs=1e-9)
+    assert 0.5 < figures["excess_pct"] < 4.0
+
+
+def test_compliance_level_rejects_short_record_and_zero_input():
+    time, vin, iout, rf = compliance_record(stop=10e-6)
+    with pytest.raises(MeasureError, match="of settling"):
+        measure.compliance_level(time, vin, iout, rf)
+    time, vin, iout, rf = compliance_record()
+    with pytest.raises(MeasureError, match="vin is zero"):
+        measure.compliance_level(time, np.zeros_like(vin), iout, rf)
+
+
+def level(excess, gm_error):
+    return {"excess_pct": excess, "gm_error_pct": gm_error}
+
+
+@pytest.mark.parametrize("high, low", [(7.0, 3.0), (3.0, 7.0)])
+def test_compliance_takes_the_worst_level(high, low):
+    levels = {0.5: level(low, -4.0), 1.0: level(0.2, 0.1), 2.0: level(high, 5.0)}
+    figures, worst, _ = measure.compliance_figures(levels)
+    assert figures["excess_pct"] == max(high, low)
+    assert worst == (2.0 if high > low else 0.5)
+    assert figures["excess_pct_2000mv"] == high
+    assert figures["excess_pct_500mv"] == low
+
+
+def test_compliance_span_is_contiguous_around_nominal():
+    gm = {0.5: -3.0, 0.75: -0.5, 1.0: 0.1, 1.25: 0.9, 1.5: 1.2, 1.75: 0.3, 2.0: -1.5}
+    levels = {voltage: level(0.0, error) for voltage, error in gm.items()}
+    figures, _, span = measure.compliance_figures(levels)
+    assert span == (0.75, 1.25)
+    assert (figures["span_low_v"], figures["span_high_v"]) == (0.75, 1.25)
+
+
+def test_compliance_has_no_span_when_nominal_misses():
+    levels = {0.75: level(0.0, 0.2), 1.0: level(0.0, -1.1), 1.25: level(0.0, 0.2)}
+    figures, _, span = measure.compliance_figures(levels)
+    assert span is None
+    assert "span_low_v" not in figures and "span_high_v" not in figures
+
+
+def test_compliance_rejects_missing_nominal_and_no_levels():
+    with pytest.raises(MeasureError, match="nominal"):
+        measure.compliance_figures({0.75: level(0.0, 0.0), 1.25: level(0.0, 0.0)})
+    with pytest.raises(MeasureError, match="no vret levels"):
+        measure.compliance_figures({})
+
+
+# Lead-off
+
+def leadoff_record(final_gain=1.0, tau=0.5e-6, start=0.2, link_edges=((6e-6, 6.01e-6), (26e-6, 26.01e-6)),
+                   stop=44e-6, seed=8):
+    """Electrode open from 6 to 26 us, then a DC error that decays from start times the command
+    and falls through 2% of it at 26.005 us + tau * ln(start / 0.02).
+    """
+    time = uneven_grid(stop, PERIOD / 300, PERIOD / 100, seed)
+    levels = [1.0, 0.0]
+    points, values = [0.0], [1.0]
+    for number, (first, last) in enumerate(link_edges):
+        points += [first, last]
+        values += [levels[number % 2], levels[(number + 1) % 2]]
+    link = np.interp(time, points + [stop], values + [values[-1]])
+
+    command = 0.5e-3
+    reconnect = 26.005e-6
+    steady = command * (np.cos(OMEGA * time - 0.3) + 0.04 * np.cos(2 * OMEGA * time + 1.0))
+    opened = 0.8 * command * np.sign(np.cos(OMEGA * time - 0.3))
+    error = start * command * np.exp(-np.clip(time - reconnect, 0, None) / tau)
+    iout = np.where((time >= 6e-6) & (time < reconnect), opened, steady)
+    iout = np.where(time >= reconnect, final_gain * steady + error, iout)
+    vin = 0.5 * np.cos(OMEGA * time)
+    return time, vin, iout, np.full_like(time, 1000.0), link
+
+
+def test_leadoff_recovery_of_a_decaying_error():
+    figures, reconnect = measure.leadoff_figures(*leadoff_record())
+    assert reconnect == pytest.approx(26.005e-6, abs=10e-9)
+    assert figures["recovery_us"] == pytest.approx(0.5 * np.log(10), abs=0.01)
+    assert figures["final_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_leadoff_rejects_a_current_that_stays_off_the_command():
+    with pytest.raises(MeasureError, match=r"final amplitude is \+3.00% off"):
+        measure.leadoff_figures(*leadoff_record(final_gain=1.03))
+
+
+def test_leadoff_rejects_a_swapped_link():
+    time, vin, iout, rf, link = leadoff_record()
+    with pytest.raises(MeasureError, match="returns after its rising edge"):
+        measure.leadoff_figures(time, vin, iout, rf, 1.0 - link)
+
+
+def test_leadoff_rejects_short_record():
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.leadoff_figures(*leadoff_record(stop=40e-6))
+
+
+# Recovery
+
+def recovery_record(current_tau=20e-6, shift_tau=40e-6, shift=0.3, floor=0.0, stop=200e-6):
+    """pd falls at 2 us; the current's amplitude error decays from -10% and V(iout) - vret from shift.
+
+    The current enters 2% at tau * ln(5) and the voltage 50 mV at tau * ln(|shift| / 0.05),
+    both after pd falls; floor is a shift that never decays.
+    """
+    time = np.arange(0, stop + 1e-12, 20e-9)
+    pd = np.interp(time, [0, 1.995e-6, 2.005e-6, stop], [3.3, 3.3, 0.0, 0.0])
+    after = np.clip(time - 2e-6, 0, None)
+    command = 0.5e-3
+    amplitude = command * (1 - 0.1 * np.exp(-after / current_tau))
+    iout = np.where(time < 2e-6, 0.0, amplitude * np.sin(OMEGA * time + 0.4))
+    vret = np.full_like(time, 1.0)
+    viout = vret + shift * np.exp(-after / shift_tau) + floor + 0.25 * np.sin(OMEGA * time)
+    vin = 0.5 * np.sin(OMEGA * time)
+    return time, vin, iout, np.full_like(time, 1000.0), pd, viout, vret
+
+
+@pytest.mark.parametrize("current_tau, shift_tau, shift", [
+    (20e-6, 40e-6, 0.3),
+    (40e-6, 20e-6, -0.3),
+])
+def test_recovery_takes_the_later_of_current_and_voltage(current_tau, shift_tau, shift):
+    figures, wake, recovered = measure.recovery_figures(*recovery_record(current_tau, shift_tau, shift))
+    current = current_tau * np.log(5) * 1e3
+    voltage = shift_tau * np.log(6) * 1e3
+    assert recovered
+    assert wake == pytest.approx(2e-6, abs=1e-9)
+    assert figures["current_ms"] == pytest.approx(current, abs=0.002)
+    assert figures["shift_ms"] == pytest.approx(voltage, abs=0.002)
+    assert figures["recovery_ms"] == max(figures["current_ms"], figures["shift_ms"])
+    assert figures["recovery_ms"] == pytest.approx(max(current, voltage), abs=0.002)
+    assert figures["recovered"] == 1.0
+
+
+def test_recovery_records_a_case_that_never_recovers():
+    figures, _, recovered = measure.recovery_figures(*recovery_record(shift=0.0, floor=-0.1))
+    assert not recovered
+    assert figures["recovered"] == 0.0
+    assert "recovery_ms" not in figures and "shift_ms" not in figures
+    assert figures["current_ms"] == pytest.approx(20e-6 * np.log(5) * 1e3, abs=0.002)
+    assert figures["end_shift_mv"] == pytest.approx(-100.0, abs=0.5)
+    assert figures["record_ms"] == pytest.approx(0.198, abs=1e-9)
+
+
+def test_recovery_rejects_pd_that_never_falls_and_short_record():
+    time, vin, iout, rf, pd, viout, vret = recovery_record()
+    with pytest.raises(MeasureError, match="no swing"):
+        measure.recovery_figures(time, vin, iout, rf, np.zeros_like(pd), viout, vret)
+    keep = time < 8e-6
+    with pytest.raises(MeasureError, match="need 4"):
+        measure.recovery_figures(*(trace[keep] for trace in (time, vin, iout, rf, pd, viout, vret)))

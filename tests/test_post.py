@@ -176,6 +176,41 @@ def write_pdleak(directory):
     write_zout(directory, "pdoff_ac.dat")
 
 
+COMPLIANCE_GAINS = {500: 0.95, 750: 0.995, 1000: 1.001, 1250: 1.008, 1500: 1.012, 1750: 0.97, 2000: 1.10}
+
+
+def write_compliance(directory, gains=COMPLIANCE_GAINS, shifted=None):
+    time = uneven_grid(12e-6, PERIOD / 300, PERIOD / 100)
+    vin = 0.5 * np.cos(OMEGA * time)
+    for level, gain in gains.items():
+        iout = gain * 0.5e-3 * np.cos(OMEGA * time - 0.1)
+        vret = np.full_like(time, (shifted if level == 1000 and shifted else level) / 1e3)
+        write_wrdata(directory / f"compliance_{level}.dat", ("time", time),
+                     {"vin": vin, "iout": iout, "rf": np.full_like(time, 1000.0), "vret": vret})
+
+
+def write_leadoff(directory):
+    time = uneven_grid(44e-6, PERIOD / 300, PERIOD / 100)
+    link = np.interp(time, [0, 6e-6, 6.01e-6, 26e-6, 26.01e-6, 44e-6], [1, 1, 0, 0, 1, 1])
+    steady = 0.5e-3 * np.cos(OMEGA * time)
+    error = 0.1e-3 * np.exp(-np.clip(time - 26.005e-6, 0, None) / 0.2e-6)
+    iout = np.where((time > 6e-6) & (time < 26.005e-6), 0.0, steady + error * (time >= 26.005e-6))
+    vin = 0.5 * np.cos(OMEGA * time)
+    write_wrdata(directory / "leadoff.dat", ("time", time),
+                 {"vin": vin, "iout": iout, "rf": np.full_like(time, 1000.0), "link": link, "viout": 1.0 + 500 * iout})
+
+
+def write_recovery(directory, floor=0.0):
+    time = np.arange(0, 100e-6 + 1e-12, 20e-9)
+    pd = np.interp(time, [0, 1.995e-6, 2.005e-6, 100e-6], [3.3, 3.3, 0, 0])
+    after = np.clip(time - 2e-6, 0, None)
+    iout = np.where(time < 2e-6, 0.0, 0.5e-3 * np.sin(OMEGA * time))
+    viout = 1.0 + 0.5 * np.exp(-after / 10e-6) + floor
+    write_wrdata(directory / "recovery.dat", ("time", time),
+                 {"vin": 0.5 * np.sin(OMEGA * time), "iout": iout, "rf": np.full_like(time, 1000.0), "pd": pd,
+                  "viout": viout, "vret": np.full_like(time, 1.0)})
+
+
 WRITERS = {
     "gm": write_gm,
     "drive": write_drive,
@@ -186,6 +221,9 @@ WRITERS = {
     "blocking": write_blocking,
     "pdoff": write_pdoff,
     "pdleak": write_pdleak,
+    "compliance": write_compliance,
+    "leadoff": write_leadoff,
+    "recovery": write_recovery,
 }
 
 NAMES = {
@@ -198,6 +236,10 @@ NAMES = {
     "blocking": ["drift_mv", "drift_mv_per_ms"],
     "pdoff": ["ioff_ua", "viref_run_v", "viref_pd_v", "viref_entry_mv"],
     "pdleak": ["ileak_ua", "zoff_kohm"],
+    "compliance": ["excess_pct", "span_low_v", "span_high_v"]
+    + [f"{name}_{level}mv" for level in COMPLIANCE_GAINS for name in ("excess_pct", "gm_error_pct")],
+    "leadoff": ["recovery_us", "final_error_pct"],
+    "recovery": ["record_ms", "end_error_pct", "end_shift_mv", "current_ms", "shift_ms", "recovery_ms", "recovered"],
 }
 
 
@@ -228,7 +270,8 @@ def test_drive_values(tmp_path, post):
     assert figures["function_error_pct"] == pytest.approx(-2.0, abs=0.01)
     assert figures["viref_off_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["viref_step_mv"] == pytest.approx(1200.0, abs=1e-6)
-    assert 1.5 < figures["wake_us"] < 3.5
+    # the envelope's shortfall reaches 2% at 3.48 us, close to a peak of the sine
+    assert figures["wake_us"] == pytest.approx(1.48, abs=0.01)
     assert "note: pd falls at 2.0" in run.stdout
 
 
@@ -248,6 +291,42 @@ def test_idle_zout_blocking_pdoff_values(tmp_path, post):
     assert figures["ioff_ua"] == pytest.approx(2.0, rel=1e-6)
     assert figures["ileak_ua"] == pytest.approx(5e-9 * 3.3 * 1e6, rel=1e-6)
     assert figures["zoff_kohm"] == pytest.approx(figures["zout_kohm"], rel=1e-9)
+
+
+def test_compliance_values(tmp_path, post):
+    write_compliance(tmp_path)
+    run, figures = post("compliance", tmp_path)
+    assert figures["excess_pct"] == pytest.approx(10.0, abs=0.05)
+    assert figures["gm_error_pct_500mv"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["excess_pct_1500mv"] == pytest.approx(1.2, abs=0.05)
+    assert (figures["span_low_v"], figures["span_high_v"]) == (0.75, 1.25)
+    assert "note: largest excess at vret = 2.00 V" in run.stdout.splitlines()
+
+
+def test_leadoff_values(tmp_path, post):
+    write_leadoff(tmp_path)
+    run, figures = post("leadoff", tmp_path)
+    assert figures["recovery_us"] == pytest.approx(0.2 * np.log(10), abs=0.01)
+    assert figures["final_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert "note: electrode reconnected at 26.00" in run.stdout
+
+
+def test_recovery_values(tmp_path, post):
+    write_recovery(tmp_path)
+    run, figures = post("recovery", tmp_path)
+    assert figures["shift_ms"] == pytest.approx(10e-3 * np.log(10), abs=0.002)
+    assert figures["recovery_ms"] == figures["shift_ms"]
+    assert figures["recovered"] == 1.0
+
+
+def test_recovery_that_never_recovers_says_so(tmp_path, post):
+    write_recovery(tmp_path, floor=0.2)
+    run, figures = post("recovery", tmp_path)
+    assert run.returncode == 0
+    assert figures["recovered"] == 0.0
+    assert "recovery_ms" not in figures
+    assert figures["end_shift_mv"] == pytest.approx(200.0, abs=0.1)
+    assert "note: not recovered within 0.098 ms of pd falling" in run.stdout.splitlines()
 
 
 def test_loop_values(tmp_path, post):
@@ -360,6 +439,23 @@ def test_loop_with_no_crossover_fails(tmp_path, post):
     write_wrdata(tmp_path / "loop_v.dat", ("frequency", frequency), {"vx": vx, "ix": vx})
     write_wrdata(tmp_path / "loop_i.dat", ("frequency", frequency), {"vx": vx, "ix": vx + ratio / (1 + ratio)})
     assert_fails(*post("loop", tmp_path), "does not fall through 1")
+
+
+def test_compliance_with_a_level_missing_fails(tmp_path, post):
+    write_compliance(tmp_path)
+    (tmp_path / "compliance_1750.dat").unlink()
+    assert_fails(*post("compliance", tmp_path), "compliance_1750.dat")
+
+
+def test_compliance_with_the_wrong_vret_fails(tmp_path, post):
+    write_compliance(tmp_path, shifted=1250)
+    assert_fails(*post("compliance", tmp_path), "vret is 1.25 V, expected 1 V")
+
+
+def test_leadoff_without_link_fails(tmp_path, post):
+    write_leadoff(tmp_path)
+    replace_line(tmp_path / "leadoff.dat", 0, lambda line: line.replace("link", "lank"))
+    assert_fails(*post("leadoff", tmp_path), "missing column 'link'")
 
 
 def test_loop_runs_on_different_sweeps_fail(tmp_path, post):

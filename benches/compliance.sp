@@ -1,0 +1,37 @@
+fennel-drive compliance bench: 1 mA p-p into 500 ohm with vret stepped from 0.5 to 2.0 V
+.include ../cells/fennel_drive.spice
+.include fixture.inc
+
+Xdut vdd 0 inp inn iout ret iref pd fennel_drive
+Vpd pd 0 0
+
+* electrode load, returned to vret with the IP's vret pin
+Vm iout load 0
+Rl load ret {rload}
+Cl load ret 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* set the input for 1 mA p-p through the Rf of this corner
+op
+let rf_op = (v(rta) - v(ret)) / 0.5e-3
+let amp = 0.25e-3 * rf_op
+alterparam vamp = $&amp
+
+* hold each vret level from its own operating point and write one record per level
+foreach level 500 750 1000 1250 1500 1750 2000
+  let volts = $level / 1000
+  alterparam vret = $&volts
+  reset
+  save v(inp) v(inn) i(vm) v(rta) v(ret)
+  tran 5n 12u 0 10n
+  let vin = v(inp) - v(inn)
+  let iout = i(vm)
+  let rf = (v(rta) - v(ret)) / 0.5e-3
+  let vret = v(ret)
+  wrdata compliance_{$level}.dat vin iout rf vret
+end
+.endc
+.end
