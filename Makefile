@@ -59,7 +59,7 @@ recovery:
 	$(SIGNOFF) sim design/recovery.toml recovery --corner tt,ss_cold --at vstart=0.3,2.0,2.2,2.5 -j $(JOBS)
 
 # outside CI: the shortest bench of each block at the crossings beyond the locked corners
-CROSSING_BENCHES := drive gm loop idle zout headroom
+CROSSING_BENCHES := drive gm loop idle zout headroom servo
 crossings:
 	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner ss_bcs,ff_cold_wcs,tt_low_cold --samples 0 -j $(JOBS)
 
