@@ -11,8 +11,6 @@ Rl load ret {rload}
 Cl load ret 10p
 
 .control
-save v(inp) v(inn) i(vm) v(rta) v(ret)
-
 * set the input for 1 mA p-p through the Rf of this corner
 op
 let rf_op = (v(rta) - v(ret)) / 0.5e-3
@@ -20,6 +18,8 @@ let amp = 0.25e-3 * rf_op
 alterparam vamp = $&amp
 reset
 
+* name the saved vectors after reset, which drops the list
+save v(inp) v(inn) i(vm) v(rta) v(ret)
 tran 2n 40u 0 5n
 let vin = v(inp) - v(inn)
 let iout = i(vm)

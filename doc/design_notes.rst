@@ -120,3 +120,28 @@ Layout: iout capacitance bench
 ------------------------------
 
 The first iout_cap bench held only out, and with the DDA's outputs free gn swung widely and moved fb by about 1 V, which changed XS2's gate-to-drain capacitance. The bench read 49.4 fF extracted. It now holds gp and gn at 500 kHz too, and reads 47.3 fF (extracted, tt) and 60.6 fF (schematic). The schematic reads higher because the extracted transistors carry pre_layout = 0, which removes the model's gate fringe and part of its overlap capacitance. Whether Magic extracts that fringe was not checked.
+
+Headroom read at the last time point
+------------------------------------
+
+The headroom bench named its saved vectors before `reset`, which drops the save list, so the device margins were never saved and the deck's expressions read each device's value at the last time point only. The row reported 90 mV and more, while the least margin over the waveform is far lower. The vectors are now saved after `reset` (gm.sp had the same order and now saves after it too). Measured over the whole record, the least margin is MN's at the negative peak, where out sits at 0.25 V and MN sinks 0.6 mA: 53.5 mV at tt, 24.4 mV at ss_cold, -29.6 mV at ss_hot and -26.6 mV at ff_hot. MN leaves saturation for a moment at the two hot 3.0 V corners. The loop absorbs it (gm error and THD meet their rows there), but the headroom row of 50 mV is missed. These figures came from `signoff sim signoff/fennel_drive.toml headroom --corner C` on the schematic with the drawn core extracted.
+
+Three attempts were made to restore the margin, each run with `signoff sim` at ss_hot, ff_hot and ss_cold, with gm at ff_hot, zout at ff_hot and the loop at ff_cold on 100 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Headroom, ss_hot / ff_hot / ss_cold
+     - Cost
+   * - MN 320 um (XRN1 20 um)
+     - 6.2 / 7.8 / 53.5 mV
+     - THD -54.1 dBc and Zout 114.0 kohm at ff_hot
+   * - MN 480 um (XRN1 30 um)
+     - 21.5 / 22.3 / 67.0 mV
+     - THD -53.3 dBc and Zout 107.0 kohm at ff_hot
+   * - vret at 1.1 V, MN unchanged
+     - 75.2 / 78.3 / 96.7 mV
+     - the swing limit clips the positive peak, THD -28.5 dBc at ss_hot and -26.8 dBc at ss_cold
+
+At 3.0 V the full-drive swing of out (1.5 V p-p) leaves too little room between MN's saturation at the bottom and the swing limit at the top. MN stays at 160 um, which keeps the best THD and Zout, and the headroom row stands in signoff/pending with its figure.
