@@ -18,6 +18,16 @@ def note(text):
     print(f"note: {text}", flush=True)
 
 
+def read_lines(path):
+    """Lines of a text file that must exist and be readable."""
+    if not path.is_file():
+        raise MeasureError(f"missing file {path}")
+    try:
+        return path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written after `set wr_singlescale` and `set wr_vecnames`.
 
@@ -25,12 +35,7 @@ def read_wrdata(path):
     repeated on adjacent columns is one complex vector (real, imaginary), as AC files are written.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing file {path}")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
 
     # drop trailing blank lines only
     while lines and not lines[-1].strip():
@@ -117,12 +122,7 @@ def read_ascii_raw(path):
     index, tab, name, tab, type.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing file {path}")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
 
     # read the header up to the variable list
     header = {}
