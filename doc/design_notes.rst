@@ -145,3 +145,8 @@ Three attempts were made to restore the margin, each run with `signoff sim` at s
      - the swing limit clips the positive peak, THD -28.5 dBc at ss_hot and -26.8 dBc at ss_cold
 
 At 3.0 V the full-drive swing of out (1.5 V p-p) leaves too little room between MN's saturation at the bottom and the swing limit at the top. MN stays at 160 um, which keeps the best THD and Zout, and the headroom row stands in signoff/pending with its figure.
+
+No recovery from a charged blocking capacitor
+---------------------------------------------
+
+Before the servo and the swing limit were in the circuit, `make recovery` (tt and ss_cold, 30 ms each) recovered in no case. Above the range the current exceeded the command (its fundamental 12.9% high at tt from 2.5 V and 15.8% high at ss_cold from 2.0 V), the rectified error charged the capacitor further, and the driver latched with V(iout) near 2.93 V at tt and 2.59 V at ss_cold. Below and within the range only the 100 kohm bleed moved the capacitor, so V(iout) was still 0.26 to 0.58 V from vret at 30 ms. The swing limit XMK made the driver clip below the command, and the servo gave the electrode its DC path. The same run on the closed circuit recovers in every case within 17 ms (doc/recovery.rst).

@@ -16,33 +16,29 @@ To run the cases, use::
 
     make recovery
 
-This calls ``signoff sim design/recovery.toml recovery --corner tt,ss_cold --at vstart=0.3,2.0,2.2,2.5``. design/recovery.toml includes the sign-off configuration and adds the recovery testbench, and it is kept outside signoff/ because CI runs every configuration there. To lengthen the bound, add ``--at stop=60e-3`` to the command.
+This calls ``signoff sim design/recovery.toml recovery --corner tt,ss_cold --at vstart=0.3,2.0,2.2,2.5``, with ``-j`` from JOBS. design/recovery.toml includes the sign-off configuration and adds the recovery testbench, and it is kept outside signoff/ because CI runs every configuration there. To lengthen the bound, add ``--at stop=60e-3`` to the command.
 
 Results
 -------
 
-The figures below come from the two runs listed under Runs, on the schematic (transistors in ngspice, junction areas from the kit's models and estimated wire loads) of the version that added this page. This version has neither the electrode DC servo nor an output clamp. Times are counted from pd falling. The error is that of the current's fundamental against Vin/Rf, and it and V(iout) - vret are taken over the last period before 30 ms.
+The figures below come from one run of ``make recovery JOBS=8`` on the version that closed the corners with the electrode DC servo and the swing limit XMK. fennel_dda and fennel_rf are simulated from their extracted layout, and fennel_bias, fennel_out and fennel_servo from the schematic with estimated wire loads. Times are counted from pd falling. The error is that of the current's fundamental against Vin/Rf, and it and V(iout) - vret are taken over the last period before 30 ms.
 
-=======  ================  =================  ====================  ==============  =======================  =============
-Corner   V(iout) at start  Current within 2%  V(iout) within 50 mV  Error at 30 ms  V(iout) - vret at 30 ms  Result
-=======  ================  =================  ====================  ==============  =======================  =============
-tt       0.3 V             15.4 ms            not reached           -0.37%          -304 mV                  not recovered
-tt       2.0 V             10.9 ms            not reached           -0.28%          +550 mV                  not recovered
-tt       2.2 V             14.2 ms            not reached           -0.33%          +575 mV                  not recovered
-tt       2.5 V             not reached        not reached           -35.5%          +1929 mV                 latched high
-ss_cold  0.3 V             16.5 ms            not reached           -0.38%          -262 mV                  not recovered
-ss_cold  2.0 V             not reached        not reached           -31.5%          +1586 mV                 latched high
-ss_cold  2.2 V             not reached        not reached           -31.5%          +1586 mV                 latched high
-ss_cold  2.5 V             not reached        not reached           -31.5%          +1586 mV                 latched high
-=======  ================  =================  ====================  ==============  =======================  =============
+=======  ================  =================  ====================  ==============  =======================
+Corner   V(iout) at start  Current within 2%  V(iout) within 50 mV  Error at 30 ms  V(iout) - vret at 30 ms
+=======  ================  =================  ====================  ==============  =======================
+tt       0.3 V             3.4 ms             10.1 ms               -0.012%         -0.53 mV
+tt       2.0 V             4.3 ms             13.9 ms               -0.012%         -0.53 mV
+tt       2.2 V             5.7 ms             15.3 ms               -0.012%         -0.53 mV
+tt       2.5 V             7.3 ms             16.9 ms               -0.012%         -0.53 mV
+ss_cold  0.3 V             4.0 ms             10.0 ms               -0.066%         -0.31 mV
+ss_cold  2.0 V             7.1 ms             10.4 ms               -0.065%         -0.31 mV
+ss_cold  2.2 V             8.2 ms             11.5 ms               -0.065%         -0.31 mV
+ss_cold  2.5 V             11.0 ms            14.3 ms               -0.065%         -0.31 mV
+=======  ================  =================  ====================  ==============  =======================
 
-No case recovers within 30 ms. Two failures show.
-
-Once the driver is back in its range, only the 100 kohm bleed and the driver's own output DC error of a few uA move the capacitor. V(iout) then approaches vret with a time constant near the bleed's 100 ms, and it is still 0.26 to 0.58 V away at 30 ms. The electrode DC servo is meant to provide this path. Below the range (0.3 V) and at 2.0 to 2.2 V at tt, the driver clips below the command, and its mean output current of 35 to 72 uA pulls V(iout) toward vret as intended.
-
-Above the range the current exceeds the command. In the first periods its fundamental is 12.9% high at tt from 2.5 V and 15.8% high at ss_cold from 2.0 V. The rectified error charges the capacitor further up, and the driver latches with V(iout) near 2.93 V at tt and 2.59 V at ss_cold, its fundamental 31 to 36% below the command. At ss_cold this happens from 2.0 V already. It is the failure that the compliance row catches with the load returned to vret, and an output clamp that makes the driver clip below the command must remove it.
+Every case recovers within 17 ms. Out of range the current clips below the command, so its rectified mean pulls the capacitor toward vret, and once V(iout) is back in range the servo brings it to vret with its own time constant of about 1 ms. The corners ss_hot, ff_cold and ff_hot were not run.
 
 Runs
 ----
 
-The tt cases and the ss_cold case from 0.3 V come from ``make recovery``. In that run the ss_cold case from 2.0 V reached the testbench's time limit, then 30 minutes, and the run was stopped. The limit (``minutes`` in design/recovery.toml) is now 90 minutes, and the ss_cold cases from 2.0, 2.2 and 2.5 V come from ``signoff sim design/recovery.toml recovery --corner ss_cold --at vstart=2.0,2.2,2.5``, the same testbench and bound. A latched case takes about 30 minutes of CPU time and a recovering one about 10.
+All eight cases come from the one run named above, bounded at 30 ms of simulated time. Each took about 20 minutes of CPU time. The version without the servo and the swing limit recovered in no case within 30 ms, and latched high at ss_cold from 2.0 V and above and at tt from 2.5 V. The design notes record that failure.
