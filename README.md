@@ -2,55 +2,105 @@
 
 fennel-drive is a wideband current driver for one electrode of a wearable electrical impedance tomography chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. It turns a differential input voltage into an electrode current of Vin/Rf, where Rf is an on-chip 1 kohm rppd resistor. A differential difference amplifier (DDA) compares the input with the voltage across Rf, and a Miller-compensated class-AB stage drives Rf and the electrode, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. At full drive it injects 1 mA p-p at 500 kHz into a 500 ohm electrode.
 
+An electrode DC servo holds the electrode's DC at vret behind its series blocking capacitor. It compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. Out of range the driver clips below its command, never above it, because an NMOS in the output device's drain stops out below the level where the sense pair loses its range.
+
 ```
  inp ─┐
- inn ─┴─► input pair ──┐                   Miller Cm to out
-                       ├─► folded cascode ─► gp, gn ─► class-AB ─► out ──Rf──┬──► iout
-      ┌─► sense pair ──┘                                            │        │
-      │                                                             │        │
-      └─────────────── out and iout, the two ends of Rf ◄───────────┴────────┘
+ inn ─┴─► input pair ──┐                   Miller Cm to out      swing limit
+                       ├─► folded cascode ─► gp, gn ─► class-AB ───► out ──Rf──┬──► iout
+      ┌─► sense pair ──┘   fa, fb ▲                                  │         │
+      │                           │                                  │         │
+      ├────────────── out and iout, the two ends of Rf ◄─────────────┴─────────┤
+      │                           │                                            │
+      │            fennel_servo: V(iout) - V(vret), low-pass near 400 Hz ◄──────┘ ◄── vret
  iref, pd ─► fennel_bias ─► bias lines and power-down to every block
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | fennel_bias | cells/fennel_bias.spice | iref diode, bias mirrors and cascode biases, pd inverter, power-down switches |
-| fennel_dda | cells/fennel_dda.spice | degenerated PMOS input and sense pairs with split tails, folded cascode, cascoded mirror |
-| fennel_out | cells/fennel_out.spice | output devices, floating class-AB control with translinear references, Miller capacitors, power-down clamps |
+| fennel_dda | cells/fennel_dda.spice | degenerated PMOS input and sense pairs with split tails, folded cascode, cascoded mirror; folding nodes fa and fb brought out |
+| fennel_out | cells/fennel_out.spice | output devices, swing limit XMK, floating class-AB control with translinear references, Miller capacitors, power-down clamps |
 | fennel_rf | cells/fennel_rf.spice | Rf, one rppd resistor between out and iout |
-| fennel_drive | cells/fennel_drive.spice | top level, connects the four blocks (ports vdd vss inp inn iout iref pd) |
+| fennel_servo | cells/fennel_servo.spice | degenerated sense pair on iout and vret, slow node on 30 pF with a leak pair, degenerated injection pair into fa and fb |
+| fennel_drive | cells/fennel_drive.spice | top level, connects the five blocks |
 | fennel_core | cells/fennel_core.spice | drawn assembly of one fennel_dda and one fennel_rf, for layout checks only |
+
+## Ports
+
+| Port | Direction | Level and load |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V, 0 V |
+| inp, inn | input | 1 V p-p differential, common mode 1.0 V, each through 1 kohm on the benches |
+| iout | output | electrode, returned through the load to vret |
+| vret | input | electrode return voltage (1.0 V on the benches), sensed by one gate of the servo only |
+| iref | input | 10 uA sunk from a source referred to vdd |
+| pd | input | power-down, active high, 3.3 V CMOS; asserted, both output devices are off and iout is high impedance |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/fennel_drive.toml` of this version, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only), fennel_bias and fennel_out from their schematics with junction areas and estimated wire loads.
+The figures below come from one `make test` of this version, which runs `signoff run` on every configuration in signoff/, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). Mismatch runs use 30 fixed seeds at tt. In the view column, "extracted core" means that fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only) and fennel_bias, fennel_out and fennel_servo from their schematics with junction areas and estimated wire loads. "extracted" means that the block is simulated from its layout alone. No figure comes from the model yet.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.030% | tt | met |
-| Output current against Vin/Rf after wake-up | within ±2% | -0.163% | ff_hot | met |
-| Wake-up from pd falling | at most 5 us | 2.85 us | all | met |
-| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.142% | ff_hot | met |
-| Output impedance at 500 kHz | at least 100 kohm | 115.3 kohm | ff_hot | met |
-| Output impedance at 500 kHz, stretch | at least 300 kohm | 115.3 kohm | ff_hot | missed (stretch) |
-| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -55.4 dBc | ff_hot | met |
-| THD, stretch | at most -60 dBc | -55.4 dBc | ff_hot | missed (stretch) |
-| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 67.6 deg | ff_cold, 100 ohm | met |
-| Output DC current, 30 mismatch samples | within ±20 uA | 10.6 uA | tt | met |
-| Quiescent supply current | at most 3 mA | 1.26 mA | tt | met |
-| Model Gm against transistors | within ±0.5% | | | not built |
-| Saturation margin of tails, sinks and MN | at least 50 mV | 90.5 mV | ff_cold | met |
-| iout current 1 us after pd rises at full drive | at most 1 uA | 5.6 nA | ff_hot | met |
-| iout leakage in power-down, 0 V to vdd | at most 1 uA | 3.7 nA | ff_hot | met |
-| iout impedance at 500 kHz in power-down | at least 100 kohm | 166 kohm | ff_hot | met |
-| V(iout) shift behind 1 uF and 100 kohm, +20 uA | at most 50 mV | +1.98 V | ss_cold | missed, open |
-| V(iout) shift behind 1 uF and 100 kohm, -20 uA | at least -50 mV | -1.01 V | ss_hot | missed, open |
+Rows of the specification, from signoff/fennel_drive.toml:
 
-The last four rows are the project's own, and the others are the specification's. Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints.
+| Row | Limit | tt | Worst (corner) | View | Status |
+|---|---|---|---|---|---|
+| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.012% | -0.012% (tt) | extracted core | met |
+| Output current against Vin/Rf after wake-up | within ±2% | -0.012% | -0.106% (ff_hot) | extracted core | met |
+| Wake-up, pd falling to the current within 2% of its final value | at most 5 us | 1.01 us | 1.05 us (ss_hot) | extracted core | met |
+| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.012% | -0.085% (ff_hot) | extracted core | met |
+| Output impedance at 500 kHz | at least 100 kohm | 137.6 kohm | 122.1 kohm (ff_hot) | extracted core | met |
+| Output impedance at 500 kHz, stretch | at least 300 kohm | 137.6 kohm | 122.1 kohm (ff_hot) | extracted core | missed (stretch) |
+| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -63.6 dBc | -55.7 dBc (ff_hot) | extracted core | met |
+| THD, stretch | at most -60 dBc | -63.6 dBc | -55.7 dBc (ff_hot) | extracted core | missed (stretch) |
+| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 68.5 deg (100 ohm) | 66.6 deg (ff_cold, 100 ohm) | extracted core | met |
+| Output DC current at zero input, 30 mismatch samples | within ±20 uA | -7.2 to 6.6 uA | 7.2 uA (sample 28) | extracted core | met |
+| Quiescent supply current | at most 3 mA | 1.30 mA | 1.30 mA (tt only) | extracted core | met |
+| Model Gm against the transistors | within ±0.5% | | | | not built |
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | tt | Worst (corner) | View | Status |
+|---|---|---|---|---|---|
+| Saturation margin of tails, sinks and MN at full drive | at least 50 mV | 53.5 mV | -29.6 mV (ss_hot) | extracted core | missed, pending |
+| Largest excess of the current over the command, vret 0.5 to 2.0 V | at most +2% | +0.29% | +0.48% (ff_hot) | extracted core | met |
+| Current back within 2% after the electrode reconnects | at most 5 us | 0.07 us | 0.19 us (ss_cold) | extracted core | met |
+| V(iout) shift behind 1 uF and 100 kohm at full drive, +20 uA | at most 50 mV | 22.5 mV | 25.3 mV (ss_hot) | extracted core | met |
+| V(iout) shift behind 1 uF and 100 kohm at full drive, -20 uA | at least -50 mV | -23.5 mV | -27.3 mV (ff_hot) | extracted core | met |
+| The same, +20 uA, 30 mismatch samples | at most 50 mV | 12.3 to 35.1 mV | 35.1 mV (sample 6) | extracted core | met |
+| The same, -20 uA, 30 mismatch samples | at least -50 mV | -35.5 to -11.9 mV | -35.5 mV (sample 28) | extracted core | met |
+| Servo loop phase margin, five electrode cases | at least 45 deg | 74.5 deg | 69.2 deg (ff_cold) | extracted core | met |
+| Servo DC transadmittance G0 at full drive | 0.5 to 1 mS | 0.86 mS | 0.77 to 0.96 mS | extracted core | met |
+| Real part of the servo's transadmittance at 500 kHz | at most 0.2 uS | -0.20 uS | -0.24 to -0.14 uS | extracted core | met (negative) |
+| Servo output noise at 500 kHz over the driver's own | at most 0.1 | 0.062 | 0.063 (ss_hot) | extracted core | met |
+| Servo supply current | at most 50 uA | 16.9 uA | 17.5 uA (ff_cold) | extracted core | met |
+| Servo injection with iout at vret + 1.2 V | at most -4 uA | -6.6 uA | -6.4 uA (ss_hot) | extracted core | met |
+| Servo injection with iout at vret - 0.7 V | at least 4 uA | 6.6 uA | 6.4 uA (ff_hot) | extracted core | met |
+| iout current 1 us after pd rises at full drive | at most 1 uA | 4.0 nA | 5.5 nA (ff_hot) | extracted core | met |
+| iout leakage in power-down, 0 V to vdd | at most 1 uA | 0.07 pA | 3.7 nA (ff_hot) | extracted core | met |
+| iout impedance at 500 kHz in power-down | at least 100 kohm | 167.7 kohm | 160.4 kohm (ff_hot) | extracted core | met |
+
+Rows on the drawn blocks alone, from signoff/core.toml and signoff/fennel_core.toml, where DRC and LVS also pass:
+
+| Row | Limit | tt | Range over the corners | View | Status |
+|---|---|---|---|---|---|
+| DDA Gm1 into fennel_out's gates, 1 MHz | 0.20 to 0.30 mS | 0.241 mS | 0.215 (ff_hot) to 0.271 mS (ff_cold) | extracted | met |
+| Drawn Rf against the kit's rppd of the schematic's size | within ±0.5% | 0.000% | 0.000% | extracted | met |
+| Capacitance that the core puts on iout at 500 kHz | at most 0.3 pF | 47.3 fF | 48.4 fF (ff_cold) | extracted | met |
+
+Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints. The real part of the servo's transadmittance at 500 kHz is negative because the servo's sense mirror has a pole near 1 MHz, and its magnitude reaches 0.24 uS at ff_cold. The saturation-margin row is missed because MN leaves saturation for a moment at the negative peak at the hot 3.0 V corners. The design notes record three attempts to restore it.
+
+## Output range and recovery
+
+At full drive into 500 ohm with vret stepped from 0.5 to 2.0 V (compliance bench, same run), the current never exceeds the command by more than +0.48%. Gm stays within 1% of 1/Rf for vret from 0.75 to 1.0 V at ss_cold and ss_hot, 0.75 to 1.25 V at ff_hot, 0.75 to 1.5 V at tt and 0.75 to 1.75 V at ff_cold (0.25 V steps). Above that range the swing limit XMK clips the positive peak, so the current falls below the command, and below it MN clips the negative peak.
+
+Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.4 to 11.0 ms, and V(iout) within 50 mV of vret in 10.0 to 16.9 ms, at tt and ss_cold (`make recovery`, extracted core, recorded in doc/recovery.rst). The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row except the saturation margin at ff_cold with wcs passives (24.5 mV).
 
 ## Drawn core
 
 ![fennel_core, with fennel_rf at the left edge of fennel_dda](doc/core.png)
+
+doc/core.png is generated by layout/picture.py (make picture) from the GDS that layout/core.py draws.
 
 fennel_dda and fennel_rf are drawn by layout/core.py in gdstk, from the kit's PCells, with every size read from cells/fennel_dda.spice and cells/fennel_rf.spice. The tails (ABCDDCBA in units of four fingers), the mirror (ABBA) and the folding sinks (two rows of five-finger units) carry a dummy at each end. The input and sense pairs are split into halves of five fingers, each in its own n-well tied to its source, and placed ABCD and DCBA around the halves of the two degeneration resistors (XR1, XR2, XR2, XR1), so both pairs and both resistors share one centroid. Metal2 tracks between the rows carry the nets, and Metal3 lines on the right join the tracks of one net. Every port is labelled on its track. The tracks of out and iout run on to the left edge, and their ports are labelled there.
 
@@ -71,7 +121,7 @@ signoff/fennel_core.toml holds DRC and LVS of fennel_core against cells/fennel_c
 |---|---|---|---|
 | Capacitance that the core puts on iout at 500 kHz | at most 0.3 pF | 44.7 fF (ss_cold) | 48.4 fF (ff_cold) |
 
-The iout_cap bench biases the assembly with fennel_bias and fennel_out, so the loop sets the operating point at DC, and holds out, gp and gn still at 500 kHz. An AC source at vret drives iout, and the figure is the imaginary part of its admittance. It contains XS2's gate, most of which is bootstrapped by the degenerated source s4, Rf's own capacitance, and the wiring, with the coupling to out counted in full. Magic's extraction puts 29.4 fF of wiring on iout in fennel_core (28.2 fF in fennel_dda, of which 13.5 fF couples to s4 and 6.4 fF to out, and 0.7 fF in fennel_rf). The schematic gives 60.6 fF at tt against 47.3 fF extracted, because the extracted transistors carry pre_layout=0, which drops the model's gate fringe and part of its overlap capacitance (XS2's share falls from 57 to 27 fF).
+The iout_cap bench biases the assembly with fennel_bias and fennel_out, so the loop sets the operating point at DC, and holds out, gp and gn still at 500 kHz. An AC source at vret drives iout, and the figure is the imaginary part of its admittance. It contains XS2's gate, most of which is bootstrapped by the degenerated source s4, Rf's own capacitance, and the wiring, with the coupling to out counted in full. Magic's extraction puts 29.4 fF of wiring on iout in fennel_core (28.2 fF in fennel_dda, of which 13.5 fF couples to s4 and 6.4 fF to out, and 0.7 fF in fennel_rf). The schematic gives 60.6 fF at tt against 47.3 fF extracted, because the extracted transistors carry pre_layout=0, which drops the model's gate fringe and part of its overlap capacitance (XS2 alone gave 57 and 27 fF in a scratch deck, not kept, with pre_layout set to 1 and 0).
 
 To draw the core and its assembly, merge the DDA's extracted fingers and redraw the picture:
 
@@ -89,13 +139,15 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
     make test
 
-`.ci/run` installs the Python packages and calls `make test`.
+`make test` also draws the core and merges its extracted fingers (`make layout netlist`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (about 20 minutes of CPU time a case) and `make crossings`.
 
 ## Using the IP
 
-The loop holds only the AC current. At DC the voltage across Rf equals the DDA's offset, so the electrode needs a DC path to its return voltage. A series blocking capacitor alone leaves the output DC undefined, and the offset current then drives iout to a rail, where the loop can latch. The blocking bench shows this, and its rows stay open until an electrode DC servo is added.
+The electrode must sit behind its series blocking capacitor, which is the system's DC safety element. The servo holds the electrode's DC at vret behind it: with 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 27.3 mV at the corners and 35.5 mV over the 30 mismatch samples at tt (blocking bench). Tie vret to the electrode network's return voltage. The servo senses it with one gate only, so it carries no current.
 
 Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The benches compare Gm with an Rf taken from a second fennel_rf at the same corner.
+
+Well below 10 kHz the servo, not the loop, sets the output impedance, so the driver is meant for signals well above the servo's pole near 400 Hz. No run of the output impedance at low frequency is kept yet.
 
 ## Layout of the repository
 
@@ -103,9 +155,9 @@ Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The benches compare 
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | benches/ | ngspice decks, one per bench, and their shared fixture |
-| design/ | gm/ID table generator and the sizing script |
+| design/ | gm/ID table generator, the sizing script and the configurations of the runs outside CI (crossings, recovery) |
 | fennel/ | measurement code used by the benches, and the gm/ID lookup |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | layout/ | layout script of the drawn core and its assembly, the finger merge and the picture script |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review, design notes and the picture of the drawn core |
+| doc/ | design review, design notes, crossing and recovery records, and the picture of the drawn core |
