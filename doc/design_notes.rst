@@ -94,7 +94,7 @@ Mismatch sample 22 needs about 33 uA of correction at iout. With the first injec
 Operating points behind the blocking capacitor
 ----------------------------------------------
 
-With iout held only by the 100 kohm bleed, Newton did not converge, and ngspice's transient fallback then started the full-drive run from an unsettled state (13.9 mV at the end of the run where the settled value is 24.7 mV, ss_cold). A 1 GH choke, an ngspice switch (open in AC), a nodeset on the slow node, rshunt and itl1 did not help. The blocking bench now holds iout through a 1 kH choke from a DC feed, finds the feed voltage that draws no current with a DC sweep from vret, and sets abstol = 1e-10 in the blocking and servo decks. No bench has needed the fallback since.
+With iout held only by the 100 kohm bleed, Newton did not converge, and ngspice's transient fallback then started the full-drive run from an unsettled state (13.9 mV at the end of the run where the settled value is 24.7 mV, ss_cold). A 1 GH choke, an ngspice switch (open in AC), a nodeset on the slow node, rshunt and itl1 did not help. The blocking bench now holds iout through a 1 kH choke from a DC feed, finds the feed voltage that draws no current with a DC sweep from vret, and sets abstol = 1e-10 in the blocking and servo decks. With the swing limit and the extracted core in the circuit, the negative sweep's first point at ss_cold fell back again. Both sweeps now start one 2 mV step off vret, and no run of `signoff run` (five corners, 30 samples at tt) needs the fallback. Run with 30 mismatch samples at ss_cold (`signoff sim signoff/fennel_drive.toml blocking --corner ss_cold`, which CI does not run), 6 samples still reach their operating point only by the fallback, at the start of a sweep or of the full-drive transient.
 
 Blocking shift from a second-order fit
 --------------------------------------
