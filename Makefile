@@ -19,7 +19,7 @@ sizes: tables
 	$(PYTHON) design/size.py
 
 # main job: the drive bench at the typical corner
-sim: tables
+sim: tables layout netlist
 	$(SIGNOFF) sim signoff/fennel_drive.toml drive --corner tt
 
 unit: tables
@@ -55,12 +55,12 @@ signoff: layout netlist
 test: unit signoff
 
 # outside CI: wake behind a charged 1 uF, each case bounded at 30 ms of simulated time
-recovery:
+recovery: layout netlist
 	$(SIGNOFF) sim design/recovery.toml recovery --corner tt,ss_cold --at vstart=0.3,2.0,2.2,2.5 -j $(JOBS)
 
 # outside CI: the shortest bench of each block at the crossings beyond the locked corners
 CROSSING_BENCHES := drive gm loop idle zout headroom servo
-crossings:
+crossings: layout netlist
 	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner ss_bcs,ff_cold_wcs,tt_low_cold --samples 0 -j $(JOBS)
 
 plots: tables
