@@ -6,9 +6,9 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(foreach d,nmos pmos,$(foreach c,tt ss_cold ss_hot ff_cold,design/tables/sg13_hv_$(d)_$(c).csv))
 
-.PHONY: all tables sizes sim test unit signoff layout netlist picture recovery crossings clean
+.PHONY: all tables sizes sim test unit signoff layout netlist model picture recovery crossings clean
 
-all: tables sizes layout netlist
+all: tables sizes layout netlist model
 
 # gm/ID tables, regenerated from the kit's models
 tables: $(TABLES)
@@ -38,13 +38,20 @@ $(NETLIST): build/gds/fennel_dda.gds layout/fingers.py layout/extract.toml cells
 	$(SIGNOFF) extract layout/extract.toml fennel_dda
 	$(PYTHON) layout/fingers.py build/extracted/fennel_dda.spice cells/fennel_dda.spice $@ --cell fennel_dda
 
+# behavioural model, compiled from its Verilog-A source
+OSDI := build/model/fennel_drive.osdi
+model: $(OSDI)
+$(OSDI): model/fennel_drive.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # datasheet picture of the drawn core
 picture: doc/core.png
 doc/core.png: layout/picture.py $(LAYOUT)
 	$(PYTHON) layout/picture.py
 
 # every configuration, whole; the pending list is printed last
-signoff: layout netlist
+signoff: layout netlist model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -388,11 +388,15 @@ def main(argv=None):
         print(f"error: {directory} is not a folder", file=sys.stderr)
         return 1
 
-    # measure, then print every figure only once all are decided
+    return report(args.bench, lambda: BENCHES[args.bench](directory))
+
+
+def report(what, measure_figures, errors=(MeasureError,)):
+    """Measure, then print every figure only once all are decided; exit status 1 on failure."""
     try:
-        figures = BENCHES[args.bench](directory)
-    except MeasureError as error:
-        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        figures = measure_figures()
+    except errors as error:
+        print(f"error: {what}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {float(value):.9g}")

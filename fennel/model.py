@@ -1,0 +1,274 @@
+"""Behavioural model of fennel-drive: small-signal equations and calibration from block runs"""
+
+from dataclasses import dataclass, fields, replace
+
+import numpy as np
+
+from fennel import measure
+from fennel.measure import MeasureError
+
+# fixed conditions of the calibration runs
+LOAD_HIGH = 500.0
+LOAD_LOW = 100.0
+LOAD_CAPACITANCE = 10e-12
+STAGE_FREQUENCY = 10e3
+STAGE_CAPACITANCE_FREQUENCY = 500e3
+MIDBAND_FREQUENCY = 1e6
+DDA_FREQUENCY = 1e6
+LOOP_BAND = (1e4, 2e8)
+DOMINANT_BAND = (2e4, 3e5)
+SERVO_BAND = (0.1, 10e3)
+RANGE_FLAT = 10e-3
+RANGE_POINTS = 3
+PAIR_LINEAR_RANGE = 0.55
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Model parameters, in SI units, named as in model/fennel_drive.va."""
+
+    rf: float
+    gm1: float
+    r1: float
+    cm: float
+    fp2: float
+    gm2: float
+    zo: float
+    c2: float
+    g0: float
+    fps: float
+    isrv: float
+    vlow: float
+    vdrop: float
+    ios: float
+    iq: float
+
+    @property
+    def i1max(self):
+        return self.gm1 * PAIR_LINEAR_RANGE
+
+    def card(self, name="fennel_drive_model"):
+        """The .model line for ngspice."""
+        values = [f"{field.name}={getattr(self, field.name):.9g}" for field in fields(self)]
+        values.append(f"i1max={self.i1max:.9g}")
+        return f".model {name} fennel_drive " + " ".join(values)
+
+
+# Small-signal equations
+
+def _check_frequency(frequency):
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if frequency.size < 1 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise MeasureError("model: frequencies must be positive and finite")
+    return frequency
+
+
+def servo_admittance(parameters, frequency):
+    """Ys = G0/(1 + jf/fp), sinking current when iout is above vret."""
+    return parameters.g0 / (1 + 1j * frequency / parameters.fps)
+
+
+def first_stage(parameters, frequency):
+    """DDA transconductance with the amplifier's second pole."""
+    return parameters.gm1 / (1 + 1j * frequency / parameters.fp2)
+
+
+def _solve(parameters, frequency, constant, feedback, out_admittance, out_current):
+    """Nodes x and out at one frequency, for an error verr = constant - feedback * V(out).
+
+    The first stage drives g verr out of x, which sees r1 and the Miller capacitor to out. The
+    output stage sinks gm2 x from out, which sees zo, c2, the Miller capacitor and the outside
+    admittance, and out_current is pushed into out from outside.
+    """
+    p = parameters
+    s = 2j * np.pi * frequency
+    g = first_stage(p, frequency)
+    matrix = np.array([
+        [1 / p.r1 + s * p.cm, -s * p.cm - g * feedback],
+        [p.gm2 - s * p.cm, 1 / p.zo + s * (p.c2 + p.cm) + out_admittance],
+    ], dtype=complex)
+    rhs = np.array([-g * constant, out_current], dtype=complex)
+    return np.linalg.solve(matrix, rhs)
+
+
+def load_impedance(frequency, resistance, capacitance=LOAD_CAPACITANCE):
+    s = 2j * np.pi * frequency
+    return resistance / (1 + s * resistance * capacitance)
+
+
+def _feedback(parameters, frequency, load):
+    """Share of V(out) that returns to the error: across Rf, and through the servo from V(iout)."""
+    share = load / (parameters.rf + load)
+    return (1 - share) + parameters.rf * servo_admittance(parameters, frequency) * share
+
+
+def return_ratio(parameters, frequency, resistance, capacitance=LOAD_CAPACITANCE):
+    """Loop gain T(f) on a load of resistance parallel capacitance, broken at the DDA's error voltage."""
+    frequency = _check_frequency(frequency)
+    result = np.empty(frequency.shape, dtype=complex)
+    for index, f in enumerate(frequency):
+        load = load_impedance(f, resistance, capacitance)
+        x, out = _solve(parameters, f, 1, 0, 1 / (parameters.rf + load), 0)
+        result[index] = _feedback(parameters, f, load) * out
+    return result
+
+
+def transconductance(parameters, frequency, resistance, capacitance=LOAD_CAPACITANCE):
+    """Gm(f) = Iout/Vin into a load of resistance parallel capacitance."""
+    frequency = _check_frequency(frequency)
+    result = np.empty(frequency.shape, dtype=complex)
+    for index, f in enumerate(frequency):
+        load = load_impedance(f, resistance, capacitance)
+        x, out = _solve(parameters, f, 1, _feedback(parameters, f, load), 1 / (parameters.rf + load), 0)
+        result[index] = out / (parameters.rf + load)
+    return result
+
+
+def output_impedance(parameters, frequency):
+    """Zout(f) at iout held at vret by a test source, with quiet inputs: Zo + Rf (1 + A) and the servo."""
+    p = parameters
+    frequency = _check_frequency(frequency)
+    result = np.empty(frequency.shape, dtype=complex)
+    for index, f in enumerate(frequency):
+        constant = 1 - p.rf * servo_admittance(p, f)
+        x, out = _solve(p, f, constant, 1, 1 / p.rf, 1 / p.rf)
+        result[index] = p.rf / (1 - out)
+    return result
+
+
+# Calibration from block runs
+
+def value_at(frequency, values, at, what):
+    """One complex value of a sweep at a frequency, interpolated in log f as impedance_at does."""
+    values = np.asarray(values, dtype=complex)
+    return measure.impedance_at(frequency, values, np.ones_like(values), at, what)
+
+
+def stage_from_loads(gain_high, gain_low, rf, load_high=LOAD_HIGH, load_low=LOAD_LOW):
+    """gm2 and zo of the output stage from its gain -out/x with Rf and two loads behind it.
+
+    The stage is gm2 into zo parallel Rf + R, so 1/gain = (1/gm2)(1/zo + 1/(Rf + R)) is a line
+    in 1/(Rf + R) whose slope is 1/gm2.
+    """
+    for name, gain in (("gain_high", gain_high), ("gain_low", gain_low), ("rf", rf)):
+        if not np.isfinite(gain) or gain <= 0:
+            raise MeasureError(f"stage: {name} must be positive, got {gain:.6g}")
+    if load_high <= load_low:
+        raise MeasureError("stage: load_high must be the larger load")
+    if gain_high <= gain_low:
+        raise MeasureError(
+            f"stage: gain {gain_high:.6g} into {load_high:g} ohm is not above {gain_low:.6g} into {load_low:g} ohm")
+    conductance_high = 1 / (rf + load_high)
+    conductance_low = 1 / (rf + load_low)
+    gm2 = (conductance_low - conductance_high) / (1 / gain_low - 1 / gain_high)
+    own = gm2 / gain_high - conductance_high
+    if not own > 0:
+        raise MeasureError("stage: the two gains leave no positive output conductance")
+    return gm2, 1 / own
+
+
+def stage_capacitance(gain, frequency, parameters, load=LOAD_HIGH):
+    """c2 from the stage's complex gain out/x at one frequency, with the Miller capacitor known.
+
+    From the output node: out (1/zo + 1/(Rf + ZL) + s (c2 + cm)) = -(gm2 - s cm) x.
+    """
+    p = parameters
+    if not np.isfinite(gain) or gain == 0:
+        raise MeasureError("stage: the complex gain is zero or not finite")
+    s = 2j * np.pi * frequency
+    outside = 1 / (p.rf + load_impedance(frequency, load))
+    total = ((-(p.gm2 - s * p.cm) / gain - 1 / p.zo - outside) / s).real
+    c2 = total - p.cm
+    if not c2 > 0:
+        raise MeasureError(f"stage: the output node's capacitance comes out as {c2:.4g} F, not positive")
+    return c2
+
+
+def _bisect_log(function, target, low, high, what, rising=True, steps=80):
+    """Root of function(x) = target on a log scale between low and high."""
+    def side(value):
+        return (function(value) - target) * (1 if rising else -1)
+    if side(low) > 0 or side(high) < 0:
+        raise MeasureError(f"{what}: no solution between {low:.4g} and {high:.4g}")
+    for _ in range(steps):
+        middle = np.sqrt(low * high)
+        if side(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return np.sqrt(low * high)
+
+
+def fit_loop(frequency, ratio, stage_gain, parameters, load=LOAD_HIGH, passes=8, tolerance=0.1):
+    """cm, fp2 and r1 fitted to a measured loop gain T(f) on the load, and c2 to the stage's gain.
+
+    Each pass sets cm from |T| at mid-band, c2 from the stage's complex gain at 500 kHz, fp2 from
+    the phase margin and r1 from the dominant pole's DC gain. Returns the parameters and the
+    largest relative deviation of the fitted |T| over the loop band below the crossover.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    inside = (frequency >= LOOP_BAND[0]) & (frequency <= LOOP_BAND[1])
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError("loop fit: fewer than 20 points in the loop band")
+    band_frequency, band_ratio = frequency[inside], ratio[inside]
+    margin, crossover, *_ = measure.phase_margin(band_frequency, band_ratio, "loop fit")
+    midband = value_at(frequency, ratio, MIDBAND_FREQUENCY, "loop fit")
+    dc_gain, dominant, _ = measure.first_order_fit(frequency, ratio, band=DOMINANT_BAND, tolerance=0.2,
+                                                   what="dominant pole")
+    p = parameters
+    for _ in range(passes):
+        p = replace(p, cm=p.cm * abs(return_ratio(p, MIDBAND_FREQUENCY, load)[0]) / abs(midband))
+        p = replace(p, c2=stage_capacitance(stage_gain, STAGE_CAPACITANCE_FREQUENCY, p, load))
+
+        def model_margin(fp2):
+            trial = replace(p, fp2=fp2)
+            return measure.phase_margin(band_frequency, return_ratio(trial, band_frequency, load), "model loop")[0]
+
+        p = replace(p, fp2=_bisect_log(model_margin, margin, 1e6, 1e11, "second pole"))
+        resistance = 1 / (1 / p.zo + 1 / (p.rf + load))
+        p = replace(p, r1=dc_gain / (p.gm1 * p.gm2 * resistance * p.rf / (p.rf + load)))
+
+    # judge the fit below the crossover
+    below = band_frequency <= crossover
+    fitted = return_ratio(p, band_frequency[below], load)
+    deviation = float(np.max(np.abs(fitted / band_ratio[below] - 1)))
+    if deviation > tolerance:
+        raise MeasureError(f"loop fit: the model's T deviates by {deviation:.1%}, more than {tolerance:.0%}")
+    return p, deviation
+
+
+def output_range(high_sweep, low_sweep, vdd, flat=RANGE_FLAT, points=RANGE_POINTS):
+    """vlow and vdrop from out swept to each end, each end flat over its last points."""
+    limits = []
+    for name, sweep, pick in (("high", high_sweep, np.max), ("low", low_sweep, np.min)):
+        sweep = np.asarray(sweep, dtype=float)
+        if sweep.ndim != 1 or sweep.size < points + 1 or not np.all(np.isfinite(sweep)):
+            raise MeasureError(f"range: the {name} sweep needs at least {points + 1} finite points")
+        end = sweep[-points:]
+        if end.max() - end.min() > flat:
+            raise MeasureError(f"range: out still moves by {end.max() - end.min():.3g} V at the {name} end of its sweep")
+        limits.append(float(pick(sweep)))
+    high, low = limits
+    if not vdd > high > low:
+        raise MeasureError(f"range: limits {low:.4g} V and {high:.4g} V do not lie in order below vdd = {vdd:.4g} V")
+    return low, vdd - high
+
+
+def servo_range(high_sweep, low_sweep, points=RANGE_POINTS, flat=0.05):
+    """Least magnitude of the servo's output current at the two ends of its sense sweep.
+
+    The sweeps are Ys-signed (positive sinks), so the high end must be positive and the low end negative.
+    """
+    ends = []
+    for name, sweep, sign in (("high", high_sweep, 1), ("low", low_sweep, -1)):
+        sweep = np.asarray(sweep, dtype=float)
+        if sweep.ndim != 1 or sweep.size < points + 1 or not np.all(np.isfinite(sweep)):
+            raise MeasureError(f"servo range: the {name} sweep needs at least {points + 1} finite points")
+        end = sweep[-points:]
+        if not np.all(sign * end > 0):
+            raise MeasureError(f"servo range: the {name} end has the wrong sign")
+        if end.max() - end.min() > flat * abs(end).max():
+            raise MeasureError(f"servo range: the current still moves at the {name} end of its sweep")
+        ends.append(float(np.min(np.abs(end))))
+    return min(ends)
