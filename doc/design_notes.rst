@@ -150,3 +150,18 @@ No recovery from a charged blocking capacitor
 ---------------------------------------------
 
 Before the servo and the swing limit were in the circuit, `make recovery` (tt and ss_cold, 30 ms each) recovered in no case. Above the range the current exceeded the command (its fundamental 12.9% high at tt from 2.5 V and 15.8% high at ss_cold from 2.0 V), the rectified error charged the capacitor further, and the driver latched with V(iout) near 2.93 V at tt and 2.59 V at ss_cold. Below and within the range only the 100 kohm bleed moved the capacitor, so V(iout) was still 0.26 to 0.58 V from vret at 30 ms. The swing limit XMK made the driver clip below the command, and the servo gave the electrode its DC path. The same run on the closed circuit recovers in every case within 17 ms (doc/recovery.rst).
+
+Model loop fit with a capacitor on the gates
+--------------------------------------------
+
+The first calibration fitted four values of the model (Cm, a capacitor on the output devices' gates, the output node's capacitor and the first stage's resistance) to the transistors' loop gain from 10 kHz to 200 MHz by least squares in log |T| and phase. At ss_hot it settled on a 55 pF output node and no gate capacitor, with an rms error of 0.75 in log T and a phase margin of 60 deg against the transistors' 78 deg. The phase that the transistors lose near the crossover comes from the DDA's mirror pole, not from the output node, and the output stage's own gain at 500 kHz shows only 0.26 pF there. The model now places its second pole in the DDA's transconductance, fitted to the phase margin, takes the output node's capacitor from the stage's complex gain at 500 kHz, Cm from |T| at 1 MHz and the first stage's resistance from the dominant pole. Its |T| then stays within 2.8% of the transistors' below the crossover at tt. These figures came from the model bench's transistor deck run by hand at ss_hot and from `signoff sim signoff/fennel_drive.toml model --corner tt`.
+
+Model Zout at 500 kHz below the transistors'
+--------------------------------------------
+
+The calibrated model gives 123.2 kohm at 500 kHz at tt where the transistors give 137.0 kohm, and 110.6 against 122.4 kohm at ss_hot, while Gm agrees within 0.01% and Zout at 1 kHz within 0.05% (model bench, the same runs). Two causes were checked and ruled out at ss_hot with the model bench's transistor deck changed by hand. The DDA turns a common-mode signal on its sense inputs into 9.6 nS of output current, 4.5e-5 of Gm1. The transistors' loop gain at 500 kHz with iout held at vret is 79.0, against the model's 82.1, so the model does not underestimate it. Dividing each Zout by |1 + T| with iout held (Blackman's formula, with no loop gain left when iout is open) gives 1.55 kohm for the transistors and 1.35 kohm for the model, against an Rf of 1.11 kohm, so the model puts less impedance in series with Rf at 500 kHz than the transistors do, for reasons not found. The model is not changed, so its Zout curves near 500 kHz read about 10% low, which errs on the safe side, and the datasheet takes its Zout figures from the transistors.
+
+Power sequencing without the path into vdd
+------------------------------------------
+
+The review of the first cut found 274 uA flowing from an electrode network at 1.0 V through Rf and MP's drain junction into an unpowered vdd. The swing limit XMK now sits between MP's drain and out, and with vdd at 0 V its gate is off and its junctions on out face the substrate, so that path is gone. `make unpowered` shows at most 1.8 nA into iout with the electrode at 3.0 V (ff_hot) and 3.8 pA with it at 1.0 V at tt. An electrode pulled to -1 V still draws 240 to 328 uA from vss through the junctions of MN and XMK on out.

@@ -138,8 +138,8 @@ The first cut was measured on its schematic outside CI: crossings of process, su
    * - L6
      - With vdd at 0 V and the electrode network at 1.0 V, 274 uA flows from iout through Rf and MP's drain junction into vdd.
      - moderate
-     - The datasheet states the power sequencing.
-     - datasheet, not written yet
+     - The swing limit XMK, added for L1, now separates out from MP's drain, which removes the path. The datasheet states the power sequencing.
+     - unpowered target (design/unpowered.toml), power sequencing in the datasheet
    * - L7
      - Zout is limited by the loop gain, so more bandwidth alone cannot reach the 300 kohm stretch.
      - moderate
@@ -178,6 +178,6 @@ The electrode DC servo changes the architecture, so its plan was reviewed the sa
    * - V4
      - The model leaves the servo out, so at 1 kHz it gives 10 Mohm where the servo sets Zout to about 7 kohm.
      - moderate
-     - The model carries Ys from the servo bench at each corner.
-     - model bench, not built yet
+     - The model carries Ys = G0/(1 + jf/fp), fitted to the servo's transadmittance at each corner.
+     - model bench, which prints the model's and the transistors' Zout at 1 kHz at every corner
 
