@@ -110,7 +110,10 @@ Xg_servo vdd 0 g_iout ret g_fa g_fb g_bpt pd fennel_servo
 Rg g_iout ret 2k
 
 * The servo's slow node settles on currents of tens of nA, so abstol is lowered as in the servo bench.
-.option abstol=1e-10
+* With seven copies in one matrix, Newton misses the operating point at the cold corners, where the
+* extracted DDAs' floating wiring nodes leave it singular. A 1 Tohm shunt on every node removes that,
+* and is far below any admittance that the bench measures.
+.option abstol=1e-10 rshunt=1e12
 
 .control
 set wr_singlescale
