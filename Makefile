@@ -6,7 +6,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(foreach d,nmos pmos,$(foreach c,tt ss_cold ss_hot ff_cold,design/tables/sg13_hv_$(d)_$(c).csv))
 
-.PHONY: all tables sizes sim test unit signoff layout netlist model picture recovery crossings clean
+.PHONY: all tables sizes sim test unit signoff layout netlist model picture recovery crossings records clean
 
 all: tables sizes layout netlist model
 
@@ -69,6 +69,10 @@ recovery: layout netlist
 CROSSING_BENCHES := drive gm loop idle zout headroom servo
 crossings: layout netlist
 	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner ss_bcs,ff_cold_wcs,tt_low_cold --samples 0 -j $(JOBS)
+
+# outside CI: the model's long records at the locked corners, calibrated from the model and gm benches
+records: layout netlist model
+	$(PYTHON) -m fennel.records --jobs $(JOBS)
 
 clean:
 	rm -rf build design/tables
