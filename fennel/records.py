@@ -133,6 +133,21 @@ class Corner:
     k3: float
 
 
+class BenchFailed(MeasureError):
+    """A bench that ran and printed its own error, which is recorded rather than taken as bad input."""
+
+    def __init__(self, message, transistor=None):
+        super().__init__(message)
+        self.transistor = transistor
+
+
+def bench_error(log):
+    """The error line that a bench printed in its log, or None."""
+    if not log.is_file():
+        return None
+    return next((line.strip() for line in read_lines(log) if line.startswith("error:")), None)
+
+
 def run_folder(runs, bench, corner, since=None):
     folder = Path(runs) / bench / corner
     if not folder.is_dir():
@@ -147,8 +162,16 @@ def run_folder(runs, bench, corner, since=None):
 def read_corner(runs, name, vdd, since=None):
     model_folder = run_folder(runs, "model", name, since)
     gm_folder = run_folder(runs, "gm", name, since)
-    parameters = read_card(model_folder / "model_card.spice")
+
+    # a bench that failed on its own leaves a result to record, not bad input
+    failure = bench_error(gm_folder / "post.log")
+    if failure:
+        raise BenchFailed(f"{gm_folder / 'post.log'}: {failure}")
     transistor = read_figures(gm_folder / "post.log", GM_FIGURES)
+    failure = bench_error(model_folder / "command.log")
+    if failure and not (model_folder / "model_card.spice").exists():
+        raise BenchFailed(f"{model_folder / 'command.log'}: {failure}", transistor)
+    parameters = read_card(model_folder / "model_card.spice")
     bench = read_figures(model_folder / "command.log", MODEL_FIGURES)
 
     # transistors' loop gain, from the Tian probe on 500 ohm and 10 pF
@@ -631,7 +654,13 @@ def value(result, record, pick, digits=".3g"):
     return signed(number, int(digits[2:-1])) if digits.startswith("+.") else format(number, digits)
 
 
-def document(results, provenance, margins):
+def by_corner(order, results, missing, row, width):
+    """One table row a corner in the given order, with a bare row where no model was calibrated."""
+    made = {result.corner.name: result for result in results}
+    return [row(made[name]) if name in made else [name, "no model"] + [""] * (width - 2) for name in order]
+
+
+def document(order, results, missing, provenance, margins):
     corners = [result.corner.name for result in results]
     out = []
 
@@ -656,6 +685,9 @@ def document(results, provenance, margins):
         "the supply is that of the corner. The transient records cover 40 us (20 periods) and are measured "
         "over their last 8 periods, as the gm bench is. That is far shorter than the servo's time constant, "
         "so the servo does not act on the DC part of a clipped current in them.")
+    if missing:
+        say(f"Note that no model was calibrated at {' and '.join(missing)}, because a bench failed there, so "
+            "those corners have no records. The failures section gives the reason.")
 
     # calibration
     say("Distortion calibration\n----------------------",
@@ -665,22 +697,25 @@ def document(results, provenance, margins):
         "fundamental, where A is 0.5 mA times the Rf of the corner. The dBc figures carry no sign, so k2 and "
         "k3 are taken positive. The model, run in a transient at the same drive, must then reproduce the "
         "transistors' THD within 1 dB. The floor is the model's THD at the same drive with k2 and k3 at zero.")
-    rows = []
-    for result in results:
-        transistor = result.corner.transistor
+
+    def calibration(result):
+        corner, transistor = result.corner, result.corner.transistor
         if result.check is None:
-            model_cells = ["failed"] * 3 + ["not run", "failed"]
-            floor = "failed"
+            model_cells = ["failed", "", "", "", "", "failed"]
         else:
             full = result.records["thd"]["full"]
             difference, met = result.check
             model_cells = [f"{full['hd2_dbc']:.1f}", f"{full['hd3_dbc']:.1f}", f"{full['thd_dbc']:.1f}",
-                           signed(difference), "met" if met else "unmet"]
-            floor = f"{result.records['thd']['floor_dbc']:.0f}"
-        corner = result.corner
-        rows.append([corner.name, f"{corner.amplitude * 1e3:.1f}",
-                     f"{transistor['hd2_dbc']:.1f}", f"{transistor['hd3_dbc']:.1f}", f"{transistor['thd_dbc']:.1f}",
-                     f"{corner.k2:.2e}", f"{corner.k3:.2e}", *model_cells[:3], floor, *model_cells[3:]])
+                           f"{result.records['thd']['floor_dbc']:.0f}", signed(difference), "met" if met else "unmet"]
+        return [corner.name, f"{corner.amplitude * 1e3:.1f}", *harmonics(transistor),
+                f"{corner.k2:.2e}", f"{corner.k3:.2e}", *model_cells]
+
+    rows = by_corner(order, results, missing, calibration, 13)
+    for row in rows:
+        failure = missing.get(row[0])
+        if failure is not None and failure.transistor is not None:
+            row[1:5] = ["", *harmonics(failure.transistor)]
+            row[5] = "no model"
     say(table(["Corner", "A (mV)", "HD2 tr.", "HD3 tr.", "THD tr.", "k2 (1/V)", "k3 (1/V^2)",
                "HD2 model", "HD3 model", "THD model", "Floor", "Difference (dB)", "Check"], rows),
         "Harmonics and THD are in dBc. THD counts harmonics 2 to 9, as the gm bench does.")
@@ -692,15 +727,16 @@ def document(results, provenance, margins):
         "the loop gain. The transistor figures are those that the model bench printed at 1 kHz and 500 kHz. "
         "Each corner's model figures at those two frequencies must agree with the ones the model bench "
         "printed for the same card within 0.1%, or the record fails.")
-    rows = []
-    for result in results:
+
+    def impedance(result):
         bench = result.corner.bench
-        rows.append([result.corner.name,
-                     *[value(result, "zout", lambda r, at=at: r["points"][at] / 1e3) for at in ZOUT_POINTS],
-                     f"{bench['zout_1k_transistor_kohm']:.3g}", f"{bench['zout_500k_transistor_kohm']:.3g}",
-                     value(result, "zout", lambda r: 100 * (r["points"][500e3] / 1e3
-                                                            / bench["zout_500k_transistor_kohm"] - 1), "+.1f")])
-    say(table(["Corner", "1 kHz", "500 kHz", "10 MHz", "1 kHz tr.", "500 kHz tr.", "Model at 500 kHz (%)"], rows),
+        return [result.corner.name,
+                *[value(result, "zout", lambda r, at=at: r["points"][at] / 1e3) for at in ZOUT_POINTS],
+                f"{bench['zout_1k_transistor_kohm']:.3g}", f"{bench['zout_500k_transistor_kohm']:.3g}",
+                value(result, "zout", lambda r: 100 * (r["points"][500e3] / 1e3
+                                                       / bench["zout_500k_transistor_kohm"] - 1), "+.1f")]
+    say(table(["Corner", "1 kHz", "500 kHz", "10 MHz", "1 kHz tr.", "500 kHz tr.", "Model at 500 kHz (%)"],
+              by_corner(order, results, missing, impedance, 7)),
         "Values are |Zout| in kohm. The last column is the model's Zout at 500 kHz against the transistors'.",
         ".. image:: zout.png")
 
@@ -720,29 +756,30 @@ def document(results, provenance, margins):
             for index, resistance in enumerate(LOADS)]
     say(table(["Load (ohm)", *[f"Zout {name}" for name in corners], *[f"Error {name}" for name in corners]], rows),
         "Zout is in kohm and the error in %.")
-    rows = []
-    for result in results:
+
+    def clipping(result):
         loads = result.records.get("loads")
         if loads is None:
-            rows.append([result.corner.name, "failed"])
-        elif loads["clip_ohm"] is None:
-            rows.append([result.corner.name, f"above {LOADS[-1]} ohm"])
-        else:
-            rows.append([result.corner.name, f"{loads['clip_ohm']:.0f} ohm"])
-    say(table(["Corner", "1 mA p-p clips from"], rows), ".. image:: zout_load.png")
+            return [result.corner.name, "failed"]
+        if loads["clip_ohm"] is None:
+            return [result.corner.name, f"above {LOADS[-1]} ohm"]
+        return [result.corner.name, f"{loads['clip_ohm']:.0f} ohm"]
+    say(table(["Corner", "1 mA p-p clips from"], by_corner(order, results, missing, clipping, 2)),
+        ".. image:: zout_load.png")
 
     # Gm flatness
     say("Gm flatness\n-----------",
         "Gm is the AC current into 500 ohm and 10 pF over the differential voltage at the input pins, from "
         "10 kHz to 1 MHz. Its error is |Gm| Rf - 1 with the Rf of the corner.")
-    rows = []
-    for result in results:
-        rows.append([result.corner.name,
-                     value(result, "flatness", lambda r: r["worst_pct"], "+.3f"),
-                     value(result, "flatness", lambda r: r["worst_hz"] / 1e3, ".0f"),
-                     value(result, "flatness", lambda r: r["worst_phase_deg"], "+.2f"),
-                     value(result, "flatness", lambda r: r["worst_phase_hz"] / 1e3, ".0f")])
-    say(table(["Corner", "Worst error (%)", "at (kHz)", "Worst phase (deg)", "at (kHz)"], rows),
+
+    def flat(result):
+        return [result.corner.name,
+                value(result, "flatness", lambda r: r["worst_pct"], "+.3f"),
+                value(result, "flatness", lambda r: r["worst_hz"] / 1e3, ".0f"),
+                value(result, "flatness", lambda r: r["worst_phase_deg"], "+.2f"),
+                value(result, "flatness", lambda r: r["worst_phase_hz"] / 1e3, ".0f")]
+    say(table(["Corner", "Worst error (%)", "at (kHz)", "Worst phase (deg)", "at (kHz)"],
+              by_corner(order, results, missing, flat, 5)),
         ".. image:: gm_flatness.png")
 
     # THD against amplitude
@@ -766,30 +803,44 @@ def document(results, provenance, margins):
         "500 ohm and 10 pF. The model's is its small-signal return ratio on the same load, with the "
         "parameters fitted at that corner. Note that the model bench fits the second pole to the "
         "transistors' phase margin, so the two margins agree by construction, and the crossover shows how "
-        "well the rest of the fit holds. The picture shows the typical corner.")
-    rows = []
-    for name in corners:
-        if isinstance(margins.get(name), dict):
-            (pm_t, fc_t), (pm_m, fc_m) = margins[name]["transistor"], margins[name]["model"]
-            rows.append([name, f"{pm_t:.1f}", f"{pm_m:.1f}", f"{fc_t / 1e6:.1f}", f"{fc_m / 1e6:.1f}"])
-        else:
-            rows.append([name] + ["failed"] * 4)
-    say(table(["Corner", "Margin tr. (deg)", "Margin model (deg)", "Crossover tr. (MHz)",
-               "Crossover model (MHz)"], rows),
+        f"well the rest of the fit holds. The picture shows {typical(results).name}.")
+
+    def loop(result):
+        name = result.corner.name
+        if not isinstance(margins.get(name), dict):
+            return [name] + ["failed"] * 4
+        (pm_t, fc_t), (pm_m, fc_m) = margins[name]["transistor"], margins[name]["model"]
+        return [name, f"{pm_t:.1f}", f"{pm_m:.1f}", f"{fc_t / 1e6:.1f}", f"{fc_m / 1e6:.1f}"]
+    say(table(["Corner", "Margin tr. (deg)", "Margin model (deg)", "Crossover tr. (MHz)", "Crossover model (MHz)"],
+              by_corner(order, results, missing, loop, 5)),
         ".. image:: loop_gain.png")
 
     # failures
-    failures = [(result.corner.name, name, reason) for result in results for name, reason in result.failures.items()]
-    failures += [(name, "loop", reason) for name, reason in margins.items() if isinstance(reason, str)]
-    unmet = [result.corner.name for result in results if result.check is not None and not result.check[1]]
-    heading = "Failures\n--------"
-    if failures or unmet:
-        lines = [f"* {name}, THD check: the model misses the transistors' THD by more than 1 dB." for name in unmet]
-        lines += [f"* {corner}, {record}: {reason}" for corner, record, reason in failures]
-        say(heading, "These records failed or missed their check in this run:", "\n".join(lines))
+    lines = [f"* {name}, no model: {readable(failure)}" for name, failure in missing.items()]
+    lines += [f"* {result.corner.name}, THD check: the model misses the transistors' THD by more than 1 dB."
+              for result in results if result.check is not None and not result.check[1]]
+    lines += [f"* {result.corner.name}, {name}: {readable(reason)}"
+              for result in results for name, reason in result.failures.items()]
+    lines += [f"* {name}, loop: {readable(reason)}" for name, reason in margins.items() if isinstance(reason, str)]
+    if lines:
+        say("Failures\n--------", "These corners, records or checks failed in this run:", "\n".join(lines))
     else:
-        say(heading, "Every record ran at every corner, and the THD check is met at each.")
+        say("Failures\n--------", "Every record ran at every corner, and the THD check is met at each.")
     return "\n".join(out).rstrip() + "\n"
+
+
+def typical(results):
+    """The typical corner, or the first one made where it is missing."""
+    return next((result.corner for result in results if result.corner.name == "tt"), results[0].corner)
+
+
+def harmonics(transistor):
+    return [f"{transistor[name]:.1f}" for name in GM_FIGURES]
+
+
+def readable(reason):
+    """A failure's text with the project's own paths made relative."""
+    return str(reason).replace(f"{ROOT}/", "")
 
 
 # Command
@@ -866,7 +917,15 @@ def main(argv=None):
         else:
             since = time.time()
             runs = f"It ran ``{run_signoff(corners, args.jobs)}`` first and read its run folders."
-        inputs = [read_corner(args.runs, name, supplies[name], since) for name in corners]
+        inputs, missing = [], {}
+        for name in corners:
+            try:
+                inputs.append(read_corner(args.runs, name, supplies[name], since))
+            except BenchFailed as failure:
+                missing[name] = failure
+                note(f"{name}: no records, {failure}")
+        if not inputs:
+            raise MeasureError("no corner has a calibrated model, so there is nothing to record")
     except MeasureError as error:
         print(f"error: records: {error}", file=sys.stderr)
         return 1
@@ -886,15 +945,14 @@ def main(argv=None):
     stamp = f"make records at {commit.split()[0]}"
     provenance = {"command": " ".join(["python3 -m fennel.records", *(argv if argv is not None else sys.argv[1:])]),
                   "commit": commit, "runs": runs, "minutes": (time.time() - started) / 60}
-    typical = next((corner for corner in inputs if corner.name == "tt"), inputs[0])
     pictures = {
         "zout.png": plot_zout(results, stamp),
         "zout_load.png": plot_loads(results, stamp),
         "gm_flatness.png": plot_flatness(results, stamp),
         "thd.png": plot_thd(results, stamp),
-        "loop_gain.png": plot_loop(typical, stamp),
+        "loop_gain.png": plot_loop(typical(results), stamp),
     }
-    text = document(results, provenance, margins)
+    text = document(corners, results, missing, provenance, margins)
     for name, data in pictures.items():
         write_atomic(doc / name, data)
         note(f"wrote {doc / name}, {len(data) // 1024} kB")
@@ -902,7 +960,8 @@ def main(argv=None):
     note(f"wrote {doc / 'records.rst'}")
 
     # report what failed
-    failed = [f"{result.corner.name} {name}" for result in results for name in result.failures]
+    failed = [f"{name} model" for name in missing]
+    failed += [f"{result.corner.name} {name}" for result in results for name in result.failures]
     failed += [f"{result.corner.name} THD check" for result in results if result.check is None or not result.check[1]]
     failed += [f"{name} loop" for name, reason in margins.items() if isinstance(reason, str)]
     if failed:

@@ -187,6 +187,32 @@ def test_a_harmonic_above_the_fundamental_fails_naming_the_file(tmp_path):
         records.read_corner(tmp_path, "tt", 3.3)
 
 
+def test_a_failed_model_bench_is_kept_with_the_transistor_figures(tmp_path):
+    model_folder, _ = write_runs(tmp_path)
+    (model_folder / "model_card.spice").unlink()
+    (model_folder / "command.log").write_text("note: running ngspice on model_blocks.sp\n"
+                                              "error: model: model_blocks.sp: ngspice printed 'singular matrix'\n")
+    with pytest.raises(records.BenchFailed, match="command.log: error: model: model_blocks.sp") as failure:
+        records.read_corner(tmp_path, "tt", 3.3)
+    assert failure.value.transistor["thd_dbc"] == -63.5848038
+
+
+def test_a_failed_gm_bench_is_kept(tmp_path):
+    _, gm_folder = write_runs(tmp_path)
+    (gm_folder / "post.log").write_text("error: gm: gm.dat: empty file\n")
+    with pytest.raises(records.BenchFailed, match="post.log: error: gm") as failure:
+        records.read_corner(tmp_path, "tt", 3.3)
+    assert failure.value.transistor is None
+
+
+def test_a_missing_card_without_a_bench_error_is_bad_input(tmp_path):
+    model_folder, _ = write_runs(tmp_path)
+    (model_folder / "model_card.spice").unlink()
+    with pytest.raises(MeasureError, match="missing file .*model_card.spice") as error:
+        records.read_corner(tmp_path, "tt", 3.3)
+    assert not isinstance(error.value, records.BenchFailed)
+
+
 def test_a_missing_loop_file_fails(tmp_path):
     model_folder, _ = write_runs(tmp_path)
     (model_folder / "model_loop_i.dat").unlink()
