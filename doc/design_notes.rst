@@ -104,7 +104,7 @@ A second-order rational fit of Z(iout) returned a right-half-plane pole at ss_ho
 Servo admittance at 500 kHz
 ---------------------------
 
-The real part of Ys at 500 kHz is negative (-0.14 to -0.24 uS over the corners), because the sense mirror's pole near 1 MHz adds phase beyond the servo's own pole. A negative conductance at iout raises |Zout| slightly, and the zout row, measured with the servo in the circuit, holds at every corner. The row on Re Ys keeps the plan's bound of at most 0.2 uS, and its figure is listed as signed (as_printed), so a negative value is judged as it is.
+The real part of Ys at 500 kHz is negative (-0.14 to -0.24 uS over the corners), because the sense mirror's pole near 1 MHz adds phase beyond the servo's own pole. A negative conductance at iout raises the magnitude of Zout slightly, and the zout row, measured with the servo in the circuit, holds at every corner. The row on Re Ys keeps the plan's bound of at most 0.2 uS, and its figure is listed as signed (as_printed), so a negative value is judged as it is.
 
 Layout: well and metal rules
 ----------------------------
@@ -154,12 +154,12 @@ Before the servo and the swing limit were in the circuit, `make recovery` (tt an
 Model loop fit with a capacitor on the gates
 --------------------------------------------
 
-The first calibration fitted four values of the model (Cm, a capacitor on the output devices' gates, the output node's capacitor and the first stage's resistance) to the transistors' loop gain from 10 kHz to 200 MHz by least squares in log |T| and phase. At ss_hot it settled on a 55 pF output node and no gate capacitor, with an rms error of 0.75 in log T and a phase margin of 60 deg against the transistors' 78 deg. The phase that the transistors lose near the crossover comes from the DDA's mirror pole, not from the output node, and the output stage's own gain at 500 kHz shows only 0.26 pF there. The model now places its second pole in the DDA's transconductance, fitted to the phase margin, takes the output node's capacitor from the stage's complex gain at 500 kHz, Cm from |T| at 1 MHz and the first stage's resistance from the dominant pole. Its |T| then stays within 2.8% of the transistors' below the crossover at tt. These figures came from the model bench's transistor deck run by hand at ss_hot and from `signoff sim signoff/fennel_drive.toml model --corner tt`.
+The first calibration fitted four values of the model (Cm, a capacitor on the output devices' gates, the output node's capacitor and the first stage's resistance) to the transistors' loop gain from 10 kHz to 200 MHz by least squares in the log of T's magnitude and its phase. At ss_hot it settled on a 55 pF output node and no gate capacitor, with an rms error of 0.75 in log T and a phase margin of 60 deg against the transistors' 78 deg. The phase that the transistors lose near the crossover comes from the DDA's mirror pole, not from the output node, and the output stage's own gain at 500 kHz shows only 0.26 pF there. The model now places its second pole in the DDA's transconductance, fitted to the phase margin, takes the output node's capacitor from the stage's complex gain at 500 kHz, Cm from the magnitude of T at 1 MHz and the first stage's resistance from the dominant pole. The magnitude of its T then stays within 2.8% of the transistors' below the crossover at tt. These figures came from the model bench's transistor deck run by hand at ss_hot and from `signoff sim signoff/fennel_drive.toml model --corner tt`.
 
 Model Zout at 500 kHz below the transistors'
 --------------------------------------------
 
-The calibrated model gives 123.2 kohm at 500 kHz at tt where the transistors give 137.0 kohm, and 110.6 against 122.4 kohm at ss_hot, while Gm agrees within 0.01% and Zout at 1 kHz within 0.05% (model bench, the same runs). Two causes were checked and ruled out at ss_hot with the model bench's transistor deck changed by hand. The DDA turns a common-mode signal on its sense inputs into 9.6 nS of output current, 4.5e-5 of Gm1. The transistors' loop gain at 500 kHz with iout held at vret is 79.0, against the model's 82.1, so the model does not underestimate it. Dividing each Zout by |1 + T| with iout held (Blackman's formula, with no loop gain left when iout is open) gives 1.55 kohm for the transistors and 1.35 kohm for the model, against an Rf of 1.11 kohm, so the model puts less impedance in series with Rf at 500 kHz than the transistors do, for reasons not found. The model is not changed, so its Zout curves near 500 kHz read about 10% low, which errs on the safe side, and the datasheet takes its Zout figures from the transistors.
+The calibrated model gives 123.2 kohm at 500 kHz at tt where the transistors give 137.0 kohm, and 110.6 against 122.4 kohm at ss_hot, while Gm agrees within 0.01% and Zout at 1 kHz within 0.05% (model bench, the same runs). Two causes were checked and ruled out at ss_hot with the model bench's transistor deck changed by hand. The DDA turns a common-mode signal on its sense inputs into 9.6 nS of output current, 4.5e-5 of Gm1. The transistors' loop gain at 500 kHz with iout held at vret is 79.0, against the model's 82.1, so the model does not underestimate it. Dividing each Zout by the magnitude of 1 + T with iout held (Blackman's formula, with no loop gain left when iout is open) gives 1.55 kohm for the transistors and 1.35 kohm for the model, against an Rf of 1.11 kohm, so the model puts less impedance in series with Rf at 500 kHz than the transistors do, for reasons not found. The model is not changed, so its Zout curves near 500 kHz read about 10% low, which errs on the safe side, and the datasheet takes its Zout figures from the transistors.
 
 Power sequencing without the path into vdd
 ------------------------------------------

@@ -737,7 +737,7 @@ def document(order, results, missing, provenance, margins):
                                                        / bench["zout_500k_transistor_kohm"] - 1), "+.1f")]
     say(table(["Corner", "1 kHz", "500 kHz", "10 MHz", "1 kHz tr.", "500 kHz tr.", "Model at 500 kHz (%)"],
               by_corner(order, results, missing, impedance, 7)),
-        "Values are |Zout| in kohm. The last column is the model's Zout at 500 kHz against the transistors'.",
+        "Values are the magnitude of Zout in kohm. The last column is the model's Zout at 500 kHz against the transistors'.",
         ".. image:: zout.png")
 
     # Zout and amplitude over load
@@ -770,7 +770,7 @@ def document(order, results, missing, provenance, margins):
     # Gm flatness
     say("Gm flatness\n-----------",
         "Gm is the AC current into 500 ohm and 10 pF over the differential voltage at the input pins, from "
-        "10 kHz to 1 MHz. Its error is |Gm| Rf - 1 with the Rf of the corner.")
+        "10 kHz to 1 MHz. Its error is the magnitude of Gm times Rf, less 1, with the Rf of the corner.")
 
     def flat(result):
         return [result.corner.name,

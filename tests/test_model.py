@@ -183,7 +183,7 @@ def test_servo_range_refuses_a_wrong_sign_or_a_moving_end():
         model.servo_range(np.linspace(0, 50e-6, 20), plateau(0, -40e-6))
 
 
-# Bench helpers
+# Model bench
 
 def test_echoed_reads_each_name_once():
     lines = ["Circuit: x", "op rf_ohm = 998.66", "compare gm_1k_ms = 0.862", "op iq_a = 1.28e-3"]

@@ -1,0 +1,345 @@
+fennel-drive datasheet
+======================
+
+fennel-drive is a current driver for one electrode of a wearable electrical impedance tomography (EIT) chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. You give it a differential voltage, and it drives a current of Vin/Rf into the electrode, where Rf is an on-chip rppd resistor of 1 kohm. At full drive it delivers 1 mA p-p at 500 kHz into a 500 ohm electrode.
+
+A differential difference amplifier (DDA) compares the input with the voltage across Rf. Its two degenerated PMOS pairs, one on the input and one on the two ends of Rf, share a folded cascode, which drives the gates of a Miller-compensated class-AB output stage. The stage drives Rf, and Rf drives the electrode. The loop forces the voltage across Rf to equal the input, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. An electrode DC servo compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. It holds the electrode's DC at vret behind the electrode's series blocking capacitor.
+
+.. code-block:: text
+
+    inp ─┐
+    inn ─┴─► input pair ──┐                   Miller Cm to out      swing limit
+                          ├─► folded cascode ─► gp, gn ─► class-AB ───► out ──Rf──┬──► iout
+         ┌─► sense pair ──┘   fa, fb ▲                                  │         │
+         │                           │                                  │         │
+         ├────────────── out and iout, the two ends of Rf ◄─────────────┴─────────┤
+         │                           │                                            │
+         │            fennel_servo: V(iout) - V(vret), low-pass near 400 Hz ◄──────┘ ◄── vret
+    iref, pd ─► fennel_bias ─► bias lines and power-down to every block
+
+Ports
+-----
+
+=========  =========  ================================================================================
+Port       Direction  Function
+=========  =========  ================================================================================
+vdd        supply     3.0 to 3.6 V
+vss        supply     0 V
+inp, inn   input      differential signal, Gm = 1/Rf, common mode 1.0 V
+iout       output     electrode current, into the electrode's series blocking capacitor
+vret       input      electrode return voltage, sensed by one gate of the servo and carrying no current
+iref       input      10 uA sunk from a source referred to vdd
+pd         input      power-down, active high, 3.3 V CMOS; asserted, iout is high impedance
+=========  =========  ================================================================================
+
+Operating conditions
+--------------------
+
+=============================  ===========================================================
+Condition                      Range
+=============================  ===========================================================
+Supply                         3.0 to 3.6 V
+Temperature                    -20 to 85 C
+Input                          1 V p-p differential for 1 mA p-p, through 1 kohm per input
+Input common mode              1.0 V
+Electrode                      100 to 500 ohm with 10 pF, behind a series blocking capacitor
+vret                           0.5 to 2.0 V (see Output range)
+Reference current              10 uA into iref
+=============================  ===========================================================
+
+Results
+-------
+
+Every figure below names its run. "make test" is the sign-off run of this version, `signoff run` on every configuration in signoff/, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). The view says what was simulated. "Extracted core" means that fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only) and fennel_bias, fennel_out and fennel_servo from their schematics with junction areas and estimated wire loads. "Model" means the Verilog-A model, calibrated at that corner by the model bench from block runs on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 18 12 10
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst (corner)
+     - Run
+     - View
+   * - Output current against Vin/Rf after wake-up, 1 V p-p at 500 kHz into 500 ohm and 10 pF
+     - within ±2%
+     - -0.012%
+     - -0.106% (ff_hot)
+     - make test, drive bench
+     - extracted core
+   * - Wake-up, pd falling to the current within 2% of its final value
+     - at most 5 us
+     - 1.01 us
+     - 1.05 us (ss_hot)
+     - make test, drive bench
+     - extracted core
+   * - Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm and 10 pF
+     - within ±1%
+     - -0.012%
+     - -0.085% (ff_hot)
+     - make test, gm bench
+     - extracted core
+   * - Output impedance at 500 kHz
+     - at least 100 kohm
+     - 137.6 kohm
+     - 122.1 kohm (ff_hot)
+     - make test, zout bench
+     - extracted core
+   * - THD at 1 mA p-p, 500 kHz, into 500 ohm and 10 pF
+     - at most -50 dBc
+     - -63.6 dBc
+     - -55.7 dBc (ff_hot)
+     - make test, gm bench
+     - extracted core
+   * - Phase margin of the current loop, 100 to 500 ohm with 10 pF
+     - at least 60 deg
+     - 68.5 deg (100 ohm)
+     - 66.6 deg (ff_cold, 100 ohm)
+     - make test, loop bench
+     - extracted core
+   * - Output DC current at zero input, 30 mismatch samples, untrimmed
+     - within ±20 uA
+     - -7.2 to 6.6 uA
+     - -7.2 uA (sample 28)
+     - make test, idle bench
+     - extracted core
+   * - Quiescent supply current
+     - at most 3 mA
+     - 1.30 mA
+     - tt only
+     - make test, idle bench
+     - extracted core
+   * - Model Gm against the transistors, 500 kHz
+     - within ±0.5%
+     - -0.010%
+     - -0.013% (ff_cold)
+     - make test, model bench
+     - model against extracted core
+   * - Zout at 1 kHz, model against transistors
+     -
+     - 2.99 / 2.99 kohm
+     - +0.15% (ff_hot)
+     - make test, model bench
+     - model against extracted core
+   * - Zout at 500 kHz, model against transistors
+     -
+     - 123.2 / 137.0 kohm
+     - -10.9% (ff_cold)
+     - make test, model bench
+     - model against extracted core
+   * - Largest excess of the current over the command, vret 0.5 to 2.0 V
+     - at most +2%
+     - +0.29%
+     - +0.48% (ff_hot)
+     - make test, compliance bench
+     - extracted core
+   * - Current back within 2% after the electrode reconnects
+     - at most 5 us
+     - 0.07 us
+     - 0.19 us (ss_cold)
+     - make test, leadoff bench
+     - extracted core
+   * - V(iout) shift behind 1 uF and 100 kohm at full drive, ±20 uA of DC error
+     - within ±50 mV
+     - +22.5 / -23.5 mV
+     - -27.3 mV (ff_hot), ±35.5 mV over 30 samples
+     - make test, blocking bench
+     - extracted core
+   * - Servo DC transadmittance G0 and pole
+     - G0 0.5 to 1 mS
+     - 0.86 mS, 423 Hz
+     - 0.77 to 0.96 mS, 340 to 533 Hz
+     - make test, blocking and model benches
+     - extracted core
+   * - Servo loop phase margin
+     - at least 45 deg
+     - 74.5 deg
+     - 69.2 deg (ff_cold)
+     - make test, servo bench
+     - extracted core
+   * - Output noise current at 500 kHz, iout held at vret (estimate)
+     -
+     - 51.6 pA/√Hz
+     - 53.5 pA/√Hz (ff_hot)
+     - make test, servo bench
+     - extracted core
+   * - Gm flatness, 10 kHz to 1 MHz, into 500 ohm and 10 pF
+     -
+     - -0.12%, -1.65 deg
+     - -0.19% (ff_hot), -1.93 deg (ss_hot)
+     - make records
+     - model
+   * - Largest load at 1 mA p-p before the amplitude falls by 1%, vret 1.0 V
+     -
+     - 1116 ohm
+     - 740 ohm (ss_cold)
+     - make records
+     - model
+   * - iout current in power-down, 1 us after pd rises at full drive
+     - at most 1 uA
+     - 4.0 nA
+     - 5.5 nA (ff_hot)
+     - make test, pdoff bench
+     - extracted core
+   * - iout impedance at 500 kHz in power-down
+     - at least 100 kohm
+     - 167.7 kohm
+     - 160.4 kohm (ff_hot)
+     - make test, pdleak bench
+     - extracted core
+   * - Saturation margin of tails, sinks and the output NMOS at full drive
+     - at least 50 mV
+     - 53.5 mV
+     - -29.6 mV (ss_hot), missed
+     - make test, headroom bench
+     - extracted core
+
+The limits without a source in this table are the project's own. Every row that is missed stands, with its reason, in signoff/pending.
+
+Main curves
+-----------
+
+The curves below come from the model, calibrated at each corner, except where a caption names the transistors. They are made by `make records`, which also writes their tables to the model records (Model records), at the commit named in each picture's title.
+
+.. figure:: zout.png
+
+   Output impedance against frequency, model (lines) and transistors at 1 kHz and 500 kHz (points). Below about 10 kHz the servo sets Zout, which rises with frequency to a peak between about 110 and 180 kHz, where the servo's inductive and the loop's capacitive behaviour meet. The peak reaches several Mohm, and its height depends on the sweep's grid. Above the peak the loop gain sets Zout.
+
+.. figure:: zout_load.png
+
+   Effective Zout at 500 kHz and the amplitude error at 1 mA p-p, against the load resistance with 10 pF, model. The small-signal Zout does not depend on the load. The amplitude stays within 1% of Vin/Rf up to 740 ohm at ss_cold and 1116 ohm at tt, above which the output range clips the current.
+
+.. figure:: loop_gain.png
+
+   Loop gain of the current loop at tt on 500 ohm and 10 pF, transistors (Tian's probe between fennel_out and Rf) and the fitted model. The crossover is 39.9 MHz with 77.4 deg of margin.
+
+.. figure:: thd.png
+
+   THD against output amplitude at 500 kHz into 500 ohm and 10 pF, model (lines) and transistors at 1 mA p-p (points). The model's second- and third-order input terms are fitted to the transistors at 1 mA p-p, so the lines below that level are an extrapolation, and above about 1.1 mA p-p at the 3.0 V corners the output range clips.
+
+.. figure:: core.png
+
+   fennel_dda with fennel_rf at its left edge, as drawn by layout/core.py.
+
+Using the IP
+------------
+
+Place the electrode behind its series blocking capacitor. The capacitor is the system's DC safety element, because it keeps any DC current of the driver, from offset or from a fault, out of the body. The servo holds the electrode's DC at vret behind it. With 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 27.3 mV at the corners and 35.5 mV over 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage.
+
+Set the input for the current you need from Gm = 1/Rf. Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The model bench measured Rf from 0.895 kohm (ff_cold, bcs passives) to 1.108 kohm (ss_hot and ff_hot, wcs passives) over the five corners (make test, extracted), so a fixed input gives that spread of current. Gm itself stays within 0.1% of 1/Rf at every corner. If your system needs an absolute current, calibrate the input against a second rppd resistor of the same size on the chip, as the benches do.
+
+Use the driver well above the servo's pole. Below about 10 kHz the servo sets the output impedance (2.99 kohm at 1 kHz at tt, model bench) and takes part of the current into a load returned to vret. From 10 kHz to 1 MHz, Gm into 500 ohm and 10 pF stays within 0.19% of 1/Rf and its phase within 1.93 deg (make records, model).
+
+Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 160 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.5 nA flowing 1 us after pd rises at full drive (make test, extracted core). The driver wakes to within 2% of its final current in at most 1.05 us after pd falls.
+
+Output range
+------------
+
+The output range is the span of vret over which the compliance bench drives 1 mA p-p into 500 ohm: 0.5 to 2.0 V. Over that span the current never exceeds the command by more than +0.48% (ff_hot, make test, extracted core). Gm stays within 1% of 1/Rf for vret from 0.75 to 1.0 V at ss_cold and ss_hot, 0.75 to 1.25 V at ff_hot, 0.75 to 1.5 V at tt and 0.75 to 1.75 V at ff_cold (0.25 V steps, same run).
+
+Out of range the driver clips below its command, never above it. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits with out held between 2.5 to 4.3 mV above vss and 0.99 to 1.13 V below vdd.
+
+Recovery from a charged blocking capacitor
+------------------------------------------
+
+If the blocking capacitor holds charge when the driver wakes, the driver pulls V(iout) back to vret while it drives, because out of range its rectified error points toward vret. Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.4 to 11.0 ms, and V(iout) within 50 mV of vret in 10.0 to 16.9 ms, at tt and ss_cold (make recovery, extracted core). The runs are described in the recovery record (Recovery from a charged blocking capacitor).
+
+Power sequencing
+----------------
+
+You can power the electrode network before vdd. With vdd at 0 V, XMK is off and separates out from the output PMOS's drain junction, so no path leads from iout into vdd. With the electrode at 1.0 V, iout carries 3.8 pA at tt, and at most 1.8 nA with the electrode at 3.0 V at ff_hot. Ramping vdd from 0 V to its corner's value with pd tied to vdd, so that it stays asserted, iout carries at most 4.7 nA (ff_cold). Keep the electrode above about -0.5 V while vdd is off, because the junctions of the output NMOS and XMK on out then conduct from vss: 240 to 328 uA with the electrode at -1 V through 500 ohm. These figures come from `make unpowered`, at the five corners, with fennel_dda and fennel_rf extracted.
+
+The first cut, before XMK was added, fed 274 uA from an electrode network at 1.0 V through Rf and the output PMOS's drain junction into an unpowered vdd.
+
+Noise
+-----
+
+The output noise current at 500 kHz, with iout held at vret, is 51.6 pA/√Hz at tt and 47.8 to 53.5 pA/√Hz over the corners. The servo adds at most 6.3% of the driver's own noise (servo bench, make test, extracted core). The figure is an estimate from a small-signal .noise analysis at the quiet operating point. ngspice has no periodic noise analysis, so noise folded by the signal swing is not included.
+
+Limits
+------
+
+- The saturation margin of the output NMOS at full drive is missed at the hot 3.0 V corners (-29.6 mV at ss_hot against 50 mV). The output NMOS leaves saturation for a moment at the negative peak. Gm, THD and the function rows meet their limits there, and three attempts to restore the margin are recorded in the design notes (Headroom read at the last time point).
+- The stretch targets are missed: Zout at 500 kHz reaches 122.1 kohm at ff_hot against 300 kohm, and THD -55.7 dBc at ff_hot against -60 dBc.
+- The real part of the servo's transadmittance at 500 kHz is negative (-0.24 to -0.14 uS), because the servo's sense mirror has a pole near 1 MHz.
+- The model's Zout at 500 kHz reads about 10% below the transistors', so its Zout curves err on the safe side near 500 kHz. The model holds no distortion other than its calibrated second- and third-order input terms and its range limits.
+
+Behavioural model
+-----------------
+
+model/fennel_drive.va is a Verilog-A model with the ports of the transistor top level, compiled by `make model` with OpenVAF into build/model/fennel_drive.osdi. It carries Gm = 1/Rf, the loop gain from Gm1, Cm, the output stage's gain and the second pole, the output impedance over frequency and load, the servo's Ys = G0/(1 + jf/fp), the output range, the offset and the supply current. Load it in ngspice with ``pre_osdi build/model/fennel_drive.osdi`` in a ``.control`` block, and take its ``.model`` card for a corner from model_card.spice in that corner's model bench folder.
+
+The model bench fits every parameter at each corner from block runs on the extracted core, in the same run that compares the model with the transistors. The table gives the fitted values of the `make records` run at tt and their range over the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 16 16 16
+
+   * - Parameter
+     - Meaning and block run
+     - tt
+     - Least
+     - Greatest
+   * - rf
+     - Rf, from a drawn fennel_rf carrying 0.5 mA
+     - 0.999 kohm
+     - 0.895 kohm (ff_cold)
+     - 1.108 kohm (ss_hot)
+   * - gm1
+     - DDA transconductance into the output gates at 1 MHz
+     - 0.241 mS
+     - 0.215 mS (ff_hot)
+     - 0.270 mS (ff_cold)
+   * - cm
+     - effective Miller capacitance, from the loop gain at 1 MHz
+     - 0.668 pF
+     - 0.620 pF (ff_cold)
+     - 0.721 pF (ff_hot)
+   * - fp2
+     - second pole, from the loop's phase margin on 500 ohm
+     - 99.4 MHz
+     - 91.4 MHz (ss_hot)
+     - 111.5 MHz (ss_cold)
+   * - r1
+     - first stage's resistance, from the dominant pole's DC gain
+     - 2.13 Mohm
+     - 0.53 Mohm (ff_hot)
+     - 3.06 Mohm (ss_cold)
+   * - gm2, zo
+     - output stage, from its gain with 100 and 500 ohm behind Rf
+     - 7.28 mS, 10.8 kohm
+     - 6.00 mS (ss_hot), 8.9 kohm (ff_cold)
+     - 8.70 mS (ff_cold), 13.3 kohm (ss_hot)
+   * - c2
+     - output node, from the stage's gain at 500 kHz
+     - 0.221 pF
+     - 0.182 pF (ff_cold)
+     - 0.277 pF (ff_hot)
+   * - g0, fps
+     - servo, Ys = G0/(1 + jf/fp) fitted from 0.1 Hz to 10 kHz
+     - 0.859 mS, 423 Hz
+     - 0.766 mS, 340 Hz
+     - 0.961 mS, 533 Hz
+   * - isrv
+     - servo's output range, sense swept 1.2 V out
+     - 50.4 uA
+     - 48.7 uA (ff_hot)
+     - 51.2 uA (ff_cold)
+   * - vlow, vdrop
+     - output range of out, input swept far out into 2 kohm
+     - 3.2 mV, 1.116 V
+     - 2.5 mV, 0.990 V
+     - 4.3 mV, 1.134 V
+   * - ios
+     - output DC current at zero input, iout at vret
+     - 0.89 uA
+     - 0.41 uA (ss_cold)
+     - 1.19 uA (ff_cold)
+   * - iq
+     - supply current at zero input
+     - 1.28 mA
+     - 1.23 mA (ss_hot)
+     - 1.35 mA (ff_cold)
+
+The model holds no temperature or supply dependence of its own, so use the card of the corner you simulate. The limiters on the first stage's node and the knees of the output range are fixed values, not fitted, and k2 and k3 (the input's second- and third-order terms) are zero in the model bench's cards. `make records` fits them to the gm bench at each corner for its THD record.

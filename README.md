@@ -39,7 +39,7 @@ An electrode DC servo holds the electrode's DC at vret behind its series blockin
 
 ## Results
 
-The figures below come from one `make test` of this version, which runs `signoff run` on every configuration in signoff/, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). Mismatch runs use 30 fixed seeds at tt. In the view column, "extracted core" means that fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only) and fennel_bias, fennel_out and fennel_servo from their schematics with junction areas and estimated wire loads. "extracted" means that the block is simulated from its layout alone. No figure comes from the model yet.
+The figures below come from one `make test` of this version, which runs `signoff run` on every configuration in signoff/, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). Mismatch runs use 30 fixed seeds at tt. In the view column, "extracted core" means that fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only) and fennel_bias, fennel_out and fennel_servo from their schematics with junction areas and estimated wire loads. "extracted" means that the block is simulated from its layout alone. The model's figures come from the Verilog-A model, calibrated at each corner by the model bench from block runs on the extracted core in the same run.
 
 Rows of the specification, from signoff/fennel_drive.toml:
 
@@ -56,7 +56,7 @@ Rows of the specification, from signoff/fennel_drive.toml:
 | Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 68.5 deg (100 ohm) | 66.6 deg (ff_cold, 100 ohm) | extracted core | met |
 | Output DC current at zero input, 30 mismatch samples | within ±20 uA | -7.2 to 6.6 uA | 7.2 uA (sample 28) | extracted core | met |
 | Quiescent supply current | at most 3 mA | 1.30 mA | 1.30 mA (tt only) | extracted core | met |
-| Model Gm against the transistors | within ±0.5% | | | | not built |
+| Model Gm against the transistors, 500 kHz | within ±0.5% | -0.010% | -0.013% (ff_cold) | model against extracted core | met |
 
 Rows of the project's own, from the same run:
 
@@ -87,6 +87,15 @@ Rows on the drawn blocks alone, from signoff/core.toml and signoff/fennel_core.t
 | DDA Gm1 into fennel_out's gates, 1 MHz | 0.20 to 0.30 mS | 0.241 mS | 0.215 (ff_hot) to 0.271 mS (ff_cold) | extracted | met |
 | Drawn Rf against the kit's rppd of the schematic's size | within ±0.5% | 0.000% | 0.000% | extracted | met |
 | Capacitance that the core puts on iout at 500 kHz | at most 0.3 pF | 47.3 fF | 48.4 fF (ff_cold) | extracted | met |
+
+The model bench also prints the model's and the transistors' output impedance (same run):
+
+| Figure | tt, model / transistors | Range of model against transistors over the corners |
+|---|---|---|
+| Zout at 1 kHz, where the servo sets it | 2.99 / 2.99 kohm | +0.03% to +0.15% |
+| Zout at 500 kHz | 123.2 / 137.0 kohm | -10.9% to -8.9% |
+
+The model's Zout at 500 kHz reads about 10% below the transistors' at every corner. The design notes record what was checked, and the cause is not found. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
 
 Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints. The real part of the servo's transadmittance at 500 kHz is negative because the servo's sense mirror has a pole near 1 MHz, and its magnitude reaches 0.24 uS at ff_cold. The saturation-margin row is missed because MN leaves saturation for a moment at the negative peak at the hot 3.0 V corners. The design notes record three attempts to restore it.
 
@@ -129,7 +138,7 @@ To draw the core and its assembly, merge the DDA's extracted fingers and redraw 
 
 ## Setting up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, GNU make, and `signoff`, the sign-off tool that judges the design. signoff ends every run with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45, OpenVAF (for the model), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, GNU make, and `signoff`, the sign-off tool that judges the design. signoff ends every run with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 To run the main job, the drive bench at the typical corner, which prints its figures:
 
@@ -139,7 +148,7 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
     make test
 
-`make test` also draws the core and merges its extracted fingers (`make layout netlist`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (about 20 minutes of CPU time a case) and `make crossings`.
+`make test` also draws the core, merges its extracted fingers (`make layout netlist`) and compiles the model (`make model`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (about 20 minutes of CPU time a case), `make crossings`, `make records` (the model's curves, doc/records.rst) and `make unpowered` (power sequencing).
 
 ## Using the IP
 
@@ -147,7 +156,17 @@ The electrode must sit behind its series blocking capacitor, which is the system
 
 Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The benches compare Gm with an Rf taken from a second fennel_rf at the same corner.
 
-Well below 10 kHz the servo, not the loop, sets the output impedance, so the driver is meant for signals well above the servo's pole near 400 Hz. No run of the output impedance at low frequency is kept yet.
+Well below 10 kHz the servo, not the loop, sets the output impedance (2.99 kohm at 1 kHz at tt, model bench), so the driver is meant for signals well above the servo's pole near 400 Hz. doc/datasheet.rst is the user guide, with the main curves, power sequencing, noise and the model.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy, rebuilds with its build command and reruns against the row named, at every corner. The first lines of each patch say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by | Configuration |
+|---|---|---|---|
+| rdeg_mismatch | sense pair's degeneration resistor 5% longer than the input pair's | gm_error row | signoff/fennel_drive.toml |
+| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout row; the model's fitted Cm goes from 0.67 to 1.17 pF and its Zout at 500 kHz from 123 to 68 kohm at tt | signoff/fennel_drive.toml |
+| rdeg_via_missing | the Via1 at the second half of the input pair's degeneration resistor left out of the layout, which opens it | LVS | signoff/core.toml |
 
 ## Layout of the repository
 
@@ -155,9 +174,10 @@ Well below 10 kHz the servo, not the loop, sets the output impedance, so the dri
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | benches/ | ngspice decks, one per bench, and their shared fixture |
-| design/ | gm/ID table generator, the sizing script and the configurations of the runs outside CI (crossings, recovery) |
-| fennel/ | measurement code used by the benches, and the gm/ID lookup |
+| design/ | gm/ID table generator, the sizing script and the configurations of the runs outside CI (crossings, recovery, unpowered) |
+| fennel/ | measurement code used by the benches, the model's equations and calibration, the model bench and the gm/ID lookup |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | layout/ | layout script of the drawn core and its assembly, the finger merge and the picture script |
+| model/ | Verilog-A behavioural model |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review, design notes, crossing and recovery records, and the picture of the drawn core |
+| doc/ | datasheet, design review, design notes, crossing, recovery and model records, and the plots |
