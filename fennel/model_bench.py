@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,13 +10,12 @@ import numpy as np
 
 from fennel import measure, model
 from fennel.measure import MeasureError
-from fennel.post import load, read_lines, report
+from fennel.post import load, printed_figures, read_lines, report
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 MODEL_DECK = ROOT / "benches" / "model_drive.sp"
 SOURCE = ROOT / "model" / "fennel_drive.va"
-ECHOED = re.compile(r"^(op|compare) (\w+) = (\S+)\s*$")
 FAILURES = ("error", "transient op", "timestep too small", "singular matrix")
 COMPARED = ("gm_1k_ms", "gm_500k_ms", "zout_1k_kohm", "zout_500k_kohm")
 
@@ -65,24 +63,7 @@ def run_ngspice(deck, folder):
 
 def echoed(lines, kind, names, what):
     """Values that a deck echoed as 'kind name = value', every name present once and finite."""
-    values = {}
-    for line in lines:
-        match = ECHOED.match(line.strip())
-        if not match or match.group(1) != kind:
-            continue
-        name = match.group(2)
-        if name in values:
-            raise MeasureError(f"{what}: {kind} {name} printed twice")
-        try:
-            values[name] = float(match.group(3))
-        except ValueError:
-            raise MeasureError(f"{what}: {kind} {name} is not a number: {match.group(3)!r}") from None
-        if not np.isfinite(values[name]):
-            raise MeasureError(f"{what}: {kind} {name} is not finite")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{what}: no {kind} line for {', '.join(missing)}")
-    return values
+    return printed_figures(lines, names, what, prefix=f"{kind} ", missing=f"{kind} line for")
 
 
 def calibrate(folder, operating, vdd):

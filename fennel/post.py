@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +27,35 @@ def read_lines(path):
         return path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+
+
+def finite_number(what, name, text):
+    """A printed value that must be a finite number."""
+    try:
+        number = float(text)
+    except ValueError:
+        raise MeasureError(f"{what}: {name} is not a number: {text!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what}: {name} is not finite")
+    return number
+
+
+def printed_figures(lines, names, what, prefix="", missing="figure"):
+    """Figures printed as 'prefix name = number', each of names present once and finite."""
+    pattern = re.compile(rf"^{re.escape(prefix)}(\w+) = (\S+)\s*$")
+    values = {}
+    for line in lines:
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if name in values:
+            raise MeasureError(f"{what}: {name} printed twice")
+        values[name] = finite_number(what, name, text)
+    absent = [name for name in names if name not in values]
+    if absent:
+        raise MeasureError(f"{what}: no {missing} {', '.join(absent)}")
+    return {name: values[name] for name in names}
 
 
 def read_wrdata(path):

@@ -2,7 +2,6 @@
 
 import io
 import math
-import re
 import subprocess
 import sys
 import time
@@ -15,7 +14,7 @@ import numpy as np
 from fennel import measure, model
 from fennel.measure import MeasureError
 from fennel.model_bench import run_ngspice
-from fennel.post import SIGNAL_FREQUENCY, Parser, load, note, read_lines
+from fennel.post import SIGNAL_FREQUENCY, Parser, finite_number, load, note, printed_figures, read_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/fennel_drive.toml"
@@ -51,38 +50,14 @@ AGREEMENT = 1e-3
 GM_FIGURES = ("hd2_dbc", "hd3_dbc", "thd_dbc")
 MODEL_FIGURES = ("zout_1k_transistor_kohm", "zout_500k_transistor_kohm", "zout_1k_model_kohm",
                  "zout_500k_model_kohm")
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 
 
 # Inputs from the sign-off runs
 
-def finite_number(path, name, text):
-    try:
-        number = float(text)
-    except ValueError:
-        raise MeasureError(f"{path}: {name} is not a number: {text!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{path}: {name} is not finite")
-    return number
-
-
 def read_figures(path, names):
     """Figures a bench printed as 'name = number', each of names present once and finite."""
-    path = Path(path)
-    values = {}
-    for line in read_lines(path):
-        match = PRINTED.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        if name in values:
-            raise MeasureError(f"{path}: {name} printed twice")
-        values[name] = finite_number(path, name, text)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
-    return {name: values[name] for name in names}
+    return printed_figures(read_lines(path), names, str(path))
 
 
 def read_card(path):
