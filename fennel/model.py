@@ -102,38 +102,39 @@ def _feedback(parameters, frequency, load):
     return (1 - share) + parameters.rf * servo_admittance(parameters, frequency) * share
 
 
+def _each_frequency(frequency, point):
+    """point(f) at each frequency, as a complex array."""
+    frequency = _check_frequency(frequency)
+    return np.array([point(f) for f in frequency], dtype=complex)
+
+
 def return_ratio(parameters, frequency, resistance, capacitance=LOAD_CAPACITANCE):
     """Loop gain T(f) on a load of resistance parallel capacitance, broken at the DDA's error voltage."""
-    frequency = _check_frequency(frequency)
-    result = np.empty(frequency.shape, dtype=complex)
-    for index, f in enumerate(frequency):
+    def point(f):
         load = load_impedance(f, resistance, capacitance)
         x, out = _solve(parameters, f, 1, 0, 1 / (parameters.rf + load), 0)
-        result[index] = _feedback(parameters, f, load) * out
-    return result
+        return _feedback(parameters, f, load) * out
+    return _each_frequency(frequency, point)
 
 
 def transconductance(parameters, frequency, resistance, capacitance=LOAD_CAPACITANCE):
     """Gm(f) = Iout/Vin into a load of resistance parallel capacitance."""
-    frequency = _check_frequency(frequency)
-    result = np.empty(frequency.shape, dtype=complex)
-    for index, f in enumerate(frequency):
+    def point(f):
         load = load_impedance(f, resistance, capacitance)
         x, out = _solve(parameters, f, 1, _feedback(parameters, f, load), 1 / (parameters.rf + load), 0)
-        result[index] = out / (parameters.rf + load)
-    return result
+        return out / (parameters.rf + load)
+    return _each_frequency(frequency, point)
 
 
 def output_impedance(parameters, frequency):
     """Zout(f) at iout held at vret by a test source, with quiet inputs: Zo + Rf (1 + A) and the servo."""
     p = parameters
-    frequency = _check_frequency(frequency)
-    result = np.empty(frequency.shape, dtype=complex)
-    for index, f in enumerate(frequency):
-        constant = 1 - p.rf * servo_admittance(p, f)
-        x, out = _solve(p, f, constant, 1, 1 / p.rf, 1 / p.rf)
-        result[index] = p.rf / (1 - out)
-    return result
+
+    # verr = -(out - 1) - Rf Ys for 1 V at iout
+    def point(f):
+        x, out = _solve(p, f, 1 - p.rf * servo_admittance(p, f), 1, 1 / p.rf, 1 / p.rf)
+        return p.rf / (1 - out)
+    return _each_frequency(frequency, point)
 
 
 # Calibration from block runs
@@ -184,10 +185,10 @@ def stage_capacitance(gain, frequency, parameters, load=LOAD_HIGH):
     return c2
 
 
-def _bisect_log(function, target, low, high, what, rising=True, steps=80):
-    """Root of function(x) = target on a log scale between low and high."""
+def _bisect_log(function, target, low, high, what, steps=80):
+    """Root of a rising function(x) = target on a log scale between low and high."""
     def side(value):
-        return (function(value) - target) * (1 if rising else -1)
+        return function(value) - target
     if side(low) > 0 or side(high) < 0:
         raise MeasureError(f"{what}: no solution between {low:.4g} and {high:.4g}")
     for _ in range(steps):
@@ -238,14 +239,19 @@ def fit_loop(frequency, ratio, stage_gain, parameters, load=LOAD_HIGH, passes=8,
     return p, deviation
 
 
+def _sweep_end(sweep, points, what):
+    """A one-dimensional finite sweep and its last points."""
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.ndim != 1 or sweep.size < points + 1 or not np.all(np.isfinite(sweep)):
+        raise MeasureError(f"{what} needs at least {points + 1} finite points")
+    return sweep, sweep[-points:]
+
+
 def output_range(high_sweep, low_sweep, vdd, flat=RANGE_FLAT, points=RANGE_POINTS):
     """vlow and vdrop from out swept to each end, each end flat over its last points."""
     limits = []
     for name, sweep, pick in (("high", high_sweep, np.max), ("low", low_sweep, np.min)):
-        sweep = np.asarray(sweep, dtype=float)
-        if sweep.ndim != 1 or sweep.size < points + 1 or not np.all(np.isfinite(sweep)):
-            raise MeasureError(f"range: the {name} sweep needs at least {points + 1} finite points")
-        end = sweep[-points:]
+        sweep, end = _sweep_end(sweep, points, f"range: the {name} sweep")
         if end.max() - end.min() > flat:
             raise MeasureError(f"range: out still moves by {end.max() - end.min():.3g} V at the {name} end of its sweep")
         limits.append(float(pick(sweep)))
@@ -262,10 +268,7 @@ def servo_range(high_sweep, low_sweep, points=RANGE_POINTS, flat=0.05):
     """
     ends = []
     for name, sweep, sign in (("high", high_sweep, 1), ("low", low_sweep, -1)):
-        sweep = np.asarray(sweep, dtype=float)
-        if sweep.ndim != 1 or sweep.size < points + 1 or not np.all(np.isfinite(sweep)):
-            raise MeasureError(f"servo range: the {name} sweep needs at least {points + 1} finite points")
-        end = sweep[-points:]
+        _, end = _sweep_end(sweep, points, f"servo range: the {name} sweep")
         if not np.all(sign * end > 0):
             raise MeasureError(f"servo range: the {name} end has the wrong sign")
         if end.max() - end.min() > flat * abs(end).max():
