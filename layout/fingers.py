@@ -62,6 +62,17 @@ def mos(line):
     return {"name": words[0], "nodes": words[1:5], "model": words[5], "params": params}
 
 
+def layout_params(params):
+    """A finger's parameters with the kit's gate fringe and overlap kept.
+
+    Magic's extraction marks every device pre_layout=0, under which the kit's model drops part of
+    its gate capacitance on the assumption that the extractor adds it back, and Magic does not.
+    """
+    kept = dict(params)
+    kept["pre_layout"] = "1"
+    return kept
+
+
 def merge(extracted, schematic, name):
     """The extracted subcircuit with each schematic device's fingers as one instance of its name."""
     lines = lines_of(extracted)
@@ -115,7 +126,7 @@ def merge(extracted, schematic, name):
                 own = side if same else other
                 totals[f"a{side}"] += number(finger["params"].get(f"a{own}", "0"))
                 totals[f"p{side}"] += number(finger["params"].get(f"p{own}", "0"))
-        extra = " ".join(f"{key}={value}" for key, value in fingers[0]["params"].items()
+        extra = " ".join(f"{key}={value}" for key, value in layout_params(fingers[0]["params"]).items()
                          if key not in ("w", "l", "ng", "ad", "pd", "as", "ps"))
         merged.append(f"{device['name']} {drain} {gate} {source} {bulk} {device['model']} "
                       f"w={width:.6g} l={device['params']['l']} ng={len(fingers)} "
@@ -125,7 +136,7 @@ def merge(extracted, schematic, name):
     # dummies keep their own instances, under names of their own
     for index, finger in enumerate(dummies):
         merged.append(f"XD{index} " + " ".join(finger["nodes"]) + f" {finger['model']} "
-                      + " ".join(f"{key}={value}" for key, value in finger["params"].items()))
+                      + " ".join(f"{key}={value}" for key, value in layout_params(finger["params"]).items()))
     return header, merged, kept, len(body) - len(kept), len(devices)
 
 

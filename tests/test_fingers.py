@@ -59,6 +59,9 @@ def test_merged_devices_carry_summed_widths_and_areas(tmp_path):
     assert params["as"] == pytest.approx(11e-12)
     assert params["ps"] == pytest.approx(29e-6)
 
+    # every device keeps the kit's gate fringe, which Magic marks as dropped
+    assert {params["pre_layout"] for _, params in merged.values()} == {1.0}
+
     # the dummy stays, capacitors and floating-node resistors are kept
     assert merged["XD0"][0] == ["vdd", "vdd", "vdd", "vdd"]
     text = out.read_text()
