@@ -20,6 +20,12 @@ XS1 fa out s3 s3 sg13_hv_pmos w=185u l=0.5u ng=10 $ twin of XI1, own well so out
 XS2 fb iout s4 s4 sg13_hv_pmos w=185u l=0.5u ng=10 $ twin of XI1, gate is part of the load on iout
 XR2 s3 s4 vss rppd w=2u l=52.19u $ equal to XR1, since their ratio sets Gm
 
+* lead capacitors across Rdeg, each in two halves turned opposite ways so both sources see one plate
+XCZ1A s1 s2 cap_cmim w=9.1u l=9.1u $ Cz 0.25 pF, zero 1/(2 pi Rdeg Cz) near 94 MHz returns the mirror's phase
+XCZ1B s2 s1 cap_cmim w=9.1u l=9.1u
+XCZ2A s3 s4 cap_cmim w=9.1u l=9.1u $ equal to the input pair's, so the zero cancels in the closed-loop Gm
+XCZ2B s4 s3 cap_cmim w=9.1u l=9.1u
+
 * folding sinks, 19 fingers of 20 uA
 XK1 fa bns vss vss sg13_hv_nmos w=266u l=5u ng=19 $ gm/ID 5, Vdsat 0.32 V, 1330 um2 for offset
 XK2 fb bns vss vss sg13_hv_nmos w=266u l=5u ng=19 $ twin of XK1
