@@ -19,14 +19,14 @@ XD1 bpt bpt vdd vdd sg13_hv_pmos w=51.5u l=2.5u ng=1 $ one finger of a tail
 
 * sink bias, one sink finger at 20 uA
 XP2 bns bpt vdd vdd sg13_hv_pmos w=51.5u l=2.5u ng=1 $ one finger of a tail
-XD2 bns bns vss vss sg13_hv_nmos w=14u l=5u ng=1 $ one finger of a sink
+XD2 bns bns vss vss sg13_hv_nmos w=19.5u l=3u ng=1 $ one finger of a sink
 
 * NMOS cascode bias
 XP3 bnc bpt vdd vdd sg13_hv_pmos w=51.5u l=2.5u ng=1 $ one finger of a tail
-XD3 bnc bnc vss vss sg13_hv_nmos w=3.5u l=4u ng=1 $ gm/ID 2.9, Vgs 1.32 V puts fa and fb near 0.45 V
+XD3 bnc bnc vss vss sg13_hv_nmos w=8u l=4u ng=1 $ gm/ID 4.4, Vgs 1.05 V puts fa and fb near 0.3 V, under gn by more than XC2's Vdsat
 
 * PMOS cascode bias
-XN4 bpc bns vss vss sg13_hv_nmos w=14u l=5u ng=1 $ one finger of a sink
+XN4 bpc bns vss vss sg13_hv_nmos w=19.5u l=3u ng=1 $ one finger of a sink
 XD4 bpc bpc vdd vdd sg13_hv_pmos w=12u l=2u ng=1 $ gm/ID 4, Vsg 1.14 V leaves the mirror 0.3 V
 
 * power-down pulls every bias line to its off rail

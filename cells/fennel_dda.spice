@@ -21,24 +21,24 @@ XS2 fb iout s4 s4 sg13_hv_pmos w=185u l=0.5u ng=10 $ twin of XI1, gate is part o
 XR2 s3 s4 vss rppd w=2u l=52.19u $ equal to XR1, since their ratio sets Gm
 
 * lead capacitors across Rdeg, each in two halves turned opposite ways so both sources see one plate
-XCZ1A s1 s2 cap_cmim w=9.1u l=9.1u $ Cz 0.25 pF, zero 1/(2 pi Rdeg Cz) near 94 MHz returns the mirror's phase
-XCZ1B s2 s1 cap_cmim w=9.1u l=9.1u
-XCZ2A s3 s4 cap_cmim w=9.1u l=9.1u $ equal to the input pair's, so the zero cancels in the closed-loop Gm
-XCZ2B s4 s3 cap_cmim w=9.1u l=9.1u
+XCZ1A s1 s2 cap_cmim w=8.75u l=8.75u $ Cz 0.23 pF, zero near 100 MHz returns the folding nodes' phase
+XCZ1B s2 s1 cap_cmim w=8.75u l=8.75u
+XCZ2A s3 s4 cap_cmim w=8.75u l=8.75u $ equal to the input pair's, so the zero cancels in the closed-loop Gm
+XCZ2B s4 s3 cap_cmim w=8.75u l=8.75u
 
-* folding sinks, 19 fingers of 20 uA
-XK1 fa bns vss vss sg13_hv_nmos w=266u l=5u ng=19 $ gm/ID 5, Vdsat 0.32 V, 1330 um2 for offset
-XK2 fb bns vss vss sg13_hv_nmos w=266u l=5u ng=19 $ twin of XK1
+* folding sinks, 23 fingers of 20 uA
+XK1 fa bns vss vss sg13_hv_nmos w=448.5u l=3u ng=23 $ gm/ID 7, Vdsat 0.24 V, so fb sits low enough to leave XC2 saturated below gn
+XK2 fb bns vss vss sg13_hv_nmos w=448.5u l=3u ng=23 $ twin of XK1
 
 * folded cascode
-XC1 ma bnc fa vss sg13_hv_nmos w=54u l=1u ng=4 $ gm/ID 11, 1 um so both drains see alike conductance
-XC2 gn bnc fb vss sg13_hv_nmos w=54u l=1u ng=4 $ twin of XC1, drain at gn only 0.3 V above fb
+XC1 ma bnc fa vss sg13_hv_nmos w=244u l=1u ng=8 $ gm/ID 14 at 140 uA, the folding pole sits above 2x crossover; 1 um for equal drain conductance
+XC2 gn bnc fb vss sg13_hv_nmos w=244u l=1u ng=8 $ twin of XC1, drain at gn only 0.3 V above fb
 
 * cascoded mirror, diode side on fa
-XM1 m1 ma vdd vdd sg13_hv_pmos w=70u l=1u ng=4 $ gm/ID 7.5 at 60 uA, pole near 5x crossover
-XM2 m2 ma vdd vdd sg13_hv_pmos w=70u l=1u ng=4 $ twin of XM1
-XP1 ma bpc m1 vdd sg13_hv_pmos w=50u l=0.5u ng=4 $ gm/ID 9, wide-swing cascode, ma ties to XM1 gate
-XP2 gp bpc m2 vdd sg13_hv_pmos w=50u l=0.5u ng=4 $ twin of XP1, leaves gp 0.5 V below vdd
+XM1 m1 ma vdd vdd sg13_hv_pmos w=162u l=1u ng=4 $ gm/ID 7.5 at 140 uA, L of 1 um for matching
+XM2 m2 ma vdd vdd sg13_hv_pmos w=162u l=1u ng=4 $ twin of XM1
+XP1 ma bpc m1 vdd sg13_hv_pmos w=116u l=0.5u ng=4 $ gm/ID 9, wide-swing cascode, ma ties to XM1 gate
+XP2 gp bpc m2 vdd sg13_hv_pmos w=116u l=0.5u ng=4 $ twin of XP1, leaves gp 0.5 V below vdd
 
 * power-down pulls the pair sources and folding nodes low, so no node floats
 XQ1 s1 pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ minimum, adds under 2 fF

@@ -19,13 +19,13 @@ XAN gp vabn gn vss sg13_hv_nmos w=5u l=0.5u ng=1 $ copy of XRN2, closes the tran
 XIN vabn bpt vdd vdd sg13_hv_pmos w=51.5u l=2.5u ng=1 $ one tail finger, 20 uA
 XRN2 vabn vabn rn vss sg13_hv_nmos w=5u l=0.5u ng=1 $ gm/ID 10 at 20 uA
 XRN1 rn rn vss vss sg13_hv_nmos w=10u l=0.5u ng=1 $ 1/16 of XMN, sets 320 uA quiescent
-XIP vabp bns vss vss sg13_hv_nmos w=14u l=5u ng=1 $ one sink finger, 20 uA
+XIP vabp bns vss vss sg13_hv_nmos w=19.5u l=3u ng=1 $ one sink finger, 20 uA
 XRP2 vabp vabp rp vdd sg13_hv_pmos w=19u l=0.5u ng=1 $ gm/ID 9.5 at 20 uA
 XRP1 rp rp vdd vdd sg13_hv_pmos w=19u l=0.5u ng=1 $ 1/16 of XMP, sets 320 uA quiescent
 
 * Miller capacitors, bottom plates on out
-XCP gp out cap_cmim w=12.9u l=12.9u $ 0.25 pF, half of Cm = Gm1/(2 pi 80 MHz)
-XCN gn out cap_cmim w=12.9u l=12.9u $ 0.25 pF
+XCP gp out cap_cmim w=6.3u l=6.3u $ 60 fF, small beside the gates' own, since the lead zero carries the phase
+XCN gn out cap_cmim w=6.3u l=6.3u $ 60 fF
 
 * power-down clamps
 XQ1 gp pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 $ holds XMP off

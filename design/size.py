@@ -13,7 +13,7 @@ from fennel import gmid  # noqa: E402
 IREF = 10e-6
 UNIT = 20e-6              # one tail finger, one sink finger, one bias branch
 TAIL = 8 * UNIT           # It, split tail of each pair device
-SINK = 19 * UNIT          # 2 It + Ib
+SINK = 23 * UNIT          # 2 It + Ib
 BRANCH = SINK - 2 * TAIL  # Ib, folded-cascode branch
 QUIESCENT = 16 * UNIT     # MP and MN at zero output
 PEAK_SINK = 0.6e-3        # MN at the negative peak
@@ -25,7 +25,8 @@ RPPD_CONTACT = 35e-6      # ohm m, each end, divided by width
 CMIM_AREA = 1.5e-15       # F per um2
 RDEG = 6.8e3
 RF = 1.0e3
-CM_EACH = 0.25e-12
+CM_EACH = 0.06e-12        # each Miller capacitor, with the lead zero in Gm1
+CZ = 0.23e-12             # lead capacitor across each Rdeg, drawn in two halves
 
 # Electrode DC servo
 SENSE = 0.4e-6            # each sense pair device, one tail split by two resistors
@@ -59,11 +60,11 @@ DEVICES = [
            ("fennel_dda:XT1", "fennel_dda:XT2", "fennel_dda:XT3", "fennel_dda:XT4")),
     Device("dda.XI", "pmos", 10.3, 0.5, TAIL, 10, 1.2, "pair device, gm/ID above 10 keeps Vsg low for tail headroom",
            ("fennel_dda:XI1", "fennel_dda:XI2", "fennel_dda:XS1", "fennel_dda:XS2")),
-    Device("dda.XK", "nmos", 5.0, 5.0, SINK, 19, 0.6, "folding sink, long and large for 0.1% matching, Vdsat near 0.3 V",
+    Device("dda.XK", "nmos", 7.0, 3.0, SINK, 23, 0.4, "folding sink, Vdsat 0.24 V leaves fb room above it and below gn",
            ("fennel_dda:XK1", "fennel_dda:XK2")),
-    Device("dda.XC", "nmos", 11.0, 1.0, BRANCH, 4, 0.3, "folded cascode, long for equal drain conductance on both sides",
+    Device("dda.XC", "nmos", 14.0, 1.0, BRANCH, 8, 0.3, "folded cascode, long for equal drain conductance, gm/ID 14 for the folding pole",
            ("fennel_dda:XC1", "fennel_dda:XC2")),
-    Device("dda.XM", "pmos", 7.5, 1.0, BRANCH, 4, 0.3, "mirror, L of 1 um for matching, pole still 5x crossover",
+    Device("dda.XM", "pmos", 7.5, 1.0, BRANCH, 4, 0.3, "mirror, L of 1 um for matching, its doublet trims the gain above crossover",
            ("fennel_dda:XM1", "fennel_dda:XM2")),
     Device("dda.XP", "pmos", 9.0, 0.5, BRANCH, 4, 0.5, "mirror cascode",
            ("fennel_dda:XP1", "fennel_dda:XP2")),
@@ -81,7 +82,7 @@ DEVICES = [
     # fennel_bias
     Device("bias.XR0", "nmos", 10.0, 2.0, IREF, 2, 0.7, "reference diode for iref",
            ("fennel_bias:XR0",)),
-    Device("bias.XD3", "nmos", 2.9, 4.0, UNIT, 1, 1.3, "NMOS cascode bias, Vgs of a cascode plus 0.45 V",
+    Device("bias.XD3", "nmos", 4.4, 4.0, UNIT, 1, 1.3, "NMOS cascode bias, Vgs of a cascode plus 0.3 V",
            ("fennel_bias:XD3",)),
     Device("bias.XD4", "pmos", 4.0, 2.0, UNIT, 1, 1.1, "PMOS cascode bias, Vsg of a cascode plus 0.3 V",
            ("fennel_bias:XD4",)),
@@ -105,7 +106,7 @@ RATIOS = [
     ("out.XMN", 16, "translinear reference of MN", ("fennel_out:XRN1",)),
     ("out.XMP", 16, "translinear reference of MP", ("fennel_out:XRP1",)),
     ("dda.XT", 8, "one tail finger", ("fennel_bias:XD1", "fennel_bias:XP2", "fennel_bias:XP3", "fennel_out:XIN")),
-    ("dda.XK", 19, "one sink finger", ("fennel_bias:XD2", "fennel_bias:XN4", "fennel_out:XIP")),
+    ("dda.XK", 23, "one sink finger", ("fennel_bias:XD2", "fennel_bias:XN4", "fennel_out:XIP")),
     ("servo.XJ", REPLICA, "servo leak pair", ("fennel_servo:XL1", "fennel_servo:XL2")),
 ]
 
@@ -179,7 +180,8 @@ def main():
     for current, reason, instances in TAILS:
         print(f"{' '.join(instances)}: {tail_width(widths, current):.4g} um wide, {current*1e6:.3g} uA, {reason}")
 
-    # Loop budget
+    # Loop budget from the drawn Cm alone, which the output devices' gate-drain and gate-node
+    # capacitance add to, so the gain at 500 kHz reads about twice what the loop bench finds
     pair = gmid.lookup("pmos", 10.3, 0.5, 1.2)
     gm_pair = pair.gm_id * TAIL
     gm1 = 2 / (RDEG + 2 / gm_pair)
@@ -193,6 +195,9 @@ def main():
     print(f"Rf {RF/1e3:.1f} kohm: w 4 um, l {rppd_length(RF, 4.0):.2f} um")
     side = math.sqrt(CM_EACH / CMIM_AREA)
     print(f"Cm each {CM_EACH*1e12:.2f} pF: cap_cmim {side:.1f} um square")
+    half = math.sqrt(CZ / 2 / CMIM_AREA)
+    print(f"Cz {CZ*1e12:.2f} pF in two halves: cap_cmim {half:.2f} um square each, "
+          f"zero at {1 / (2 * math.pi * RDEG * CZ) / 1e6:.0f} MHz")
 
     # Servo budget, G0 = 8 DIVIDE REPLICA g_sense and fp = g_inject / (pi REPLICA DIVIDE C)
     sense = gmid.lookup("pmos", 17.0, 2.0, 0.6)
