@@ -4,7 +4,7 @@
 
 * output devices
 XMP dp gp vdd vdd sg13_hv_pmos w=304u l=0.5u ng=16 $ gm/ID 9.5 at 320 uA quiescent, sources 0.5 mA peak
-XMN out gn vss vss sg13_hv_nmos w=160u l=0.5u ng=16 $ gm/ID 10 at 0.6 mA, Vdsat 0.18 V at out = 0.25 V
+XMN out gn vss vss sg13_hv_nmos w=48u l=0.5u ng=16 $ gm/ID 5.6 at the 0.6 mA peak, its higher Vgs lifts gn and leaves XC2 saturated
 
 * upward swing limit
 * XMK stops out one body-affected NMOS threshold below vdd, just under the level where the sense tails
@@ -18,14 +18,14 @@ XAN gp vabn gn vss sg13_hv_nmos w=5u l=0.5u ng=1 $ copy of XRN2, closes the tran
 * translinear references, 20 uA each
 XIN vabn bpt vdd vdd sg13_hv_pmos w=51.5u l=2.5u ng=1 $ one tail finger, 20 uA
 XRN2 vabn vabn rn vss sg13_hv_nmos w=5u l=0.5u ng=1 $ gm/ID 10 at 20 uA
-XRN1 rn rn vss vss sg13_hv_nmos w=10u l=0.5u ng=1 $ 1/16 of XMN, sets 320 uA quiescent
+XRN1 rn rn vss vss sg13_hv_nmos w=3u l=0.5u ng=1 $ 1/16 of XMN, sets 320 uA quiescent
 XIP vabp bns vss vss sg13_hv_nmos w=19.5u l=3u ng=1 $ one sink finger, 20 uA
 XRP2 vabp vabp rp vdd sg13_hv_pmos w=19u l=0.5u ng=1 $ gm/ID 9.5 at 20 uA
 XRP1 rp rp vdd vdd sg13_hv_pmos w=19u l=0.5u ng=1 $ 1/16 of XMP, sets 320 uA quiescent
 
 * Miller capacitors, bottom plates on out
-XCP gp out cap_cmim w=6.3u l=6.3u $ 60 fF, small beside the gates' own, since the lead zero carries the phase
-XCN gn out cap_cmim w=6.3u l=6.3u $ 60 fF
+XCP gp out cap_cmim w=7u l=7u $ 75 fF, small beside the gates' own, since the lead zero carries the phase
+XCN gn out cap_cmim w=7u l=7u $ 75 fF
 
 * power-down clamps
 XQ1 gp pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 $ holds XMP off

@@ -25,7 +25,7 @@ RPPD_CONTACT = 35e-6      # ohm m, each end, divided by width
 CMIM_AREA = 1.5e-15       # F per um2
 RDEG = 6.8e3
 RF = 1.0e3
-CM_EACH = 0.06e-12        # each Miller capacitor, with the lead zero in Gm1
+CM_EACH = 0.0735e-12      # each Miller capacitor, with the lead zero in Gm1
 CZ = 0.23e-12             # lead capacitor across each Rdeg, drawn in two halves
 
 # Electrode DC servo
@@ -71,7 +71,7 @@ DEVICES = [
     # fennel_out
     Device("out.XMP", "pmos", 9.5, 0.5, QUIESCENT, 16, 1.2, "output source device",
            ("fennel_out:XMP",)),
-    Device("out.XMN", "nmos", 10.0, 0.5, PEAK_SINK, 16, 0.3, "output sink, 0.6 mA at Vds 0.25 V",
+    Device("out.XMN", "nmos", 5.6, 0.5, PEAK_SINK, 16, 0.3, "output sink, small so gn sits high enough for XC2",
            ("fennel_out:XMN",)),
     Device("out.XMK", "nmos", 12.0, 0.5, PEAK_SOURCE, 8, 0.3, "swing limit in MP's drain, gate on vdd",
            ("fennel_out:XMK",)),
