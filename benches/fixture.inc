@@ -1,6 +1,6 @@
 * fennel-drive bench fixture
 
-.param vret=1.0 vcm=1.0 fsig=500k vamp=0.25 rload=500 itest=0.5m
+.param vret=0.95 vcm=1.0 fsig=500k vamp=0.25 rload=500 itest=0.5m
 
 * supply, with an ammeter on the IP's own pin
 Vsup vsup 0 {vdd}
