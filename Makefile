@@ -22,7 +22,8 @@ sizes: tables
 sim: tables layout netlist
 	$(SIGNOFF) sim signoff/fennel_drive.toml drive --corner tt
 
-unit: tables
+# the layout test reads the GDS files that make layout writes
+unit: tables layout
 	$(PYTHON) -m pytest -q tests
 
 # drawn core and its assembly, from the layout script

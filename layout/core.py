@@ -23,18 +23,38 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 THICK_OXIDE = (44, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+
+# GDS property on each placed unit that names its schematic device. Magic keeps its own
+# instance names in attributes 61, 98 and 99, so the device name goes in attribute 1.
+DEVICE_PROPERTY = 1
 
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 1.0
 CHANNEL_MARGIN = 0.8
 STUB_WIDTH = 0.3
 VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+TOPVIA_SIZE = 0.42
+TOPMETAL_WIDTH = 1.64
+PAD = 0.5
 TAP_GAP = 1.0
 UNIT_GAP = 1.2
 WELL_GAP = 2.2
 BAR = 0.5
 BAR_OFFSET = 0.7
+
+# Output current and the DC rating of one Via1 cut in the kit's technology LEF, which
+# set the cut count on every strap that carries it
+OUTPUT_PEAK_MA = 0.5
+VIA1_CUT_MA = 0.4
 
 
 def log(text):
@@ -220,10 +240,14 @@ class Resistor:
 class Placed:
     """A unit placed in the top cell, with its pins in the top cell's frame."""
 
-    def __init__(self, top, unit, x, y, flip=False):
+    def __init__(self, top, unit, x, y, flip=False, device=None):
         self.unit = unit
         self.flip = flip
-        top.add(gdstk.Reference(unit.cell, (x, y), x_reflection=flip))
+        self.origin = (x, y)
+        reference = gdstk.Reference(unit.cell, (x, y), x_reflection=flip)
+        if device is not None:
+            reference.set_gds_property(DEVICE_PROPERTY, device)
+        top.add(reference)
         self.pins = {key: self.map(box, x, y) for key, box in unit.pins.items()}
         self.box = self.map((unit.left, unit.bottom, unit.right, unit.top), x, y)
         if hasattr(unit, "oxide"):
@@ -301,6 +325,27 @@ def via(cell, layer, x, y):
     rect(cell, layer, x - half, y - half, x + half, y + half)
 
 
+def via_row(cell, layer, x, y, count):
+    """A row of cuts centred on (x, y), spaced at the minimum."""
+    pitch = VIA_SIZE + VIA_SPACE
+    for k in range(count):
+        via(cell, layer, x + (k - (count - 1) / 2) * pitch, y)
+    return (count - 1) * pitch + VIA_SIZE
+
+
+def output_cuts():
+    return math.ceil(OUTPUT_PEAK_MA / VIA1_CUT_MA - 1e-9)
+
+
+def stack(cell, x, y):
+    """Vias from a Metal2 track up to Metal5, with square pads between."""
+    half = PAD / 2
+    for cut, metal in ((VIA2, METAL3), (VIA3, METAL4), (VIA4, None)):
+        via(cell, cut, x, y)
+        if metal:
+            rect(cell, metal, x - half, y - half, x + half, y + half)
+
+
 def spine(cell, net, x, channels):
     """Metal3 line joining the tracks of one net in several channels."""
     ys = [channel.y[net] for channel in channels]
@@ -323,7 +368,7 @@ def draw_rf(kit_cells, devices):
     width, length = um(rf["params"]["w"]), um(rf["params"]["l"])
     top = gdstk.Cell("fennel_rf")
     resistor = Resistor(kit_cells, "fennel_rf_body", kit_cells["rf_body"].name, width, length)
-    placed = Placed(top, resistor, 0.0, 0.0)
+    placed = Placed(top, resistor, 0.0, 0.0, device="XRf")
 
     # substrate tie beside the body
     tap = gdstk.Cell("fennel_rf_tie")
@@ -331,13 +376,24 @@ def draw_rf(kit_cells, devices):
     tap_x = width + 2.0
     top.add(gdstk.Reference(tap, (tap_x, 0.0)))
 
-    # ports on the heads and the tie
+    # Metal2 pad on each head, reached by a row of Via1 cuts sized for the output current
     out_pin, iout_pin = placed.pins["b"], placed.pins["a"]
-    assert rf["nodes"][:3] == ["out", "iout", "vss"], rf["nodes"]
+    if rf["nodes"][:3] != ["out", "iout", "vss"]:
+        raise SystemExit(f"layout: XRf joins {rf['nodes']}, drawn on out, iout and vss")
+    pads = {}
+    for net, pin in (("out", out_pin), ("iout", iout_pin)):
+        x, y = (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2
+        span = via_row(top, VIA1, x, y, output_cuts())
+        if span + 0.1 > pin[2] - pin[0]:
+            raise SystemExit(f"layout: Rf's head is too narrow for {output_cuts()} cuts")
+        pads[net] = (x - span / 2 - 0.05, y - TRACK_WIDTH / 2, x + span / 2 + 0.05, y + TRACK_WIDTH / 2)
+        rect(top, METAL2, *pads[net])
+
+    # ports on the heads and the tie
     label(top, METAL1_TEXT, "out", (out_pin[0] + out_pin[2]) / 2, (out_pin[1] + out_pin[3]) / 2)
     label(top, METAL1_TEXT, "iout", (iout_pin[0] + iout_pin[2]) / 2, (iout_pin[1] + iout_pin[3]) / 2)
     label(top, METAL1_TEXT, "vss", tap_x + 0.5, 0.5)
-    return top, {"out": out_pin, "iout": iout_pin}
+    return top, pads
 
 
 def finger(device):
@@ -419,23 +475,14 @@ def plan_dda(kit, devices):
     switch = unit_of("XQ1", same_size(devices, [f"XQ{k}" for k in range(1, 8)])[2], "switch")
     rows["switches"] = switch
 
-    # folding sinks: units of at most five fingers in two rows
+    # folding sinks: two rows of uniform slots, AABB over BBAA
     sink_fingers = same_size(devices, ["XK1", "XK2"])[2]
-    parts = split(sink_fingers, -(-sink_fingers // 5))
-    sink_units = {count: unit_of("XK1", count, "sink") for count in set(parts)}
+    upper, lower = sink_pattern(sink_fingers)
+    sink_units = {count: unit_of("XK1", count, "sink") for count in {count for _, count in upper + lower}}
     sink_dummy = unit_of("XK1", 1, "sink_dummy", dummy=True)
-    big, small = max(parts), min(parts)
-    rows["sinks_upper"] = [(sink_dummy, None), (sink_units[big], "XK1"), (sink_units[big], "XK2"),
-                           (sink_units[big], "XK2"), (sink_units[big], "XK1"), (sink_dummy, None)]
-    rows["sinks_lower"] = [(sink_dummy, None), (sink_units[small], "XK2"), (sink_units[big], "XK1"),
-                           (sink_units[small], "XK1"), (sink_units[big], "XK2"), (sink_dummy, None)]
-    counts = {"XK1": 0, "XK2": 0}
-    for row in ("sinks_upper", "sinks_lower"):
-        for key, name in rows[row]:
-            if name:
-                counts[name] += units.specs[key][4]
-    if counts != {"XK1": sink_fingers, "XK2": sink_fingers}:
-        raise SystemExit(f"layout: sink fingers {counts} do not add up to {sink_fingers}")
+    for row, pattern in (("sinks_upper", upper), ("sinks_lower", lower)):
+        rows[row] = ([(sink_dummy, None)] + [(sink_units[count], name) for name, count in pattern]
+                     + [(sink_dummy, None)])
 
     # NMOS cascodes with their own ties
     cascode_n = unit_of("XC1", same_size(devices, ["XC1", "XC2"])[2], "cascode_n", tap_joined=False)
@@ -446,7 +493,53 @@ def plan_dda(kit, devices):
     for name in ("XR1", "XR2"):
         width, length = um(devices[name]["params"]["w"]), round(um(devices[name]["params"]["l"]) / 2, 4)
         rows["rdeg"][name] = (kit.device("rppd", w=width, l=length), width, length)
+
+    # lead capacitors: two halves across each resistor, placed 1 2 2 1
+    halves = {}
+    for resistor in ("XR1", "XR2"):
+        ends = devices[resistor]["nodes"][:2]
+        found = sorted(name for name, device in devices.items()
+                       if device["model"] == "cap_cmim" and sorted(device["nodes"]) == sorted(ends))
+        if len(found) != 2 or devices[found[0]]["nodes"] == devices[found[1]]["nodes"]:
+            raise SystemExit(f"layout: {resistor} needs two cap_cmim halves across it, turned opposite ways, "
+                             f"and has {found}")
+        halves[resistor] = found
+    others = [name for name, device in devices.items() if device["model"] == "cap_cmim"
+              and name not in halves["XR1"] + halves["XR2"]]
+    if others:
+        raise SystemExit(f"layout: {', '.join(others)} lie across no degeneration resistor")
+    order = [halves["XR1"][0], halves["XR2"][0], halves["XR2"][1], halves["XR1"][1]]
+    rows["cz"] = []
+    for name in order:
+        width, length = um(devices[name]["params"]["w"]), um(devices[name]["params"]["l"])
+        rows["cz"].append((name, kit.device("cmim", w=width, l=length), width, length))
     return units, rows
+
+
+def sink_pattern(fingers):
+    """Finger counts of the sinks' units, XK1 and XK2, in two rows of four equal slots.
+
+    An odd count cannot be split into mirrored halves, so the two units of one device in
+    a row differ by a finger or two, chosen so that each row holds as many fingers of XK1
+    as of XK2 and both devices have the same moment about the slots' centre.
+    """
+    k, rest = divmod(fingers, 4)
+    first = (k, k) if rest == 0 else (k, k + 1)
+    second_k2, second_k1 = {0: ((k, k), (k, k)), 1: ((k + 1, k - 1), (k - 1, k + 1)),
+                            2: ((k + 1, k), (k + 1, k)), 3: ((k, k + 2), (k + 2, k))}[rest]
+    upper = [("XK1", first[0]), ("XK1", first[1]), ("XK2", first[0]), ("XK2", first[1])]
+    lower = [("XK2", second_k2[0]), ("XK2", second_k2[1]), ("XK1", second_k1[0]), ("XK1", second_k1[1])]
+
+    # check the counts and moments, slot centres at -3, -1, 1 and 3
+    totals = {"XK1": [0, 0, 0], "XK2": [0, 0, 0]}
+    for row, pattern in enumerate((upper, lower)):
+        for slot, (name, count) in enumerate(pattern):
+            totals[name][row] += count
+            totals[name][2] += count * (2 * slot - 3)
+    if min(count for _, count in upper + lower) < 1 or totals["XK1"] != totals["XK2"] \
+            or sum(totals["XK1"][:2]) != fingers:
+        raise SystemExit(f"layout: no common-centroid pattern of the sinks for {fingers} fingers")
+    return upper, lower
 
 
 def mos_nets(device):
@@ -470,19 +563,38 @@ class Floor:
         for key, name in entries:
             unit = self.units.get(self.kit_cells, key)
             x += -unit.left
-            item = Placed(self.cell, unit, x, y, flip)
-            if name is None:
-                item.nets = {"a": supply}
-            else:
-                item.nets = mos_nets(self.devices[name])
-                if self.units.specs[key][6] and item.nets["t"] != item.nets["a"]:
-                    raise SystemExit(f"layout: {name} has its tap joined to a source that is not its bulk")
-            item.name = name
-            item.joined = self.units.specs[key][6]
+            placed.append(self.place(key, name, x, y, flip, supply))
             x += unit.right + gap
-            placed.append(item)
-            self.placed.append(item)
         return placed, x - gap
+
+    def slots(self, entries, x, y, flip, pitch, supply=None):
+        """Place a dummy, then each unit with its Activ centred in a slot of equal pitch, then a dummy."""
+        first, *middle, last = entries
+        placed, x = self.row([first], x, y, flip, supply=supply)
+        for slot, (key, name) in enumerate(middle):
+            unit = self.units.get(self.kit_cells, key)
+            centre = x + UNIT_GAP + (slot + 0.5) * pitch
+            placed.append(self.place(key, name, centre - unit.width / 2, y, flip, supply))
+        end, x = self.row([last], x + 2 * UNIT_GAP + len(middle) * pitch, y, flip, supply=supply)
+        return placed + end, x
+
+    def slot_pitch(self, entries):
+        units = [self.units.get(self.kit_cells, key) for key, name in entries if name]
+        return max(unit.right - unit.left for unit in units) + UNIT_GAP
+
+    def place(self, key, name, x, y, flip, supply):
+        unit = self.units.get(self.kit_cells, key)
+        item = Placed(self.cell, unit, x, y, flip, device=name)
+        if name is None:
+            item.nets = {"a": supply}
+        else:
+            item.nets = mos_nets(self.devices[name])
+            if self.units.specs[key][6] and item.nets["t"] != item.nets["a"]:
+                raise SystemExit(f"layout: {name} has its tap joined to a source that is not its bulk")
+        item.name = name
+        item.joined = self.units.specs[key][6]
+        self.placed.append(item)
+        return item
 
     def width(self, entries, gap=UNIT_GAP):
         units = [self.units.get(self.kit_cells, key) for key, _ in entries]
@@ -498,6 +610,45 @@ class Floor:
                 if pin not in item.pins or channel is None:
                     continue
                 channel.drop(self.cell, item.pins[pin], net)
+
+
+def draw_cz(cell, kit_cells, caps, devices, channel, centre):
+    """Lead capacitors in a row over their source tracks, each plate strapped to its track.
+
+    The bottom plate (Metal5) reaches its track through a via stack in its own margin, and the
+    top plate (TopMetal1) through a TopMetal1 strap, TopVia1 and a Metal5 island beside the plate.
+    The islands face outwards, so the row is mirrored about its centre.
+    """
+    pitch = max(width for _, _, width, _ in caps) + 4.2
+    y_low = min(channel.y[net] for name, *_ in caps for net in devices[name]["nodes"])
+    for k, (name, device, width, length) in enumerate(caps):
+        top_net, bottom_net = devices[name]["nodes"]
+        x0 = centre + (k - (len(caps) - 1) / 2) * pitch - width / 2
+        side = 1 if k >= len(caps) / 2 else -1
+        reference = gdstk.Reference(kit_cells[device], (x0, y_low))
+        reference.set_gds_property(DEVICE_PROPERTY, name)
+        cell.add(reference)
+
+        # bottom plate down to its track
+        x_bottom = x0 - 0.3 if side > 0 else x0 + width + 0.3
+        stack(cell, x_bottom, channel.y[bottom_net])
+        channel.extend(bottom_net, x_bottom - 0.3)
+        channel.extend(bottom_net, x_bottom + 0.3)
+
+        # top plate across to the island and down to its track
+        x_island = x0 + width + 1.7 if side > 0 else x0 - 1.7
+        y_track = channel.y[top_net]
+        y_via = y_track + 1.0
+        half = TOPVIA_SIZE / 2
+        rect(cell, METAL5, x_island - 0.4, y_track - 0.4, x_island + 0.4, y_via + half + 0.15)
+        rect(cell, TOPVIA1, x_island - half, y_via - half, x_island + half, y_via + half)
+        inner = x0 + width - 1.0 if side > 0 else x0 + 1.0
+        outer = x_island + side * TOPMETAL_WIDTH / 2
+        rect(cell, TOPMETAL1, inner, y_via - TOPMETAL_WIDTH / 2, outer, y_via + TOPMETAL_WIDTH / 2)
+        stack(cell, x_island, y_track)
+        channel.extend(top_net, x_island - 0.3)
+        channel.extend(top_net, x_island + 0.3)
+        log(f"placed {name} ({top_net} over {bottom_net}) at x {x0 + width / 2:.2f}")
 
 
 def draw_dda(kit_cells, units, rows, devices):
@@ -546,11 +697,16 @@ def draw_dda(kit_cells, units, rows, devices):
     for name, end in [("XR1", 0), ("XR2", 0), ("XR2", 1), ("XR1", 1)]:
         resistor = resistors[name]
         x += -resistor.left
-        item = Placed(cell, resistor, x, y_pairs + 0.77 - resistor.height)
+        item = Placed(cell, resistor, x, y_pairs + 0.77 - resistor.height, device=name)
         c1.drop(cell, item.pins["b"], devices[name]["nodes"][end])
         heads.setdefault(name, []).append(item.pins["a"])
         x += resistor.right + 1.0
-    pairs_right, x = floor.row(rows["pairs"][::-1], x - 1.0 + WELL_GAP, y_pairs, True, gap=WELL_GAP)
+    # Each pair unit carries its tap on the right, so its gates sit left of its box's centre.
+    # The right gap is widened by twice that offset, which puts the resistors on the pairs' centroid.
+    pair_unit = units.get(kit_cells, pair_key)
+    offset = (pair_unit.left + pair_unit.right) / 2 - pair_unit.width / 2
+    pairs_right, x = floor.row(rows["pairs"][::-1], x - 1.0 + WELL_GAP + 2 * offset, y_pairs, True,
+                               gap=WELL_GAP)
     right_switches, x = floor.row([(switch_key, "XQ3"), (switch_key, "XQ4")], x + WELL_GAP,
                                   y_pairs - switch_height, False)
     pairs_right_edge = x
@@ -573,6 +729,11 @@ def draw_dda(kit_cells, units, rows, devices):
     for item in left_switches + right_switches:
         rect(cell, THICK_OXIDE, *item.oxide)
 
+    # lead capacitors over the source tracks, on the pairs' centroid
+    centre = sum(item.origin[0] + item.unit.width / 2 for item in pairs_left + pairs_right) \
+        / len(pairs_left + pairs_right)
+    draw_cz(cell, kit_cells, rows["cz"], devices, c1, centre)
+
     # channel of the folding nodes
     y_pair_bottom = min(r1a[1], r2a[1], y_pairs - pair_height - 1.2) - 0.6
     c2 = Channel("c2", ["fa", "fb", "vss", "pd"], y_pair_bottom)
@@ -586,13 +747,14 @@ def draw_dda(kit_cells, units, rows, devices):
     sink_key = rows["sinks_upper"][1][0]
     sink_height = heights[sink_key]
     y_upper = c2.bottom - 1.4 - sink_height
-    upper, x = floor.row(rows["sinks_upper"], 0.0, y_upper, False, supply="vss")
+    pitch = max(floor.slot_pitch(rows["sinks_upper"]), floor.slot_pitch(rows["sinks_lower"]))
+    upper, x = floor.slots(rows["sinks_upper"], 0.0, y_upper, False, pitch, supply="vss")
     switches_fold, x = floor.row([(switch_key, "XQ5"), (switch_key, "XQ6")], x + UNIT_GAP,
                                  y_upper + sink_height - switch_height, False)
     c3 = Channel("c3", ["vss", "bns", "pd"], y_upper - 1.4)
     floor.route(upper + switches_fold, c3, c2)
     y_lower = c3.bottom - 1.4
-    lower, x = floor.row(rows["sinks_lower"], 0.0, y_lower, True, supply="vss")
+    lower, x = floor.slots(rows["sinks_lower"], 0.0, y_lower, True, pitch, supply="vss")
     for group in (upper + switches_fold, lower):
         region = [item.oxide for item in group]
         rect(cell, THICK_OXIDE, min(b[0] for b in region), min(b[1] for b in region),
@@ -658,25 +820,23 @@ def draw_core(dda, edge, rf, heads, core_devices):
     _, y_out = edge["out"]
     riser = x_edge - 1.0
     origin_x = riser - TRACK_WIDTH / 2 - 0.6 + rf.bounding_box()[0][0]
-    iout_head, out_head = heads["iout"], heads["out"]
-    origin_y = y_iout - (iout_head[1] + iout_head[3]) / 2
+    origin_y = y_iout - (heads["iout"][1] + heads["iout"][3]) / 2
     top.add(gdstk.Reference(rf, (origin_x, origin_y), rotation=math.pi, x_reflection=True))
 
-    def head_centre(box):
-        return origin_x - (box[0] + box[2]) / 2, origin_y + (box[1] + box[3]) / 2
+    def pad_of(box):
+        return origin_x - box[2], origin_y + box[1], origin_x - box[0], origin_y + box[3]
 
-    # iout straight along its track onto the near head
-    x_head, y_head = head_centre(iout_head)
-    rect(top, METAL2, x_head - 0.3, y_iout - TRACK_WIDTH / 2, x_edge, y_iout + TRACK_WIDTH / 2)
-    via(top, VIA1, x_head, y_head)
+    # iout straight along its track onto the pad of the near head
+    pad = pad_of(heads["iout"])
+    rect(top, METAL2, pad[0], y_iout - TRACK_WIDTH / 2, x_edge, y_iout + TRACK_WIDTH / 2)
 
-    # out up the riser and across onto the far head
-    x_head, y_head = head_centre(out_head)
+    # out up the riser and across onto the pad of the far head
+    pad = pad_of(heads["out"])
+    y_head = (pad[1] + pad[3]) / 2
     rect(top, METAL2, riser - TRACK_WIDTH / 2, y_out - TRACK_WIDTH / 2, x_edge, y_out + TRACK_WIDTH / 2)
     rect(top, METAL2, riser - TRACK_WIDTH / 2, y_out - TRACK_WIDTH / 2, riser + TRACK_WIDTH / 2,
          y_head + TRACK_WIDTH / 2)
-    rect(top, METAL2, x_head - 0.3, y_head - TRACK_WIDTH / 2, riser + TRACK_WIDTH / 2, y_head + TRACK_WIDTH / 2)
-    via(top, VIA1, x_head, y_head)
+    rect(top, METAL2, pad[0], y_head - TRACK_WIDTH / 2, riser + TRACK_WIDTH / 2, y_head + TRACK_WIDTH / 2)
 
     # ports, labelled again in the top cell
     for text in dda.labels:
