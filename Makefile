@@ -32,12 +32,12 @@ layout: $(LAYOUT)
 $(LAYOUT) &: layout/core.py cells/fennel_dda.spice cells/fennel_rf.spice cells/fennel_core.spice
 	$(PYTHON) layout/core.py
 
-# extracted DDA with each device's fingers merged, as the benches simulate it
-NETLIST := build/netlist/fennel_dda.spice
+# extracted DDA and core assembly with each device's fingers merged, as the benches simulate them
+NETLIST := build/netlist/fennel_dda.spice build/netlist/fennel_core.spice
 netlist: $(NETLIST)
-$(NETLIST): build/gds/fennel_dda.gds layout/fingers.py layout/extract.toml cells/fennel_dda.spice
-	$(SIGNOFF) extract layout/extract.toml fennel_dda
-	$(PYTHON) layout/fingers.py build/extracted/fennel_dda.spice cells/fennel_dda.spice $@ --cell fennel_dda
+build/netlist/%.spice: build/gds/%.gds layout/fingers.py layout/extract.toml cells/%.spice cells/fennel_dda.spice cells/fennel_rf.spice
+	$(SIGNOFF) extract layout/extract.toml $*
+	$(PYTHON) layout/fingers.py build/extracted/$*.spice cells/$*.spice $@ --cell $*
 
 # behavioural model, compiled from its Verilog-A source
 OSDI := build/model/fennel_drive.osdi

@@ -46,6 +46,51 @@ def subckt(lines, name):
     return lines[start], lines[start + 1:end]
 
 
+def library_lines(path):
+    """Lines of a SPICE file and of the files that it includes."""
+    path = Path(path)
+    lines = []
+    for line in lines_of(path):
+        words = line.split()
+        if words and words[0].lower() == ".include" and len(words) > 1:
+            lines += library_lines(path.parent / words[1].strip("'\""))
+        else:
+            lines.append(line)
+    return lines
+
+
+def flat_devices(lines, name, prefix="", nets=None):
+    """MOS devices of a subcircuit with its own subcircuits expanded, named as Magic names them.
+
+    A net inside instance Xa of the top cell becomes xa_net, and a device XM in it xa_XM.
+    """
+    header, body = subckt(lines, name)
+    nets = nets if nets is not None else {port: port for port in header.split()[2:]}
+    defined = {line.split()[1] for line in lines if line.lower().startswith(".subckt ")}
+
+    def net(node):
+        return nets.get(node, prefix + node)
+
+    devices = []
+    for line in body:
+        device = mos(line)
+        if device:
+            devices.append(dict(device, name=prefix + device["name"], nodes=[net(node) for node in device["nodes"]]))
+            continue
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if plain and plain[-1] in defined:
+            child_header, _ = subckt(lines, plain[-1])
+            ports = child_header.split()[2:]
+            if len(ports) != len(plain) - 1:
+                raise NetlistError(f"{words[0]} joins {len(plain) - 1} nets to {plain[-1]}'s {len(ports)} ports")
+            mapping = {port: net(node) for port, node in zip(ports, plain[:-1])}
+            devices += flat_devices(lines, plain[-1], prefix + words[0].lower() + "_", mapping)
+    return devices
+
+
 def mos(line):
     """Nodes, model and parameters of a MOS instance line, or None for other lines."""
     words = line.split("$")[0].split()
@@ -79,8 +124,7 @@ def merge(extracted, schematic, name):
     if not lines or not lines[0].rstrip().endswith("extracted by Magic"):
         raise NetlistError(f"{extracted} is not Magic's own extraction")
     header, body = subckt(lines, name)
-    _, reference = subckt(lines_of(schematic), name)
-    devices = [device for device in (mos(line) for line in reference) if device]
+    devices = flat_devices(library_lines(schematic), name)
 
     # group the extracted fingers by the schematic device they belong to
     groups = {device["name"]: [] for device in devices}

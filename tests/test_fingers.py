@@ -16,7 +16,7 @@ def instances(path):
     found = {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if words and words[0].startswith("X"):
+        if words and words[0].upper().startswith("X"):
             params = dict(word.split("=", 1) for word in words[6:])
             found[words[0]] = (words[1:5], {key: fingers.number(value) for key, value in params.items()})
     return found
@@ -102,3 +102,36 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
                        "X0 a g vdd vdd sg13_hv_pmos w=ten l=0.5u\n.ends pair\n")
     status, _ = run(tmp_path, garbled, CASES / "schematic.spice")
     assert status == 1
+
+
+def test_assembly_is_merged_against_its_flattened_schematic(tmp_path):
+    out = tmp_path / "wrap.spice"
+    argv = ["fingers.py", str(CASES / "assembly_extracted.spice"), str(CASES / "assembly.spice"), str(out),
+            "--cell", "wrap"]
+    old = sys.argv
+    sys.argv = argv
+    try:
+        status = fingers.main()
+    finally:
+        sys.argv = old
+    assert status == 0
+    merged = instances(out)
+
+    # devices inside an instance carry Magic's prefix, and so do the nets of its own
+    assert set(merged) == {"xp_XA", "xp_XB", "xs_XC"}
+    assert merged["xp_XA"][0] == ["a", "g", "vdd", "vdd"]
+    nodes, params = merged["xp_XB"]
+    assert nodes == ["inner", "g", "vss", "vss"]
+    assert params["w"] == pytest.approx(9e-6)
+    assert params["ad"] == pytest.approx(10e-12)
+    assert merged["xs_XC"][0] == ["xs_mid", "a", "vss", "vss"]
+    assert {params["pre_layout"] for _, params in merged.values()} == {1.0}
+    assert "Cw0 xs_mid vss 2e-15" in out.read_text()
+
+
+def test_instance_with_wrong_node_count_fails(tmp_path):
+    schematic = tmp_path / "assembly.spice"
+    schematic.write_text((CASES / "assembly.spice").read_text().replace(
+        ".include schematic.spice", f".include {CASES / 'schematic.spice'}").replace("Xs vss a stage", "Xs vss stage"))
+    with pytest.raises(fingers.NetlistError, match="joins 1 nets"):
+        fingers.merge(CASES / "assembly_extracted.spice", schematic, "wrap")
