@@ -121,6 +121,26 @@ Layout: iout capacitance bench
 
 The first iout_cap bench held only out, and with the DDA's outputs free gn swung widely and moved fb by about 1 V, which changed XS2's gate-to-drain capacitance. The bench read 49.4 fF extracted. It now holds gp and gn at 500 kHz too, and reads 47.3 fF (extracted, tt) and 60.6 fF (schematic). The schematic reads higher because the extracted transistors carry pre_layout = 0, which removes the model's gate fringe and part of its overlap capacitance. Whether Magic extracts that fringe was not checked.
 
+Layout: sinks of an odd finger count
+------------------------------------
+
+The folding sinks XK1 and XK2 have 19 fingers each. Their first rows held units of five and four fingers, packed at their own widths, and the centroids of XK1 and XK2 lay 3.10 um apart in x. An odd count cannot be split into units that mirror in x, and with packed units no arrangement balances, because each unit's width follows its finger count. Each sink row now holds four slots of equal pitch, set by the widest unit, with one unit centred in each: XK1 4, XK1 5, XK2 4, XK2 5 in the upper row and XK2 4, XK2 6, XK1 6, XK1 4 in the lower. Each row holds as many fingers of XK1 as of XK2, and both devices have the same moment about the slots' centre, so the centroids coincide for any slot pitch. layout/core.py checks the counts and the moments, and stops with an error for a finger count that it has no pattern for.
+
+Layout: pairs off the resistors' centre
+---------------------------------------
+
+Each pair unit carries its well tap on its right, so its gates lie 0.83 um left of the centre of its box, and the common centroid of both pairs lay 0.83 um left of the resistors'. The gap right of the resistors is now wider by twice that offset, and the pairs, Rdeg and Cz share x = 62.160 um in fennel_dda.
+
+Layout: device names in the GDS
+-------------------------------
+
+The centroid test must know which unit belongs to which device, and the unit cells are shared between devices. Each placed reference now carries a GDS property with its device's name. Magic reads attributes 61 and 98 as instance names and 99 as array limits, so attribute 1 is used. gdstk pads a name of odd length with a NUL byte, which the reader strips. DRC, LVS and extraction pass with the properties in place.
+
+Layout: extraction of the core assembly
+---------------------------------------
+
+Once signoff/fennel_core.toml named its own merged netlist, `signoff extract` refused that configuration, because the netlist is not built until the extraction has run. fennel_core is now extracted through layout/extract.toml, which lists fennel_dda and fennel_core and gives the same netlists as each cell's own configuration. The schematic of fennel_core is hierarchical, so layout/fingers.py expands its subcircuits first, with Magic's names (the net s1 inside Xdda becomes xdda_s1), and then merges the fingers as it does for the DDA. With the gate fringe kept, the iout_cap row reads 78.2 fF at tt, against 47.6 fF from Magic's own netlist.
+
 Headroom read at the last time point
 ------------------------------------
 
