@@ -32,8 +32,8 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
-# GDS property on each placed unit that names its schematic device. Magic keeps its own
-# instance names in attributes 61, 98 and 99, so the device name goes in attribute 1.
+# GDS property on each placed unit that names its schematic device. Magic reads attributes
+# 61 and 98 as instance names and 99 as array limits, so the name goes in attribute 1.
 DEVICE_PROPERTY = 1
 
 TRACK_WIDTH = 0.5
@@ -51,8 +51,8 @@ WELL_GAP = 2.2
 BAR = 0.5
 BAR_OFFSET = 0.7
 
-# Output current and the DC rating of one Via1 cut in the kit's technology LEF, which
-# set the cut count on every strap that carries it
+# Peak output current and the DC rating of one Via1 cut in the kit's technology LEF, which
+# set the cut count on every strap that carries the output current
 OUTPUT_PEAK_MA = 0.5
 VIA1_CUT_MA = 0.4
 
