@@ -259,11 +259,13 @@ def gm_figures(time, vin, iout, rf, frequency=500e3, periods=8, record_periods=2
 
 def drive_figures(time, vin, iout, rf, pd, viref, frequency=500e3, window=(10e-6, 18e-6), tolerance=0.02,
                   orders=5, average=1e-6):
-    """Function error and wake-up time after pd falls, and the reference step.
+    """Function error, wake-up time and wake excess after pd falls, and the reference step.
 
     The wake-up time ends where iout last leaves its final waveform, fitted over the window,
-    by more than tolerance times its fundamental amplitude. Returns the figures and the pd fall
-    time in s.
+    by more than tolerance times its fundamental amplitude. The wake excess is the largest
+    magnitude of iout from pd falling to the window, over the command amplitude Vin/Rf, less one,
+    so a current of either sign beyond the command amplitude reads positive. Returns the figures
+    and the pd fall time in s.
     """
     time, vin, iout, rf, pd, viref = clean_trace(time, vin, iout, rf, pd, viref, name="drive")
     wake = edge_time(time, pd, "fall")
@@ -287,18 +289,58 @@ def drive_figures(time, vin, iout, rf, pd, viref, frequency=500e3, window=(10e-6
     settle, _, _ = settling_time(time, iout, frequency, wake, start, periods, tolerance * final, orders,
                                  "drive wake")
 
+    # take the largest current of either sign during the wake
+    command = abs(voltage) / resistance
+    largest = np.abs(window_samples(time, iout, wake, start)).max()
+
     # average the reference either side of the edge
     off = window_mean(time, viref, wake - average, wake, "drive viref before pd falls")
     on = window_mean(time, viref, time[-1] - average, time[-1], "drive viref at the end")
 
     figures = {
-        "function_error_pct": (final / (abs(voltage) / resistance) - 1) * 100,
+        "function_error_pct": (final / command - 1) * 100,
         "wake_us": (settle - wake) * 1e6,
+        "wake_excess_pct": (largest / command - 1) * 100,
         "viref_off_v": off,
         "viref_on_v": on,
         "viref_step_mv": (on - off) * 1e3,
     }
     return require_finite(figures, "drive"), wake
+
+
+def command_fraction(time, vin, at, frequency=500e3, window=(10e-6, 18e-6)):
+    """Input at one instant over its fundamental amplitude, the amplitude taken over the window."""
+    time, vin = clean_trace(time, vin, name="command")
+    start, stop = window
+    periods = int(np.floor((stop - start) * frequency + 1e-6))
+    if periods < 1:
+        raise MeasureError(f"command: window {start:.9g} s to {stop:.9g} s holds no whole period")
+    amplitude = abs(harmonic_phasors(time, vin, frequency, start, periods, [1], what="command vin")[0])
+    if amplitude == 0:
+        raise MeasureError("command: fundamental of vin is zero")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"command: {at:.9g} s is outside the record")
+    return float(np.interp(at, time, vin) / amplitude)
+
+
+def drive_cases(cases):
+    """Figures of the drive bench's wake cases, with the worst wake-up time and wake excess.
+
+    cases maps each case name to the figures of drive_figures. Returns the figures, with every
+    case's wake_us and wake_excess_pct under its own name, and the names of the worst cases.
+    """
+    if not cases:
+        raise MeasureError("drive: no wake cases")
+    figures = {}
+    worst = {}
+    for name in ("wake_us", "wake_excess_pct"):
+        values = {case: case_figures[name] for case, case_figures in cases.items()}
+        worst[name] = max(values, key=lambda case: values[case])
+        figures[name] = values[worst[name]]
+    for case, case_figures in cases.items():
+        figures[f"wake_{case}_us"] = case_figures["wake_us"]
+        figures[f"wake_excess_{case}_pct"] = case_figures["wake_excess_pct"]
+    return require_finite(figures, "drive"), worst
 
 
 def compliance_level(time, vin, iout, rf, frequency=500e3, periods=4, settle=4e-6):

@@ -211,10 +211,29 @@ def bench_gm(directory):
     return measure.gm_figures(time, vin, iout, rf, frequency=SIGNAL_FREQUENCY)
 
 
+# wake cases of the drive bench: file, and the input's value over its amplitude as pd falls
+DRIVE_CASES = {"zero": ("drive.dat", 0.0), "peak": ("drive_peak.dat", 1.0)}
+PHASE_TOLERANCE = 0.05
+
+
 def bench_drive(directory):
-    time, vin, iout, rf, pd, viref = load(directory, "drive.dat", "time", ("vin", "iout", "rf", "pd", "viref"))
-    figures, wake = measure.drive_figures(time, vin, iout, rf, pd, viref, frequency=SIGNAL_FREQUENCY)
-    note(f"pd falls at {wake * 1e6:.4f} us")
+    cases = {}
+    for case, (filename, expected) in DRIVE_CASES.items():
+        time, vin, iout, rf, pd, viref = load(directory, filename, "time", ("vin", "iout", "rf", "pd", "viref"))
+        figures, wake = measure.drive_figures(time, vin, iout, rf, pd, viref, frequency=SIGNAL_FREQUENCY)
+        fraction = measure.command_fraction(time, vin, wake, frequency=SIGNAL_FREQUENCY)
+        note(f"{case}: pd falls at {wake * 1e6:.4f} us, the input at {fraction:+.3f} of its amplitude")
+        if abs(fraction - expected) > PHASE_TOLERANCE:
+            raise MeasureError(f"{filename}: pd falls with the input at {fraction:+.3f} of its amplitude, "
+                               f"expected {expected:+.1f}")
+        cases[case] = figures
+
+    # the zero case keeps the function and reference figures
+    combined, worst = measure.drive_cases(cases)
+    note(f"longest wake in case {worst['wake_us']}, largest excess in case {worst['wake_excess_pct']}")
+    figures = {name: cases["zero"][name] for name in ("function_error_pct", "viref_off_v", "viref_on_v",
+                                                       "viref_step_mv")}
+    figures.update(combined)
     return figures
 
 
