@@ -223,6 +223,75 @@ def test_drive_rejects_pd_that_returns():
         measure.drive_figures(*drive_record(pd_edges=edges))
 
 
+def held_record(level, start=3.1e-6, stop=3.4e-6):
+    """The drive record with iout held at level times the command amplitude for a while during the wake."""
+    time, vin, iout, rf, pd, viref = drive_record()
+    held = (time >= start) & (time < stop)
+    iout = np.where(held, level * 0.5e-3, iout)
+    return time, vin, iout, rf, pd, viref
+
+
+def test_drive_wake_excess_of_the_settled_current():
+    # 1.01 times the command and 3 uA of DC, so the positive peak sits 1.6% above the amplitude
+    figures, _ = measure.drive_figures(*drive_record())
+    assert figures["wake_excess_pct"] == pytest.approx(1.6, abs=0.02)
+
+
+@pytest.mark.parametrize("level, excess", [(-1.36, 36.0), (1.2, 20.0)])
+def test_drive_wake_excess_counts_either_sign(level, excess):
+    figures, _ = measure.drive_figures(*held_record(level))
+    assert figures["wake_excess_pct"] == pytest.approx(excess, abs=0.05)
+
+
+def test_drive_wake_excess_ignores_current_before_pd_falls():
+    figures, _ = measure.drive_figures(*held_record(-1.5, start=1.0e-6, stop=1.5e-6))
+    assert figures["wake_excess_pct"] == pytest.approx(1.6, abs=0.02)
+
+
+def test_drive_wake_excess_below_the_command_is_negative():
+    time, vin, iout, rf, pd, viref = drive_record()
+    figures, _ = measure.drive_figures(time, vin, iout - 3e-6, rf, pd, viref)
+    assert figures["wake_excess_pct"] == pytest.approx(1.0, abs=0.02)
+    figures, _ = measure.drive_figures(time, vin * 1.05, iout - 3e-6, rf, pd, viref)
+    assert figures["wake_excess_pct"] == pytest.approx((1.01 / 1.05 - 1) * 100, abs=0.02)
+
+
+def wake_case(wake, excess):
+    return {"wake_us": wake, "wake_excess_pct": excess}
+
+
+@pytest.mark.parametrize("zero, peak", [((2.7, 0.5), (2.6, 0.8)), ((2.6, 0.8), (2.7, 0.5))])
+def test_drive_cases_take_each_worst(zero, peak):
+    figures, worst = measure.drive_cases({"zero": wake_case(*zero), "peak": wake_case(*peak)})
+    assert figures["wake_us"] == 2.7
+    assert figures["wake_excess_pct"] == 0.8
+    assert worst == {"wake_us": "zero" if zero[0] > peak[0] else "peak",
+                     "wake_excess_pct": "zero" if zero[1] > peak[1] else "peak"}
+    assert figures["wake_peak_us"] == peak[0]
+    assert figures["wake_excess_zero_pct"] == zero[1]
+
+
+def test_drive_cases_reject_no_case_and_a_missing_figure():
+    with pytest.raises(MeasureError, match="no wake cases"):
+        measure.drive_cases({})
+    with pytest.raises(KeyError):
+        measure.drive_cases({"zero": {"wake_us": 1.0}})
+
+
+@pytest.mark.parametrize("at, fraction", [(2.0e-6, 0.0), (2.5e-6, 1.0), (3.5e-6, -1.0), (2.25e-6, np.sqrt(0.5))])
+def test_command_fraction_at_known_phases(at, fraction):
+    time, vin, *_ = drive_record()
+    assert measure.command_fraction(time, vin, at) == pytest.approx(fraction, abs=2e-3)
+
+
+def test_command_fraction_rejects_zero_input_and_a_time_outside():
+    time, vin, *_ = drive_record()
+    with pytest.raises(MeasureError, match="vin is zero"):
+        measure.command_fraction(time, np.zeros_like(vin), 2.5e-6)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.command_fraction(time, vin, 20e-6)
+
+
 # Idle
 
 def test_idle_averages_on_an_uneven_grid():

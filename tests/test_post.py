@@ -104,15 +104,20 @@ def write_gm(directory):
     write_wrdata(directory / "gm.dat", ("time", time), {"vin": vin, "iout": iout, "rf": np.full_like(time, 1000.0)})
 
 
-def write_drive(directory):
-    time = uneven_grid(18e-6, PERIOD / 300, PERIOD / 100)
-    pd = np.interp(time, [0, 1.99e-6, 2.01e-6, 18e-6], [1.2, 1.2, 0, 0])
-    envelope = np.clip((time - 2.5e-6) / 1e-6, 0, 1)
-    vin = 0.5 * np.sin(OMEGA * time)
-    iout = 0.98 * 0.5e-3 * envelope * np.sin(OMEGA * time)
-    viref = np.where(time < 2.5e-6, 0.0, 1.2)
-    write_wrdata(directory / "drive.dat", ("time", time),
-                 {"vin": vin, "iout": iout, "rf": np.full_like(time, 1000.0), "pd": pd, "viref": viref})
+def write_drive(directory, peak_wake=2.5e-6, held=-1.3):
+    """Both wake cases: pd falling at 2 us as the input crosses zero, and at peak_wake, with iout held
+    at held times the command amplitude for 0.2 us in the second."""
+    for filename, wake in (("drive.dat", 2e-6), ("drive_peak.dat", peak_wake)):
+        time = uneven_grid(18e-6, PERIOD / 300, PERIOD / 100)
+        pd = np.interp(time, [0, wake - 0.01e-6, wake + 0.01e-6, 18e-6], [1.2, 1.2, 0, 0])
+        envelope = np.clip((time - wake - 0.5e-6) / 1e-6, 0, 1)
+        vin = 0.5 * np.sin(OMEGA * time)
+        iout = 0.98 * 0.5e-3 * envelope * np.sin(OMEGA * time)
+        if filename == "drive_peak.dat":
+            iout = np.where((time > wake + 0.6e-6) & (time < wake + 0.8e-6), held * 0.5e-3, iout)
+        viref = np.where(time < 2.5e-6, 0.0, 1.2)
+        write_wrdata(directory / filename, ("time", time),
+                     {"vin": vin, "iout": iout, "rf": np.full_like(time, 1000.0), "pd": pd, "viref": viref})
 
 
 def write_idle(directory):
@@ -274,7 +279,8 @@ WRITERS = {
 
 NAMES = {
     "gm": ["gm_error_pct", "gm_phase_deg", "thd_dbc", "hd2_dbc", "hd3_dbc", "iout_pp_ma"],
-    "drive": ["function_error_pct", "wake_us", "viref_off_v", "viref_on_v", "viref_step_mv"],
+    "drive": ["function_error_pct", "viref_off_v", "viref_on_v", "viref_step_mv", "wake_us", "wake_excess_pct",
+              "wake_zero_us", "wake_excess_zero_pct", "wake_peak_us", "wake_excess_peak_pct"],
     "idle": ["idc_ua", "idd_ma"],
     "zout": ["zout_kohm", "zout_phase_deg"],
     "loop": ["pm_deg", "crossover_mhz", "gain_margin_db", "t_lf_db"],
@@ -322,8 +328,24 @@ def test_drive_values(tmp_path, post):
     assert figures["viref_off_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["viref_step_mv"] == pytest.approx(1200.0, abs=1e-6)
     # the envelope's shortfall reaches 2% at 3.48 us, close to a peak of the sine
-    assert figures["wake_us"] == pytest.approx(1.48, abs=0.01)
-    assert "note: pd falls at 2.0" in run.stdout
+    assert figures["wake_zero_us"] == pytest.approx(1.48, abs=0.01)
+    assert figures["wake_excess_zero_pct"] == pytest.approx(-2.0, abs=0.02)
+    assert figures["wake_excess_peak_pct"] == pytest.approx(30.0, abs=0.05)
+    assert figures["wake_excess_pct"] == figures["wake_excess_peak_pct"]
+    assert figures["wake_us"] == max(figures["wake_zero_us"], figures["wake_peak_us"])
+    assert "note: zero: pd falls at 2.0" in run.stdout
+    assert "largest excess in case peak" in run.stdout
+
+
+def test_drive_with_the_peak_case_off_its_peak_fails(tmp_path, post):
+    write_drive(tmp_path, peak_wake=2.3e-6)
+    assert_fails(*post("drive", tmp_path), "drive_peak.dat: pd falls with the input at +0.80")
+
+
+def test_drive_without_the_peak_case_fails(tmp_path, post):
+    write_drive(tmp_path)
+    (tmp_path / "drive_peak.dat").unlink()
+    assert_fails(*post("drive", tmp_path), "missing file")
 
 
 def test_idle_zout_pdoff_values(tmp_path, post):
