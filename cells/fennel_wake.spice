@@ -21,6 +21,7 @@ XB6 holdb hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XF1 fade pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 $ precharge in power-down
 XF2 fade timerb fs vss sg13_hv_nmos w=1u l=0.5u ng=1
 XF3 fs bns vss vss sg13_hv_nmos w=1u l=5u ng=1 $ twin of XT2
+XF4 fs hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ no floating node between XF2 and XF3 while held
 XCF fade vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * input shunt
