@@ -1,4 +1,4 @@
-fennel-drive compliance bench: 1 mA p-p into 500 ohm with vret stepped from 0.5 to 2.0 V
+fennel-drive compliance bench: 1 mA p-p into 500 ohm with vret stepped from 0 to 3.0 V
 .include ../cells/fennel_drive.spice
 .include fixture.inc
 
@@ -20,8 +20,9 @@ let rf_op = (v(rta) - v(ret)) / 0.5e-3
 let amp = 0.25e-3 * rf_op
 alterparam vamp = $&amp
 
-* hold each vret level from its own operating point and write one record per level
-foreach level 500 750 1000 1250 1500 1750 2000
+* hold each vret level from its own operating point and write one record per level,
+* in 50 mV steps where the window's edges fall and 250 mV steps out to the ratings
+foreach level 0 250 500 550 600 650 700 750 800 850 900 950 1000 1050 1100 1150 1200 1250 1300 1350 1400 1450 1500 1550 1600 1650 1700 1750 1800 1850 1900 1950 2000 2250 2500 2750 3000
   let volts = $level / 1000
   alterparam vret = $&volts
   reset

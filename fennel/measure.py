@@ -343,8 +343,8 @@ def drive_cases(cases):
     return require_finite(figures, "drive"), worst
 
 
-def compliance_level(time, vin, iout, rf, frequency=500e3, periods=4, settle=4e-6):
-    """Excess over the command and Gm error at one vret level, over the last whole periods.
+def compliance_level(time, vin, iout, rf, frequency=500e3, periods=4, settle=4e-6, orders=9):
+    """Excess over the command, Gm error and THD at one vret level, over the last whole periods.
 
     The excess is the largest of the positive peak, the negative peak's magnitude and the
     fundamental, over the command amplitude Vin/Rf, less one.
@@ -356,30 +356,38 @@ def compliance_level(time, vin, iout, rf, frequency=500e3, periods=4, settle=4e-
             f"compliance: record is {(time[-1] - time[0]) * 1e6:.4g} us, need {settle * 1e6:.4g} us "
             f"of settling and {periods} periods")
 
-    # take fundamentals, Rf and peaks
-    current = harmonic_phasors(time, iout, frequency, start, periods, [1], what="compliance iout")[0]
+    # take harmonics, Rf and peaks
+    current = harmonic_phasors(time, iout, frequency, start, periods, np.arange(1, orders + 1),
+                               what="compliance iout")
     voltage = harmonic_phasors(time, vin, frequency, start, periods, [1], what="compliance vin")[0]
     if abs(voltage) == 0:
         raise MeasureError("compliance: fundamental of vin is zero")
+    if abs(current[0]) == 0:
+        raise MeasureError("compliance: fundamental of iout is zero")
     resistance = constant_value(window_samples(time, rf, start, time[-1]), "compliance rf")
     command = abs(voltage) / resistance
     samples = window_samples(time, iout, start, time[-1])
+    fundamental = abs(current[0])
 
-    largest = max(samples.max(), -samples.min(), abs(current))
-    figures = {
-        "excess_pct": (largest / command - 1) * 100,
-        "gm_error_pct": (abs(current) / command - 1) * 100,
-        "positive_pct": (samples.max() / command - 1) * 100,
-        "negative_pct": (-samples.min() / command - 1) * 100,
-    }
+    largest = max(samples.max(), -samples.min(), fundamental)
+    with np.errstate(divide="ignore"):
+        figures = {
+            "excess_pct": (largest / command - 1) * 100,
+            "gm_error_pct": (fundamental / command - 1) * 100,
+            "thd_dbc": 20 * np.log10(np.sqrt(np.sum(np.abs(current[1:]) ** 2)) / fundamental),
+            "positive_pct": (samples.max() / command - 1) * 100,
+            "negative_pct": (-samples.min() / command - 1) * 100,
+        }
     return require_finite(figures, "compliance")
 
 
-def compliance_figures(levels, nominal=1.0, gm_tolerance=1.0):
-    """Worst excess over the vret levels, and the span of levels around nominal where |Gm error| holds.
+def compliance_figures(levels, nominal=1.0, gm_tolerance=1.0, judged=(0.5, 2.0)):
+    """Worst excess over the judged vret levels, and the span of levels around nominal where |Gm error| holds.
 
-    levels maps each vret in V to the figures of compliance_level. Returns the figures, the level
-    of the worst excess, and the span's lowest and highest vret (None when Gm misses at nominal).
+    levels maps each vret in V to the figures of compliance_level. The excess is judged on the
+    levels from judged[0] to judged[1] only, and every level's excess, Gm error and THD is
+    printed. Returns the figures, the level of the worst excess, and the span's lowest and
+    highest vret (None when Gm misses at nominal).
     """
     if not levels:
         raise MeasureError("compliance: no vret levels")
@@ -387,20 +395,15 @@ def compliance_figures(levels, nominal=1.0, gm_tolerance=1.0):
     if not any(abs(voltage - nominal) < 1e-6 for voltage in voltages):
         raise MeasureError(f"compliance: no level at the nominal vret of {nominal:g} V")
 
-    # pick the worst excess
-    worst = max(voltages, key=lambda voltage: levels[voltage]["excess_pct"])
+    # pick the worst excess in the judged range
+    inside = [voltage for voltage in voltages if judged[0] - 1e-6 <= voltage <= judged[1] + 1e-6]
+    if not inside:
+        raise MeasureError(f"compliance: no level from {judged[0]:g} to {judged[1]:g} V")
+    worst = max(inside, key=lambda voltage: levels[voltage]["excess_pct"])
 
     # widen the span from nominal while Gm holds
-    index = next(i for i, voltage in enumerate(voltages) if abs(voltage - nominal) < 1e-6)
     holds = [abs(levels[voltage]["gm_error_pct"]) <= gm_tolerance for voltage in voltages]
-    span = None
-    if holds[index]:
-        low = high = index
-        while low > 0 and holds[low - 1]:
-            low -= 1
-        while high < len(voltages) - 1 and holds[high + 1]:
-            high += 1
-        span = (voltages[low], voltages[high])
+    span = contiguous_run(voltages, holds, nominal)
 
     figures = {"excess_pct": levels[worst]["excess_pct"]}
     if span is not None:
@@ -409,7 +412,53 @@ def compliance_figures(levels, nominal=1.0, gm_tolerance=1.0):
         suffix = f"{round(voltage * 1000):d}mv"
         figures[f"excess_pct_{suffix}"] = levels[voltage]["excess_pct"]
         figures[f"gm_error_pct_{suffix}"] = levels[voltage]["gm_error_pct"]
+        if "thd_dbc" in levels[voltage]:
+            figures[f"thd_dbc_{suffix}"] = levels[voltage]["thd_dbc"]
     return require_finite(figures, "compliance"), worst, span
+
+
+def contiguous_run(voltages, holds, nominal):
+    """Lowest and highest of the sorted voltages around nominal over which holds stays true, or None."""
+    index = next(i for i, voltage in enumerate(voltages) if abs(voltage - nominal) < 1e-6)
+    if not holds[index]:
+        return None
+    low = high = index
+    while low > 0 and holds[low - 1]:
+        low -= 1
+    while high < len(voltages) - 1 and holds[high + 1]:
+        high += 1
+    return voltages[low], voltages[high]
+
+
+def compliance_window(levels, nominal=1.0, gm_tolerance=1.0, thd_limit=-50.0, resolution=0.05):
+    """Edges of the vret window around nominal where |Gm error| and THD both hold.
+
+    Each edge is the outermost level that holds, and the first level beyond it, which misses,
+    must lie within resolution of it, so the true edge is known to that resolution. Returns the
+    lowest and highest vret of the window, or None when nominal itself misses.
+    """
+    voltages = sorted(levels)
+    if not any(abs(voltage - nominal) < 1e-6 for voltage in voltages):
+        raise MeasureError(f"compliance window: no level at the nominal vret of {nominal:g} V")
+    for voltage in voltages:
+        if "thd_dbc" not in levels[voltage] or "gm_error_pct" not in levels[voltage]:
+            raise MeasureError(f"compliance window: no Gm error or THD at vret = {voltage:g} V")
+    holds = [abs(levels[voltage]["gm_error_pct"]) <= gm_tolerance and levels[voltage]["thd_dbc"] <= thd_limit
+             for voltage in voltages]
+    window = contiguous_run(voltages, holds, nominal)
+    if window is None:
+        return None
+
+    # check that a missing level bounds each edge closely
+    low, high = voltages.index(window[0]), voltages.index(window[1])
+    for edge, beyond, word in ((low, low - 1, "lower"), (high, high + 1, "upper")):
+        if not 0 <= beyond < len(voltages):
+            raise MeasureError(f"compliance window: holds to {voltages[edge]:g} V, the end of the levels, "
+                               f"so its {word} edge is not found")
+        if abs(voltages[beyond] - voltages[edge]) > resolution + 1e-9:
+            raise MeasureError(f"compliance window: its {word} edge lies between {voltages[edge]:g} and "
+                               f"{voltages[beyond]:g} V, coarser than {resolution * 1e3:g} mV")
+    return window
 
 
 def leadoff_figures(time, vin, iout, rf, link, frequency=500e3, window=(36e-6, 44e-6), tolerance=0.02,

@@ -356,7 +356,8 @@ def bench_servo(directory):
     return figures
 
 
-COMPLIANCE_LEVELS_MV = (500, 750, 1000, 1250, 1500, 1750, 2000)
+# vret levels, fine where the window's edges fall at the corners and coarse out to the ratings
+COMPLIANCE_LEVELS_MV = (0, 250) + tuple(range(500, 2001, 50)) + (2250, 2500, 2750, 3000)
 
 
 def bench_compliance(directory):
@@ -364,17 +365,28 @@ def bench_compliance(directory):
     for level in COMPLIANCE_LEVELS_MV:
         filename = f"compliance_{level}.dat"
         time, vin, iout, rf, vret = load(directory, filename, "time", ("vin", "iout", "rf", "vret"))
-        held = measure.constant_value(vret, f"{filename} vret")
-        if abs(held * 1e3 - level) > 1.0:
-            raise MeasureError(f"{filename}: vret is {held:.4g} V, expected {level / 1e3:.4g} V")
+        # vret may be 0 V, so it is checked against its level rather than as a constant
+        farthest = vret[np.argmax(np.abs(vret * 1e3 - level))]
+        if abs(farthest * 1e3 - level) > 1.0:
+            raise MeasureError(f"{filename}: vret is {farthest:.4g} V, expected {level / 1e3:.4g} V")
         levels[level / 1e3] = measure.compliance_level(time, vin, iout, rf, frequency=SIGNAL_FREQUENCY)
     figures, worst, span = measure.compliance_figures(levels)
-    note(f"largest excess at vret = {worst:.2f} V")
+    note(f"largest excess from 0.5 to 2.0 V at vret = {worst:.2f} V")
     if span is None:
         note("Gm is off by more than 1% at the nominal vret, so there is no span")
     else:
         note(f"Gm within 1% for vret from {span[0]:.2f} to {span[1]:.2f} V")
-    return figures
+
+    # window of both Gm and THD, placed ahead of the levels
+    window = measure.compliance_window(levels)
+    if window is None:
+        note("Gm or THD misses at the nominal vret, so there is no window")
+        return figures
+    note(f"Gm within 1% and THD at most -50 dBc for vret from {window[0]:.2f} to {window[1]:.2f} V")
+    head = {name: figures.pop(name) for name in ("excess_pct", "span_low_v", "span_high_v") if name in figures}
+    head.update({"window_low_v": window[0], "window_high_v": window[1], "window_centre_v": sum(window) / 2})
+    head.update(figures)
+    return head
 
 
 def bench_leadoff(directory):

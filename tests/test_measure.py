@@ -818,6 +818,7 @@ def test_compliance_level_reads_peaks_with_their_sign(second, positive, negative
     assert figures["negative_pct"] == pytest.approx(negative, abs=0.06)
     assert figures["gm_error_pct"] == pytest.approx(0.5, abs=0.005)
     assert figures["excess_pct"] == pytest.approx(3.5, abs=0.06)
+    assert figures["thd_dbc"] == pytest.approx(db(0.03 / 1.005), abs=0.05)
 
 
 def test_compliance_level_counts_dc_in_the_peaks():
@@ -872,6 +873,63 @@ def test_compliance_has_no_span_when_nominal_misses():
     figures, _, span = measure.compliance_figures(levels)
     assert span is None
     assert "span_low_v" not in figures and "span_high_v" not in figures
+
+
+def test_compliance_judges_the_excess_from_half_a_volt_to_two_volts_only():
+    levels = {0.0: level(40.0, -49.0), 0.5: level(0.3, -12.0), 1.0: level(0.6, 0.1), 2.0: level(0.2, -50.0),
+              3.0: level(17.0, -30.0)}
+    figures, worst, _ = measure.compliance_figures(levels)
+    assert (figures["excess_pct"], worst) == (0.6, 1.0)
+    assert figures["excess_pct_0mv"] == 40.0
+    assert figures["excess_pct_3000mv"] == 17.0
+
+
+def window_levels(gm_edges, thd_edges, step=0.05, first=0.5, last=2.0):
+    """Levels every step, with Gm within 1% and THD at -60 dBc inside their own edges, and misses outside."""
+    levels = {}
+    for index in range(round((last - first) / step) + 1):
+        voltage = round(first + index * step, 6)
+        gm = 0.2 if gm_edges[0] - 1e-9 <= voltage <= gm_edges[1] + 1e-9 else -3.0
+        thd = -60.0 if thd_edges[0] - 1e-9 <= voltage <= thd_edges[1] + 1e-9 else -40.0
+        levels[voltage] = {"excess_pct": 0.1, "gm_error_pct": gm, "thd_dbc": thd}
+    return levels
+
+
+@pytest.mark.parametrize("gm_edges, thd_edges", [((0.75, 1.1), (0.85, 1.3)), ((0.85, 1.3), (0.75, 1.1))])
+def test_compliance_window_needs_both_gm_and_thd(gm_edges, thd_edges):
+    window = measure.compliance_window(window_levels(gm_edges, thd_edges))
+    assert window == pytest.approx((0.85, 1.1), abs=1e-9)
+
+
+def test_compliance_window_at_the_thd_limit_itself_holds():
+    levels = window_levels((0.75, 1.5), (0.85, 1.3))
+    levels[1.35]["thd_dbc"] = -50.0
+    levels[1.4]["thd_dbc"] = -49.99
+    assert measure.compliance_window(levels) == pytest.approx((0.85, 1.35), abs=1e-9)
+
+
+def test_compliance_window_is_none_when_nominal_misses():
+    levels = window_levels((0.75, 1.1), (0.85, 1.3))
+    levels[1.0]["thd_dbc"] = -45.0
+    assert measure.compliance_window(levels) is None
+
+
+def test_compliance_window_rejects_coarse_and_open_edges():
+    with pytest.raises(MeasureError, match="coarser than 50 mV"):
+        measure.compliance_window(window_levels((0.75, 1.25), (0.75, 1.25), step=0.25))
+    with pytest.raises(MeasureError, match="end of the levels"):
+        measure.compliance_window(window_levels((0.5, 1.25), (0.4, 1.3)))
+
+
+def test_compliance_window_rejects_missing_thd_and_nominal():
+    levels = window_levels((0.75, 1.1), (0.85, 1.3))
+    del levels[0.6]["thd_dbc"]
+    with pytest.raises(MeasureError, match="no Gm error or THD at vret = 0.6 V"):
+        measure.compliance_window(levels)
+    levels = window_levels((0.75, 1.1), (0.85, 1.3))
+    del levels[1.0]
+    with pytest.raises(MeasureError, match="nominal"):
+        measure.compliance_window(levels)
 
 
 def test_compliance_rejects_missing_nominal_and_no_levels():

@@ -226,14 +226,24 @@ def write_pdleak(directory):
     write_zout(directory, "pdoff_ac.dat")
 
 
-COMPLIANCE_GAINS = {500: 0.95, 750: 0.995, 1000: 1.001, 1250: 1.008, 1500: 1.012, 1750: 0.97, 2000: 1.10}
+COMPLIANCE_LEVELS = (0, 250) + tuple(range(500, 2001, 50)) + (2250, 2500, 2750, 3000)
 
 
-def write_compliance(directory, gains=COMPLIANCE_GAINS, shifted=None):
+def compliance_gain(level):
+    """Gm within 1% from 0.75 to 1.25 V, 10% high at 2.0 V and 30% high at 3.0 V, low elsewhere."""
+    if 750 <= level <= 1250:
+        return 1.001
+    return {2000: 1.10, 3000: 1.30}.get(level, 0.95)
+
+
+def write_compliance(directory, levels=COMPLIANCE_LEVELS, shifted=None):
+    """Each level with its gain and a second harmonic at -60 dBc from 0.85 to 1.2 V, -40 dBc elsewhere."""
     time = uneven_grid(12e-6, PERIOD / 300, PERIOD / 100)
     vin = 0.5 * np.cos(OMEGA * time)
-    for level, gain in gains.items():
-        iout = gain * 0.5e-3 * np.cos(OMEGA * time - 0.1)
+    theta = OMEGA * time - 0.1
+    for level in levels:
+        second = 0.001 if 850 <= level <= 1200 else 0.01
+        iout = 0.5e-3 * (compliance_gain(level) * np.cos(theta) + second * np.cos(2 * theta))
         vret = np.full_like(time, (shifted if level == 1000 and shifted else level) / 1e3)
         write_wrdata(directory / f"compliance_{level}.dat", ("time", time),
                      {"vin": vin, "iout": iout, "rf": np.full_like(time, 1000.0), "vret": vret})
@@ -293,8 +303,8 @@ NAMES = {
     + ["pm_deg", "noise_total_pa", "noise_servo_pa", "noise_driver_pa", "noise_ratio"],
     "pdoff": ["ioff_ua", "viref_run_v", "viref_pd_v", "viref_entry_mv"],
     "pdleak": ["ileak_ua", "zoff_kohm"],
-    "compliance": ["excess_pct", "span_low_v", "span_high_v"]
-    + [f"{name}_{level}mv" for level in COMPLIANCE_GAINS for name in ("excess_pct", "gm_error_pct")],
+    "compliance": ["excess_pct", "span_low_v", "span_high_v", "window_low_v", "window_high_v", "window_centre_v"]
+    + [f"{name}_{level}mv" for level in COMPLIANCE_LEVELS for name in ("excess_pct", "gm_error_pct", "thd_dbc")],
     "leadoff": ["recovery_us", "final_error_pct"],
     "recovery": ["record_ms", "end_error_pct", "end_shift_mv", "current_ms", "shift_ms", "recovery_ms", "recovered"],
 }
@@ -428,11 +438,21 @@ def test_servo_with_a_missing_case_fails(tmp_path, post):
 def test_compliance_values(tmp_path, post):
     write_compliance(tmp_path)
     run, figures = post("compliance", tmp_path)
-    assert figures["excess_pct"] == pytest.approx(10.0, abs=0.05)
+    assert figures["excess_pct"] == pytest.approx(11.0, abs=0.05)
+    assert figures["excess_pct_3000mv"] == pytest.approx(31.0, abs=0.05)
     assert figures["gm_error_pct_500mv"] == pytest.approx(-5.0, abs=0.01)
-    assert figures["excess_pct_1500mv"] == pytest.approx(1.2, abs=0.05)
+    assert figures["thd_dbc_900mv"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["thd_dbc_1250mv"] == pytest.approx(-40.0, abs=0.05)
     assert (figures["span_low_v"], figures["span_high_v"]) == (0.75, 1.25)
-    assert "note: largest excess at vret = 2.00 V" in run.stdout.splitlines()
+    assert (figures["window_low_v"], figures["window_high_v"]) == (0.85, 1.2)
+    assert figures["window_centre_v"] == pytest.approx(1.025, abs=1e-9)
+    assert "note: largest excess from 0.5 to 2.0 V at vret = 2.00 V" in run.stdout.splitlines()
+
+
+def test_compliance_at_zero_volts_is_read(tmp_path, post):
+    write_compliance(tmp_path)
+    _, figures = post("compliance", tmp_path)
+    assert figures["excess_pct_0mv"] == pytest.approx(-4.0, abs=0.05)
 
 
 def test_leadoff_values(tmp_path, post):
