@@ -233,10 +233,28 @@ Use the driver well above the servo's pole. Below about 10 kHz the servo sets th
 
 Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 160 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.5 nA flowing 1 us after pd rises at full drive (make test, extracted core). The driver wakes to within 2% of its final current in at most 1.05 us after pd falls.
 
+When pd falls, fennel_wake holds both output devices off until a timer, run from the folding sinks' bias, has run down about 1 us after that bias comes up. The folding sinks are the last bias to settle, and until they do the DDA would drive the output NMOS hard on. An input shunt of about 100 ohm between inp and inn then holds the DDA's input near zero while the output is released, and opens over a few hundred nanoseconds, so the loop closes on a small command and the current grows to the command without overshoot. For about 2.5 us after pd falls your input source therefore sees the shunt between its two sides. The shunt is open in power-down. Waking as the input crosses zero or at its peak, the driver is within 2% of its final current 2.08 to 2.73 us after pd falls, and its current stays at most 0.71% above the command amplitude from pd falling on, at every corner (drive bench, `signoff sim` with `--schematic`, every block from its schematic). Without the sequencer the current sat at the output NMOS's limit, 36 to 38% above the command amplitude, for about 0.4 us.
+
 Output range
 ------------
 
 The output range is the span of vret over which the compliance bench drives 1 mA p-p into 500 ohm: 0.5 to 2.0 V. Over that span the current never exceeds the command by more than +0.48% (ff_hot, make test, extracted core). Gm stays within 1% of 1/Rf for vret from 0.75 to 1.0 V at ss_cold and ss_hot, 0.75 to 1.25 V at ff_hot, 0.75 to 1.5 V at tt and 0.75 to 1.75 V at ff_cold (0.25 V steps, same run).
+
+The window of vret in which Gm stays within 1% of 1/Rf and THD at most -50 dBc is narrower, because the THD rises first where either output device reaches its limit. The compliance bench steps vret by 50 mV from 0.5 to 2.0 V, and each edge below is the last level inside the window (`signoff sim` with `--schematic`, every block from its schematic).
+
+=========  ===============  ==============  ==========
+Corner     Window           Centre          Gm within 1%
+=========  ===============  ==============  ==========
+tt         0.80 to 1.40 V   1.10 V          0.70 to 1.50 V
+ss_cold    0.85 to 1.00 V   0.925 V         0.75 to 1.10 V
+ss_hot     0.90 to 1.00 V   0.95 V          0.75 to 1.10 V
+ff_cold    0.75 to 1.75 V   1.25 V          0.65 to 1.85 V
+ff_hot     0.90 to 1.15 V   1.025 V         0.75 to 1.25 V
+=========  ===============  ==============  ==========
+
+At the three 3.0 V corners the windows share 0.90 to 1.00 V, so the nominal vret of 1.0 V sits on the upper edge at ss_cold and ss_hot.
+
+The same bench records the current from vret = 0 to 3.0 V for the ratings. From 0 to 2.75 V the largest peak stays within +1.9% of the command at every corner, although outside the window the current is distorted and its fundamental falls below the command. At 3.0 V the sinking peak is 17.9% above the command at ss_cold, so keep the electrode's DC level below 2.75 V. The blocking capacitor blocks the DC beyond that range.
 
 Out of range the driver clips below its command, never above it. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits with out held between 2.5 to 4.3 mV above vss and 0.99 to 1.13 V below vdd.
 

@@ -14,6 +14,7 @@ An electrode DC servo holds the electrode's DC at vret behind its series blockin
       │                           │                                            │
       │            fennel_servo: V(iout) - V(vret), low-pass near 400 Hz ◄──────┘ ◄── vret
  iref, pd ─► fennel_bias ─► bias lines and power-down to every block
+             pdb, bns ─► fennel_wake ─► hold to fennel_out, shunt across inp and inn
 ```
 
 | Block | File | Contents |
@@ -23,7 +24,8 @@ An electrode DC servo holds the electrode's DC at vret behind its series blockin
 | fennel_out | cells/fennel_out.spice | output devices, swing limit XMK, floating class-AB control with translinear references, Miller capacitors, power-down clamps |
 | fennel_rf | cells/fennel_rf.spice | Rf, one rppd resistor between out and iout |
 | fennel_servo | cells/fennel_servo.spice | degenerated sense pair on iout and vret, slow node on 30 pF with a leak pair, degenerated injection pair into fa and fb |
-| fennel_drive | cells/fennel_drive.spice | top level, connects the five blocks |
+| fennel_wake | cells/fennel_wake.spice | wake sequencer: hold timer run from the sink bias, hold and holdb for fennel_out's clamps, input shunt across inp and inn opened by a fade timer |
+| fennel_drive | cells/fennel_drive.spice | top level, connects the six blocks |
 | fennel_core | cells/fennel_core.spice | drawn assembly of one fennel_dda and one fennel_rf, for layout checks only |
 
 ## Ports
