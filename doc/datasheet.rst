@@ -233,7 +233,7 @@ Use the driver well above the servo's pole. Below about 10 kHz the servo sets th
 
 Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 160 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.5 nA flowing 1 us after pd rises at full drive (make test, extracted core). The driver wakes to within 2% of its final current in at most 1.05 us after pd falls.
 
-When pd falls, fennel_wake holds both output devices off until a timer, run from the folding sinks' bias, has run down about 1 us after that bias comes up. The folding sinks are the last bias to settle, and until they do the DDA would drive the output NMOS hard on. An input shunt of about 100 ohm between inp and inn then holds the DDA's input near zero while the output is released, and opens over a few hundred nanoseconds, so the loop closes on a small command and the current grows to the command without overshoot. For about 2.5 us after pd falls your input source therefore sees the shunt between its two sides. The shunt is open in power-down. Waking as the input crosses zero or at its peak, the driver is within 2% of its final current 2.08 to 2.73 us after pd falls, and its current stays at most 0.71% above the command amplitude from pd falling on, at every corner (drive bench, `signoff sim` with `--schematic`, every block from its schematic). Without the sequencer the current sat at the output NMOS's limit, 36 to 38% above the command amplitude, for about 0.4 us.
+When pd falls, fennel_wake holds both output devices off until a timer, run from the folding sinks' bias, has run down about 1 us after that bias comes up. The folding sinks are the last bias to settle, and until they do the DDA would drive the output NMOS hard on. An input shunt of about 100 ohm between inp and inn then holds the DDA's input near zero while the output is released, and opens over a few hundred nanoseconds, so the loop closes on a small command and the current grows to the command without overshoot. For about 2.5 us after pd falls your input source therefore sees the shunt between its two sides. The shunt is open in power-down. Waking as the input crosses zero or at its peak, the driver is within 2% of its final current 2.08 to 2.48 us after pd falls, and its current stays at most 0.74% above the command amplitude from pd falling on, at every corner (drive bench, `signoff sim` with `--schematic`, every block from its schematic). Without the sequencer the current sat at the output NMOS's limit, 36 to 38% above the command amplitude, for about 0.4 us.
 
 Output range
 ------------
