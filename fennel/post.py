@@ -211,10 +211,29 @@ def bench_gm(directory):
     return measure.gm_figures(time, vin, iout, rf, frequency=SIGNAL_FREQUENCY)
 
 
+# wake cases of the drive bench: file, and the input's value over its amplitude as pd falls
+DRIVE_CASES = {"zero": ("drive.dat", 0.0), "peak": ("drive_peak.dat", 1.0)}
+PHASE_TOLERANCE = 0.05
+
+
 def bench_drive(directory):
-    time, vin, iout, rf, pd, viref = load(directory, "drive.dat", "time", ("vin", "iout", "rf", "pd", "viref"))
-    figures, wake = measure.drive_figures(time, vin, iout, rf, pd, viref, frequency=SIGNAL_FREQUENCY)
-    note(f"pd falls at {wake * 1e6:.4f} us")
+    cases = {}
+    for case, (filename, expected) in DRIVE_CASES.items():
+        time, vin, iout, rf, pd, viref = load(directory, filename, "time", ("vin", "iout", "rf", "pd", "viref"))
+        figures, wake = measure.drive_figures(time, vin, iout, rf, pd, viref, frequency=SIGNAL_FREQUENCY)
+        fraction = measure.command_fraction(time, vin, wake, frequency=SIGNAL_FREQUENCY)
+        note(f"{case}: pd falls at {wake * 1e6:.4f} us, the input at {fraction:+.3f} of its amplitude")
+        if abs(fraction - expected) > PHASE_TOLERANCE:
+            raise MeasureError(f"{filename}: pd falls with the input at {fraction:+.3f} of its amplitude, "
+                               f"expected {expected:+.1f}")
+        cases[case] = figures
+
+    # the zero case keeps the function and reference figures
+    combined, worst = measure.drive_cases(cases)
+    note(f"longest wake in case {worst['wake_us']}, largest excess in case {worst['wake_excess_pct']}")
+    figures = {name: cases["zero"][name] for name in ("function_error_pct", "viref_off_v", "viref_on_v",
+                                                       "viref_step_mv")}
+    figures.update(combined)
     return figures
 
 
@@ -337,7 +356,8 @@ def bench_servo(directory):
     return figures
 
 
-COMPLIANCE_LEVELS_MV = (500, 750, 1000, 1250, 1500, 1750, 2000)
+# vret levels, fine where the window's edges fall at the corners and coarse out to the ratings
+COMPLIANCE_LEVELS_MV = (0, 250) + tuple(range(500, 2001, 50)) + (2250, 2500, 2750, 3000)
 
 
 def bench_compliance(directory):
@@ -345,17 +365,28 @@ def bench_compliance(directory):
     for level in COMPLIANCE_LEVELS_MV:
         filename = f"compliance_{level}.dat"
         time, vin, iout, rf, vret = load(directory, filename, "time", ("vin", "iout", "rf", "vret"))
-        held = measure.constant_value(vret, f"{filename} vret")
-        if abs(held * 1e3 - level) > 1.0:
-            raise MeasureError(f"{filename}: vret is {held:.4g} V, expected {level / 1e3:.4g} V")
+        # vret may be 0 V, so it is checked against its level rather than as a constant
+        farthest = vret[np.argmax(np.abs(vret * 1e3 - level))]
+        if abs(farthest * 1e3 - level) > 1.0:
+            raise MeasureError(f"{filename}: vret is {farthest:.4g} V, expected {level / 1e3:.4g} V")
         levels[level / 1e3] = measure.compliance_level(time, vin, iout, rf, frequency=SIGNAL_FREQUENCY)
     figures, worst, span = measure.compliance_figures(levels)
-    note(f"largest excess at vret = {worst:.2f} V")
+    note(f"largest excess from 0.5 to 2.0 V at vret = {worst:.2f} V")
     if span is None:
         note("Gm is off by more than 1% at the nominal vret, so there is no span")
     else:
         note(f"Gm within 1% for vret from {span[0]:.2f} to {span[1]:.2f} V")
-    return figures
+
+    # window of both Gm and THD, placed ahead of the levels
+    window = measure.compliance_window(levels)
+    if window is None:
+        note("Gm or THD misses at the nominal vret, so there is no window")
+        return figures
+    note(f"Gm within 1% and THD at most -50 dBc for vret from {window[0]:.2f} to {window[1]:.2f} V")
+    head = {name: figures.pop(name) for name in ("excess_pct", "span_low_v", "span_high_v") if name in figures}
+    head.update({"window_low_v": window[0], "window_high_v": window[1], "window_centre_v": sum(window) / 2})
+    head.update(figures)
+    return head
 
 
 def bench_leadoff(directory):

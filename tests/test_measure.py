@@ -223,6 +223,75 @@ def test_drive_rejects_pd_that_returns():
         measure.drive_figures(*drive_record(pd_edges=edges))
 
 
+def held_record(level, start=3.1e-6, stop=3.4e-6):
+    """The drive record with iout held at level times the command amplitude for a while during the wake."""
+    time, vin, iout, rf, pd, viref = drive_record()
+    held = (time >= start) & (time < stop)
+    iout = np.where(held, level * 0.5e-3, iout)
+    return time, vin, iout, rf, pd, viref
+
+
+def test_drive_wake_excess_of_the_settled_current():
+    # 1.01 times the command and 3 uA of DC, so the positive peak sits 1.6% above the amplitude
+    figures, _ = measure.drive_figures(*drive_record())
+    assert figures["wake_excess_pct"] == pytest.approx(1.6, abs=0.02)
+
+
+@pytest.mark.parametrize("level, excess", [(-1.36, 36.0), (1.2, 20.0)])
+def test_drive_wake_excess_counts_either_sign(level, excess):
+    figures, _ = measure.drive_figures(*held_record(level))
+    assert figures["wake_excess_pct"] == pytest.approx(excess, abs=0.05)
+
+
+def test_drive_wake_excess_ignores_current_before_pd_falls():
+    figures, _ = measure.drive_figures(*held_record(-1.5, start=1.0e-6, stop=1.5e-6))
+    assert figures["wake_excess_pct"] == pytest.approx(1.6, abs=0.02)
+
+
+def test_drive_wake_excess_below_the_command_is_negative():
+    time, vin, iout, rf, pd, viref = drive_record()
+    figures, _ = measure.drive_figures(time, vin, iout - 3e-6, rf, pd, viref)
+    assert figures["wake_excess_pct"] == pytest.approx(1.0, abs=0.02)
+    figures, _ = measure.drive_figures(time, vin * 1.05, iout - 3e-6, rf, pd, viref)
+    assert figures["wake_excess_pct"] == pytest.approx((1.01 / 1.05 - 1) * 100, abs=0.02)
+
+
+def wake_case(wake, excess):
+    return {"wake_us": wake, "wake_excess_pct": excess}
+
+
+@pytest.mark.parametrize("zero, peak", [((2.7, 0.5), (2.6, 0.8)), ((2.6, 0.8), (2.7, 0.5))])
+def test_drive_cases_take_each_worst(zero, peak):
+    figures, worst = measure.drive_cases({"zero": wake_case(*zero), "peak": wake_case(*peak)})
+    assert figures["wake_us"] == 2.7
+    assert figures["wake_excess_pct"] == 0.8
+    assert worst == {"wake_us": "zero" if zero[0] > peak[0] else "peak",
+                     "wake_excess_pct": "zero" if zero[1] > peak[1] else "peak"}
+    assert figures["wake_peak_us"] == peak[0]
+    assert figures["wake_excess_zero_pct"] == zero[1]
+
+
+def test_drive_cases_reject_no_case_and_a_missing_figure():
+    with pytest.raises(MeasureError, match="no wake cases"):
+        measure.drive_cases({})
+    with pytest.raises(KeyError):
+        measure.drive_cases({"zero": {"wake_us": 1.0}})
+
+
+@pytest.mark.parametrize("at, fraction", [(2.0e-6, 0.0), (2.5e-6, 1.0), (3.5e-6, -1.0), (2.25e-6, np.sqrt(0.5))])
+def test_command_fraction_at_known_phases(at, fraction):
+    time, vin, *_ = drive_record()
+    assert measure.command_fraction(time, vin, at) == pytest.approx(fraction, abs=2e-3)
+
+
+def test_command_fraction_rejects_zero_input_and_a_time_outside():
+    time, vin, *_ = drive_record()
+    with pytest.raises(MeasureError, match="vin is zero"):
+        measure.command_fraction(time, np.zeros_like(vin), 2.5e-6)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.command_fraction(time, vin, 20e-6)
+
+
 # Idle
 
 def test_idle_averages_on_an_uneven_grid():
@@ -749,6 +818,7 @@ def test_compliance_level_reads_peaks_with_their_sign(second, positive, negative
     assert figures["negative_pct"] == pytest.approx(negative, abs=0.06)
     assert figures["gm_error_pct"] == pytest.approx(0.5, abs=0.005)
     assert figures["excess_pct"] == pytest.approx(3.5, abs=0.06)
+    assert figures["thd_dbc"] == pytest.approx(db(0.03 / 1.005), abs=0.05)
 
 
 def test_compliance_level_counts_dc_in_the_peaks():
@@ -803,6 +873,63 @@ def test_compliance_has_no_span_when_nominal_misses():
     figures, _, span = measure.compliance_figures(levels)
     assert span is None
     assert "span_low_v" not in figures and "span_high_v" not in figures
+
+
+def test_compliance_judges_the_excess_from_half_a_volt_to_two_volts_only():
+    levels = {0.0: level(40.0, -49.0), 0.5: level(0.3, -12.0), 1.0: level(0.6, 0.1), 2.0: level(0.2, -50.0),
+              3.0: level(17.0, -30.0)}
+    figures, worst, _ = measure.compliance_figures(levels)
+    assert (figures["excess_pct"], worst) == (0.6, 1.0)
+    assert figures["excess_pct_0mv"] == 40.0
+    assert figures["excess_pct_3000mv"] == 17.0
+
+
+def window_levels(gm_edges, thd_edges, step=0.05, first=0.5, last=2.0):
+    """Levels every step, with Gm within 1% and THD at -60 dBc inside their own edges, and misses outside."""
+    levels = {}
+    for index in range(round((last - first) / step) + 1):
+        voltage = round(first + index * step, 6)
+        gm = 0.2 if gm_edges[0] - 1e-9 <= voltage <= gm_edges[1] + 1e-9 else -3.0
+        thd = -60.0 if thd_edges[0] - 1e-9 <= voltage <= thd_edges[1] + 1e-9 else -40.0
+        levels[voltage] = {"excess_pct": 0.1, "gm_error_pct": gm, "thd_dbc": thd}
+    return levels
+
+
+@pytest.mark.parametrize("gm_edges, thd_edges", [((0.75, 1.1), (0.85, 1.3)), ((0.85, 1.3), (0.75, 1.1))])
+def test_compliance_window_needs_both_gm_and_thd(gm_edges, thd_edges):
+    window = measure.compliance_window(window_levels(gm_edges, thd_edges))
+    assert window == pytest.approx((0.85, 1.1), abs=1e-9)
+
+
+def test_compliance_window_at_the_thd_limit_itself_holds():
+    levels = window_levels((0.75, 1.5), (0.85, 1.3))
+    levels[1.35]["thd_dbc"] = -50.0
+    levels[1.4]["thd_dbc"] = -49.99
+    assert measure.compliance_window(levels) == pytest.approx((0.85, 1.35), abs=1e-9)
+
+
+def test_compliance_window_is_none_when_nominal_misses():
+    levels = window_levels((0.75, 1.1), (0.85, 1.3))
+    levels[1.0]["thd_dbc"] = -45.0
+    assert measure.compliance_window(levels) is None
+
+
+def test_compliance_window_rejects_coarse_and_open_edges():
+    with pytest.raises(MeasureError, match="coarser than 50 mV"):
+        measure.compliance_window(window_levels((0.75, 1.25), (0.75, 1.25), step=0.25))
+    with pytest.raises(MeasureError, match="end of the levels"):
+        measure.compliance_window(window_levels((0.5, 1.25), (0.4, 1.3)))
+
+
+def test_compliance_window_rejects_missing_thd_and_nominal():
+    levels = window_levels((0.75, 1.1), (0.85, 1.3))
+    del levels[0.6]["thd_dbc"]
+    with pytest.raises(MeasureError, match="no Gm error or THD at vret = 0.6 V"):
+        measure.compliance_window(levels)
+    levels = window_levels((0.75, 1.1), (0.85, 1.3))
+    del levels[1.0]
+    with pytest.raises(MeasureError, match="nominal"):
+        measure.compliance_window(levels)
 
 
 def test_compliance_rejects_missing_nominal_and_no_levels():
