@@ -675,8 +675,10 @@ def draw_dda(kit_cells, units, rows, devices):
     rect(cell, THICK_OXIDE, *well)
 
     # channel of the pair sources and gates
+    # the mirror cascodes can reach below the tails, and the vdd well must stay above c1
+    pmos_bottom = min([y_tails - tail_height] + [item.box[1] for item in cascode_p])
     c1 = Channel("c1", ["ma", "gp", "s1", "s2", "s3", "s4", "inp", "inn", "out", "iout"],
-                 y_tails - tail_height - 1.4)
+                 pmos_bottom - 1.4)
     for item in tails:
         if item.name:
             c1.drop(cell, item.pins["b"], item.nets["b"])
