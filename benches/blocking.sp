@@ -46,7 +46,7 @@ reset
 
 * +20 uA: settled state with quiet input
 alter ioff dc = 20e-6
-dc vfeed 0.002 0.1 0.002
+dc vfeed -0.002 0.1 0.002
 meas dc quiet_pos_v when i(vfeed)=0
 let quiet_mv = 1000 * quiet_pos_v
 echo "quiet_pos_mv = $&quiet_mv"
@@ -72,7 +72,7 @@ wrdata blocking_pos.dat viout vr ierr rb rl cb
 * -20 uA: settled state with quiet input
 alter ioff dc = -20e-6
 alter rhold = 1
-dc vfeed -0.002 -0.1 -0.002
+dc vfeed 0.002 -0.1 -0.002
 meas dc quiet_neg_v when i(vfeed)=0
 let quiet_mv = 1000 * quiet_neg_v
 echo "quiet_neg_mv = $&quiet_mv"
