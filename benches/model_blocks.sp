@@ -96,6 +96,32 @@ Cf f_elec ret 10p
 Rf_hold f_drv f_sense 1meg
 Cf_hold f_sense 0 1
 
+* J: admittance of the gate nodes, 1 A of AC shared between gp and gn, out held still by 1 F
+* and the inputs quiet, so the DDA adds only its output admittance
+Ij vdd j_iref 10u
+Xj_bias vdd 0 j_iref pd j_pdb j_bpt j_bns j_bnc j_bpc fennel_bias
+Xj_dda vdd 0 cm cm j_out j_iout j_gp j_gn j_bpt j_bns j_bnc j_bpc pd j_fa j_fb fennel_dda
+Xj_out vdd 0 j_gp j_gn j_out pd j_pdb j_bpt j_bns fennel_out
+Xj_rf j_out j_iout 0 fennel_rf
+Xj_servo vdd 0 j_iout ret j_fa j_fb j_bpt pd fennel_servo
+Rj j_iout ret 500
+Cj_hold j_out 0 1
+Ij_gp 0 j_gp dc 0 ac 0.5
+Ij_gn 0 j_gn dc 0 ac 0.5
+
+* K: admittance of out, 1 A of AC into it, the gates held still by 1 F each and the inputs quiet
+Ik vdd k_iref 10u
+Xk_bias vdd 0 k_iref pd k_pdb k_bpt k_bns k_bnc k_bpc fennel_bias
+Xk_dda vdd 0 cm cm k_out k_iout k_gp k_gn k_bpt k_bns k_bnc k_bpc pd k_fa k_fb fennel_dda
+Xk_out vdd 0 k_gp k_gn k_out pd k_pdb k_bpt k_bns fennel_out
+Xk_rf k_out k_iout 0 fennel_rf
+Xk_servo vdd 0 k_iout ret k_fa k_fb k_bpt pd fennel_servo
+Rk k_iout ret 500
+Ck k_iout ret 10p
+Ck_gp k_gp 0 1
+Ck_gn k_gn 0 1
+Ik_out 0 k_out dc 0 ac 1
+
 * G: output range, the input driven far out into 2 kohm returned to vret
 Eg_sp g_sp cm sw 0 0.5
 Eg_sn cm g_sn sw 0 0.5
@@ -110,7 +136,7 @@ Xg_servo vdd 0 g_iout ret g_fa g_fb g_bpt pd fennel_servo
 Rg g_iout ret 2k
 
 * The servo's slow node settles on currents of tens of nA, so abstol is lowered as in the servo bench.
-* With seven copies in one matrix, Newton misses the operating point at the cold corners, where the
+* With nine copies in one matrix, Newton misses the operating point at the cold corners, where the
 * extracted DDAs' floating wiring nodes leave it singular. A 1 Tohm shunt on every node removes that,
 * and is far below any admittance that the bench measures.
 .option abstol=1e-10 rshunt=1e12
@@ -147,6 +173,10 @@ let ys = -i(ve_h) / (v(e_sense) - v(e_mid))
 wrdata model_servo.dat ys
 let gm1 = -(i(vf_gp) + i(vf_gn)) / (v(f_inp) - v(f_inn))
 wrdata model_dda.dat gm1
+let gate_y = 2 / (v(j_gp) + v(j_gn))
+wrdata model_gates.dat gate_y
+let out_y = 1 / v(k_out)
+wrdata model_out.dat out_y
 
 * current run of the probe
 alter va_probe acmag = 0

@@ -12,7 +12,7 @@ LOAD_HIGH = 500.0
 LOAD_LOW = 100.0
 LOAD_CAPACITANCE = 10e-12
 STAGE_FREQUENCY = 10e3
-STAGE_CAPACITANCE_FREQUENCY = 500e3
+NODE_FREQUENCY = 500e3
 MIDBAND_FREQUENCY = 1e6
 DDA_FREQUENCY = 1e6
 LOOP_BAND = (1e4, 2e8)
@@ -21,6 +21,8 @@ SERVO_BAND = (0.1, 10e3)
 RANGE_FLAT = 10e-3
 RANGE_POINTS = 3
 PAIR_LINEAR_RANGE = 0.55
+POLE_RANGE = (1e6, 1e11)
+ZERO_CEILING = 1e12
 
 
 @dataclass(frozen=True)
@@ -29,8 +31,10 @@ class Parameters:
 
     rf: float
     gm1: float
+    fz: float
     r1: float
     cm: float
+    cg: float
     fp2: float
     gm2: float
     zo: float
@@ -69,26 +73,33 @@ def servo_admittance(parameters, frequency):
 
 
 def first_stage(parameters, frequency):
-    """DDA transconductance with the amplifier's second pole."""
-    return parameters.gm1 / (1 + 1j * frequency / parameters.fp2)
+    """DDA transconductance with the lead zero of Cz across Rdeg and the amplifier's double second pole."""
+    p = parameters
+    return p.gm1 * (1 + 1j * frequency / p.fz) / (1 + 1j * frequency / p.fp2) ** 2
 
 
 def _solve(parameters, frequency, constant, feedback, out_admittance, out_current):
-    """Nodes x and out at one frequency, for an error verr = constant - feedback * V(out).
+    """Nodes x and out at each frequency, for an error verr = constant - feedback * V(out).
 
-    The first stage drives g verr out of x, which sees r1 and the Miller capacitor to out. The
-    output stage sinks gm2 x from out, which sees zo, c2, the Miller capacitor and the outside
-    admittance, and out_current is pushed into out from outside.
+    The first stage drives g verr out of x, which sees r1, the gates' capacitance cg and the
+    Miller capacitor to out. The output stage sinks gm2 x from out, which sees zo, c2, the Miller
+    capacitor and the outside admittance, and out_current is pushed into out from outside.
+    Every argument after parameters may be an array over frequency.
     """
     p = parameters
     s = 2j * np.pi * frequency
     g = first_stage(p, frequency)
-    matrix = np.array([
-        [1 / p.r1 + s * p.cm, -s * p.cm - g * feedback],
-        [p.gm2 - s * p.cm, 1 / p.zo + s * (p.c2 + p.cm) + out_admittance],
-    ], dtype=complex)
-    rhs = np.array([-g * constant, out_current], dtype=complex)
-    return np.linalg.solve(matrix, rhs)
+    size = np.broadcast(s, constant, feedback, out_admittance, out_current).shape
+    matrix = np.empty(size + (2, 2), dtype=complex)
+    matrix[..., 0, 0] = 1 / p.r1 + s * (p.cg + p.cm)
+    matrix[..., 0, 1] = -s * p.cm - g * feedback
+    matrix[..., 1, 0] = p.gm2 - s * p.cm
+    matrix[..., 1, 1] = 1 / p.zo + s * (p.c2 + p.cm) + out_admittance
+    rhs = np.empty(size + (2, 1), dtype=complex)
+    rhs[..., 0, 0] = -g * constant
+    rhs[..., 1, 0] = out_current
+    nodes = np.linalg.solve(matrix, rhs)
+    return nodes[..., 0, 0], nodes[..., 1, 0]
 
 
 def load_impedance(frequency, resistance, capacitance=LOAD_CAPACITANCE):
@@ -102,39 +113,30 @@ def _feedback(parameters, frequency, load):
     return (1 - share) + parameters.rf * servo_admittance(parameters, frequency) * share
 
 
-def _each_frequency(frequency, point):
-    """point(f) at each frequency, as a complex array."""
-    frequency = _check_frequency(frequency)
-    return np.array([point(f) for f in frequency], dtype=complex)
-
-
 def return_ratio(parameters, frequency, resistance, capacitance=LOAD_CAPACITANCE):
     """Loop gain T(f) on a load of resistance parallel capacitance, broken at the DDA's error voltage."""
-    def point(f):
-        load = load_impedance(f, resistance, capacitance)
-        x, out = _solve(parameters, f, 1, 0, 1 / (parameters.rf + load), 0)
-        return _feedback(parameters, f, load) * out
-    return _each_frequency(frequency, point)
+    frequency = _check_frequency(frequency)
+    load = load_impedance(frequency, resistance, capacitance)
+    x, out = _solve(parameters, frequency, 1, 0, 1 / (parameters.rf + load), 0)
+    return _feedback(parameters, frequency, load) * out
 
 
 def transconductance(parameters, frequency, resistance, capacitance=LOAD_CAPACITANCE):
     """Gm(f) = Iout/Vin into a load of resistance parallel capacitance."""
-    def point(f):
-        load = load_impedance(f, resistance, capacitance)
-        x, out = _solve(parameters, f, 1, _feedback(parameters, f, load), 1 / (parameters.rf + load), 0)
-        return out / (parameters.rf + load)
-    return _each_frequency(frequency, point)
+    frequency = _check_frequency(frequency)
+    load = load_impedance(frequency, resistance, capacitance)
+    x, out = _solve(parameters, frequency, 1, _feedback(parameters, frequency, load), 1 / (parameters.rf + load), 0)
+    return out / (parameters.rf + load)
 
 
 def output_impedance(parameters, frequency):
     """Zout(f) at iout held at vret by a test source, with quiet inputs: Zo + Rf (1 + A) and the servo."""
     p = parameters
+    frequency = _check_frequency(frequency)
 
     # verr = -(out - 1) - Rf Ys for 1 V at iout
-    def point(f):
-        x, out = _solve(p, f, 1 - p.rf * servo_admittance(p, f), 1, 1 / p.rf, 1 / p.rf)
-        return p.rf / (1 - out)
-    return _each_frequency(frequency, point)
+    x, out = _solve(p, frequency, 1 - p.rf * servo_admittance(p, frequency), 1, 1 / p.rf, 1 / p.rf)
+    return p.rf / (1 - out)
 
 
 # Calibration from block runs
@@ -168,21 +170,16 @@ def stage_from_loads(gain_high, gain_low, rf, load_high=LOAD_HIGH, load_low=LOAD
     return gm2, 1 / own
 
 
-def stage_capacitance(gain, frequency, parameters, load=LOAD_HIGH):
-    """c2 from the stage's complex gain out/x at one frequency, with the Miller capacitor known.
+def node_capacitance(frequency, admittance, what, outside=0.0, at=NODE_FREQUENCY):
+    """Capacitance in a node's admittance at one frequency, less the admittance of what lies outside it.
 
-    From the output node: out (1/zo + 1/(Rf + ZL) + s (c2 + cm)) = -(gm2 - s cm) x.
+    The block runs hold the gates or out still, so the gates hold cg + cm and out holds c2 + cm.
     """
-    p = parameters
-    if not np.isfinite(gain) or gain == 0:
-        raise MeasureError("stage: the complex gain is zero or not finite")
-    s = 2j * np.pi * frequency
-    outside = 1 / (p.rf + load_impedance(frequency, load))
-    total = ((-(p.gm2 - s * p.cm) / gain - 1 / p.zo - outside) / s).real
-    c2 = total - p.cm
-    if not c2 > 0:
-        raise MeasureError(f"stage: the output node's capacitance comes out as {c2:.4g} F, not positive")
-    return c2
+    admittance = value_at(frequency, admittance, at, what) - outside
+    total = admittance.imag / (2 * np.pi * at)
+    if not total > 0:
+        raise MeasureError(f"{what}: the admittance at {at:g} Hz holds {total:.4g} F, not a positive capacitance")
+    return total
 
 
 def _bisect_log(function, target, low, high, what, steps=80):
@@ -200,12 +197,41 @@ def _bisect_log(function, target, low, high, what, steps=80):
     return np.sqrt(low * high)
 
 
-def fit_loop(frequency, ratio, stage_gain, parameters, load=LOAD_HIGH, passes=8, tolerance=0.1):
-    """cm, fp2 and r1 fitted to a measured loop gain T(f) on the load, and c2 to the stage's gain.
+def fit_lead(parameters, frequency, ratio, margin, crossover, load=LOAD_HIGH):
+    """fz and fp2 that give the model the transistors' T at their crossover.
 
-    Each pass sets cm from |T| at mid-band, c2 from the stage's complex gain at 500 kHz, fp2 from
-    the phase margin and r1 from the dominant pole's DC gain. Returns the parameters and the
-    largest relative deviation of the fitted |T| over the loop band below the crossover.
+    The first stage scales the model's T by (1 + ju)/(1 + jv)^2, with u = f/fz and v = f/fp2, so
+    the measured T over the model's T with that factor at 1 is a number L, and
+    Lr v^2 + 2 Li v + 1 - Lr = 0 gives v, then u = Li (1 - v^2) + 2 Lr v. The smaller positive
+    root is taken, since it needs the least lead. Where no zero in the left half-plane fits, the
+    zero is left out and fp2 alone is fitted to the phase margin.
+    """
+    p = parameters
+    bare = replace(p, fz=ZERO_CEILING, fp2=ZERO_CEILING)
+    lead = value_at(frequency, ratio, crossover, "loop fit") / return_ratio(bare, crossover, load)[0]
+    discriminant = lead.imag ** 2 + lead.real ** 2 - lead.real
+    if lead.real > 0 and discriminant >= 0:
+        roots = (-lead.imag + np.array([-1, 1]) * np.sqrt(discriminant)) / lead.real
+        pole = min((root for root in roots if root > 0), default=0.0)
+        zero = lead.imag * (1 - pole ** 2) + 2 * lead.real * pole
+        if pole > 0 and zero > crossover / ZERO_CEILING and POLE_RANGE[0] < crossover / pole < POLE_RANGE[1]:
+            return replace(p, fz=crossover / zero, fp2=crossover / pole)
+
+    # no zero: the second pole takes the margin
+    p = replace(p, fz=ZERO_CEILING)
+
+    def model_margin(fp2):
+        return measure.phase_margin(frequency, return_ratio(replace(p, fp2=fp2), frequency, load), "model loop")[0]
+    return replace(p, fp2=_bisect_log(model_margin, margin, *POLE_RANGE, "second pole"))
+
+
+def fit_loop(frequency, ratio, gate_total, out_total, parameters, load=LOAD_HIGH, passes=4, tolerance=0.1):
+    """cm, cg, c2, fz, fp2 and r1 fitted to a measured loop gain T(f) on the load.
+
+    The gates hold cg + cm = gate_total and out holds c2 + cm = out_total. Each pass sets cm
+    from |T| at mid-band with the rest of both totals as cg and c2, fz and fp2 from T at the
+    crossover, and r1 from the dominant pole's DC gain. Returns the parameters and the largest
+    relative deviation of the fitted |T| over the loop band below the crossover.
     """
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
@@ -214,19 +240,25 @@ def fit_loop(frequency, ratio, stage_gain, parameters, load=LOAD_HIGH, passes=8,
         raise MeasureError("loop fit: fewer than 20 points in the loop band")
     band_frequency, band_ratio = frequency[inside], ratio[inside]
     margin, crossover, *_ = measure.phase_margin(band_frequency, band_ratio, "loop fit")
-    midband = value_at(frequency, ratio, MIDBAND_FREQUENCY, "loop fit")
+    midband = abs(value_at(frequency, ratio, MIDBAND_FREQUENCY, "loop fit"))
     dc_gain, dominant, _ = measure.first_order_fit(frequency, ratio, band=DOMINANT_BAND, tolerance=0.2,
                                                    what="dominant pole")
+    smaller = min(gate_total, out_total)
+    if not smaller > 0:
+        raise MeasureError("loop fit: the gates' and out's capacitance must be positive")
+
+    def split(p, cm):
+        return replace(p, cm=cm, cg=gate_total - cm, c2=out_total - cm)
+
+    # 1/|T| at mid-band rises with cm, because cm takes the stage's gain and cg and c2 do not
+    def midband_inverse(p, cm):
+        return 1 / abs(return_ratio(split(p, cm), MIDBAND_FREQUENCY, load)[0])
+
     p = parameters
     for _ in range(passes):
-        p = replace(p, cm=p.cm * abs(return_ratio(p, MIDBAND_FREQUENCY, load)[0]) / abs(midband))
-        p = replace(p, c2=stage_capacitance(stage_gain, STAGE_CAPACITANCE_FREQUENCY, p, load))
-
-        def model_margin(fp2):
-            trial = replace(p, fp2=fp2)
-            return measure.phase_margin(band_frequency, return_ratio(trial, band_frequency, load), "model loop")[0]
-
-        p = replace(p, fp2=_bisect_log(model_margin, margin, 1e6, 1e11, "second pole"))
+        cm = _bisect_log(lambda value: midband_inverse(p, value), 1 / midband, 1e-3 * smaller, smaller,
+                         "loop fit, Miller capacitance within the gates' and out's")
+        p = fit_lead(split(p, cm), band_frequency, band_ratio, margin, crossover, load)
         resistance = 1 / (1 / p.zo + 1 / (p.rf + load))
         p = replace(p, r1=dc_gain / (p.gm1 * p.gm2 * resistance * p.rf / (p.rf + load)))
 

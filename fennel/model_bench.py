@@ -80,6 +80,8 @@ def calibrate(folder, operating, vdd):
                                          complex_names=("stage_x", "stage_out"))
     _, ys = load(folder, "model_servo.dat", "frequency", complex_names=("ys",))
     _, gm1 = load(folder, "model_dda.dat", "frequency", complex_names=("gm1",))
+    _, gate_y = load(folder, "model_gates.dat", "frequency", complex_names=("gate_y",))
+    _, out_y = load(folder, "model_out.dat", "frequency", complex_names=("out_y",))
     _, range_high, servo_high = load(folder, "model_range_high.dat", "v-sweep", real_names=("range_out", "servo_out"))
     _, range_low, servo_low = load(folder, "model_range_low.dat", "v-sweep", real_names=("range_out", "servo_out"))
 
@@ -99,13 +101,18 @@ def calibrate(folder, operating, vdd):
     vlow, vdrop = model.output_range(range_high, range_low, vdd)
     isrv = model.servo_range(servo_high, servo_low)
 
-    # loop fit, starting from the design's Miller capacitance and a high second pole
-    start = model.Parameters(rf=rf, gm1=gm1_value, r1=1e6, cm=0.5e-12, fp2=1e9, gm2=gm2, zo=zo, c2=1e-12,
-                             g0=g0, fps=fps, isrv=isrv, vlow=vlow, vdrop=vdrop,
-                             ios=operating["ios_a"], iq=operating["iq_a"])
+    # capacitance of the gates and of out, each with the other node held still
+    gate_total = model.node_capacitance(frequency, gate_y, "gates")
+    outside = 1 / (rf + model.load_impedance(model.NODE_FREQUENCY, model.LOAD_HIGH))
+    out_total = model.node_capacitance(frequency, out_y, "out", outside)
+
+    # loop fit, starting from half of the smaller as Miller capacitance and no lead
+    cm = min(gate_total, out_total) / 2
+    start = model.Parameters(rf=rf, gm1=gm1_value, fz=model.ZERO_CEILING, r1=1e6, cm=cm, cg=gate_total - cm,
+                             fp2=1e9, gm2=gm2, zo=zo, c2=out_total - cm, g0=g0, fps=fps, isrv=isrv,
+                             vlow=vlow, vdrop=vdrop, ios=operating["ios_a"], iq=operating["iq_a"])
     ratio = measure.tian_return_ratio(vx, ix)
-    stage_500k = stage_gain(stage_x_high, stage_out_high, model.STAGE_CAPACITANCE_FREQUENCY)
-    parameters, deviation = model.fit_loop(frequency, ratio, stage_500k, start)
+    parameters, deviation = model.fit_loop(frequency, ratio, gate_total, out_total, start)
     return parameters, deviation
 
 
@@ -125,8 +132,10 @@ def figures(parameters, deviation, transistor, behaviour):
         "loop_fit_error_pct": 100 * deviation,
         "rf_kohm": p.rf / 1e3,
         "gm1_ms": p.gm1 * 1e3,
+        "fz_mhz": p.fz / 1e6,
         "r1_mohm": p.r1 / 1e6,
         "cm_pf": p.cm * 1e12,
+        "cg_pf": p.cg * 1e12,
         "fp2_mhz": p.fp2 / 1e6,
         "gm2_ms": p.gm2 * 1e3,
         "zo_kohm": p.zo / 1e3,

@@ -6,15 +6,17 @@
 module fennel_drive(vdd, vss, inp, inn, iout, vret, iref, pd);
 inout vdd, vss, inp, inn, iout, vret, iref, pd;
 electrical vdd, vss, inp, inn, iout, vret, iref, pd;
-electrical e, x, out, s;
+electrical e, d, z, x, out, s;
 
 // feedback resistor and DDA
 parameter real rf = 1e3 from (0:inf);
 parameter real gm1 = 0.24e-3 from (0:inf);
 parameter real i1max = 0.13e-3 from (0:inf);
+parameter real fz = 1e12 from (0:inf);
 parameter real fp2 = 100e6 from (0:inf);
 parameter real r1 = 1.5e6 from (0:inf);
-parameter real cm = 0.7e-12 from (0:inf);
+parameter real cm = 0.5e-12 from (0:inf);
+parameter real cg = 0.7e-12 from [0:inf);
 parameter real ios = 0;
 parameter real k2 = 0;
 parameter real k3 = 0;
@@ -57,8 +59,9 @@ analog begin
     // enable, low while pd is low
     on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / 50e-3));
 
-    // servo: Ys = G0/(1 + jf/fp) on the electrode's DC error, limited to its range
-    I(s, vss) <+ V(s, vss) - V(iout, vret) + ddt(V(s, vss)) / (`M_TWO_PI * fps);
+    // servo: Ys = G0/(1 + jf/fp) on the electrode's DC error, limited to its range; power-down
+    // holds its slow node at the null, as the transistors' does
+    I(s, vss) <+ V(s, vss) - on * V(iout, vret) + ddt(V(s, vss)) / (`M_TWO_PI * fps);
     iservo = isrv * tanh(g0 * V(s, vss) / isrv);
 
     // DDA: input, bent by its second and third order terms, against the voltage across Rf,
@@ -66,12 +69,15 @@ analog begin
     vin = V(inp, inn);
     verr = vin * (1 + k2 * vin + k3 * vin * vin) - V(out, iout) + rf * (ios - iservo);
 
-    // second pole of the amplifier, placed at the DDA's output
+    // double second pole of the amplifier, placed at the DDA's output, and the lead zero of Cz across Rdeg
     I(e, vss) <+ V(e, vss) - verr + ddt(V(e, vss)) / (`M_TWO_PI * fp2);
-    i1 = i1max * tanh(gm1 * V(e, vss) / i1max);
+    I(d, vss) <+ V(d, vss) - V(e, vss) + ddt(V(d, vss)) / (`M_TWO_PI * fp2);
+    I(z, vss) <+ V(z, vss) - V(d, vss) - ddt(V(d, vss)) / (`M_TWO_PI * fz);
+    i1 = i1max * tanh(gm1 * V(z, vss) / i1max);
 
-    // first stage into r1 and the Miller capacitor, its node held within +-xmax like the gates
-    I(x, vss) <+ on * i1 + V(x, vss) / r1;
+    // first stage into r1, the gates' capacitance and the Miller capacitor, its node held within
+    // +-xmax like the gates
+    I(x, vss) <+ on * i1 + V(x, vss) / r1 + ddt(cg * V(x, vss));
     I(x, out) <+ ddt(cm * V(x, out));
     I(x, vss) <+ gclamp * (ramp(V(x, vss) - xmax, vknee) - ramp(-xmax - V(x, vss), vknee));
 

@@ -5,11 +5,12 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from fennel import model, model_bench
+from fennel import measure, model, model_bench
 from fennel.measure import MeasureError
 
-DESIGN = model.Parameters(rf=1000.0, gm1=0.24e-3, r1=2e6, cm=0.7e-12, fp2=100e6, gm2=7e-3, zo=11e3, c2=0.25e-12,
-                          g0=0.85e-3, fps=400.0, isrv=50e-6, vlow=3e-3, vdrop=1.1, ios=0.9e-6, iq=1.3e-3)
+DESIGN = model.Parameters(rf=1000.0, gm1=0.24e-3, fz=80e6, r1=2e6, cm=0.6e-12, cg=0.85e-12, fp2=170e6, gm2=7e-3,
+                          zo=11e3, c2=0.8e-12, g0=0.85e-3, fps=400.0, isrv=50e-6, vlow=3e-3, vdrop=1.1, ios=0.9e-6,
+                          iq=1.3e-3)
 
 
 def quiet_servo(parameters):
@@ -42,13 +43,29 @@ def test_transconductance_is_one_over_rf_and_the_servo_lowers_it_at_dc():
     assert abs(gm) == pytest.approx(1 / (p.rf * (1 + p.g0 * 500)), rel=1e-3)
 
 
-def test_return_ratio_at_midband_is_gm1_over_cm():
+def test_return_ratio_at_midband_is_gm1_over_the_miller_and_gate_capacitance():
     p = quiet_servo(DESIGN)
     f = 1e6
-    expected = p.gm1 / (2 * np.pi * f * p.cm) * p.rf / (p.rf + 500)
+
+    # x sees cm (1 + A2) + cg, where A2 = gm2 (zo || Rf + RL) is the stage's gain
+    stage = p.gm2 / (1 / p.zo + 1 / (p.rf + 500))
+    expected = p.gm1 * stage / (2 * np.pi * f * (p.cm * (1 + stage) + p.cg)) * p.rf / (p.rf + 500)
     ratio = model.return_ratio(p, f, 500, capacitance=0)[0]
-    assert abs(ratio) == pytest.approx(expected, rel=0.1)
+    assert abs(ratio) == pytest.approx(expected, rel=0.02)
     assert -100 < np.degrees(np.angle(ratio)) < -80
+
+    # the gates' capacitance alone lowers it by the share it takes
+    without = model.return_ratio(replace(p, cg=0.0), f, 500, capacitance=0)[0]
+    assert abs(without / ratio) == pytest.approx(1 + p.cg / (p.cm * (1 + stage)), rel=0.02)
+
+
+def test_first_stage_has_its_zero_and_double_pole():
+    p = replace(DESIGN, fz=50e6, fp2=200e6)
+    assert model.first_stage(p, 1.0) == pytest.approx(p.gm1, rel=1e-6)
+    at_zero = model.first_stage(p, 50e6) / p.gm1
+    assert at_zero == pytest.approx((1 + 1j) / (1 + 0.25j) ** 2, rel=1e-12)
+    at_pole = model.first_stage(p, 200e6) / p.gm1
+    assert np.degrees(np.angle(at_pole)) == pytest.approx(np.degrees(np.arctan(4)) - 90, abs=1e-9)
 
 
 def test_equations_refuse_bad_frequencies():
@@ -60,7 +77,8 @@ def test_equations_refuse_bad_frequencies():
 def test_card_names_every_parameter():
     card = DESIGN.card()
     assert card.startswith(".model fennel_drive_model fennel_drive ")
-    for name in ("rf=1000 ", "gm1=0.00024 ", "cm=7e-13 ", "fp2=100000000 ", "vdrop=1.1 ", "iq=0.0013 "):
+    for name in ("rf=1000 ", "gm1=0.00024 ", "fz=80000000 ", "cm=6e-13 ", "cg=8.5e-13 ", "fp2=170000000 ",
+                 "c2=8e-13 ", "vdrop=1.1 ", "iq=0.0013 "):
         assert name in card + " "
     assert f"i1max={0.24e-3 * model.PAIR_LINEAR_RANGE:.9g}" in card
 
@@ -87,50 +105,116 @@ def test_stage_from_loads_refuses_swapped_or_bad_gains():
         model.stage_from_loads(np.nan, low, DESIGN.rf)
 
 
-def complex_stage_gain(parameters, frequency, load=500):
-    s = 2j * np.pi * frequency
-    outside = 1 / (parameters.rf + model.load_impedance(frequency, load))
-    return -(parameters.gm2 - s * parameters.cm) / (1 / parameters.zo + outside + s * (parameters.c2 + parameters.cm))
+# Node capacitance
+
+def node_admittance(conductance, capacitance, frequency):
+    return conductance + 2j * np.pi * frequency * capacitance
 
 
-def test_stage_capacitance_known_answer():
-    gain = complex_stage_gain(DESIGN, 500e3)
-    assert model.stage_capacitance(gain, 500e3, DESIGN) == pytest.approx(DESIGN.c2, rel=1e-6)
+def test_node_capacitance_known_answer():
+    frequency = np.logspace(3, 8, 101)
+    admittance = node_admittance(0.5e-6, 1.4e-12, frequency)
+    assert model.node_capacitance(frequency, admittance, "gates") == pytest.approx(1.4e-12, rel=1e-9)
+
+    # what lies outside the node is taken off first
+    outside = 1 / (1000 + model.load_impedance(500e3, 500))
+    admittance = node_admittance(0.1e-3, 1.4e-12, frequency) + 1 / (1000 + model.load_impedance(frequency, 500))
+    assert model.node_capacitance(frequency, admittance, "out", outside) == pytest.approx(1.4e-12, rel=1e-6)
+    assert model.node_capacitance(frequency, admittance, "out") > 1.4e-12
 
 
-def test_stage_capacitance_refuses_a_gain_that_leaves_none():
-    gain = complex_stage_gain(replace(DESIGN, c2=0.0, cm=0.2e-12), 500e3)
-    with pytest.raises(MeasureError, match="not positive"):
-        model.stage_capacitance(gain, 500e3, DESIGN)
+def test_node_capacitance_reads_500k_not_another_point():
+    frequency = np.logspace(3, 8, 101)
+    capacitance = np.where(frequency < 1e6, 1.0e-12, 2.0e-12)
+    assert model.node_capacitance(frequency, node_admittance(0.0, capacitance, frequency), "gates") == \
+        pytest.approx(1.0e-12, rel=1e-9)
+
+
+def test_node_capacitance_refuses_an_inductive_or_garbled_admittance():
+    frequency = np.logspace(3, 8, 101)
+    with pytest.raises(MeasureError, match="not a positive capacitance"):
+        model.node_capacitance(frequency, node_admittance(1e-6, -1e-12, frequency), "gates")
+    garbled = node_admittance(1e-6, 1e-12, frequency)
+    garbled[40] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        model.node_capacitance(frequency, garbled, "gates")
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        model.node_capacitance(frequency[60:], node_admittance(1e-6, 1e-12, frequency[60:]), "gates")
 
 
 # Loop fit
 
+SWEEP = np.logspace(-1, 10, 221)
+
+
+def test_fit_lead_recovers_the_zero_and_the_pole_at_the_crossover():
+    truth = quiet_servo(replace(DESIGN, fz=70e6, fp2=150e6))
+    ratio = model.return_ratio(truth, SWEEP, 500)
+    margin, crossover, *_ = measure.phase_margin(SWEEP, ratio)
+    fitted = model.fit_lead(replace(truth, fz=model.ZERO_CEILING, fp2=1e9), SWEEP, ratio, margin, crossover)
+    assert fitted.fz == pytest.approx(truth.fz, rel=0.01)
+    assert fitted.fp2 == pytest.approx(truth.fp2, rel=0.01)
+
+
+def test_fit_lead_without_a_lead_fits_the_pole_to_the_margin():
+    truth = quiet_servo(replace(DESIGN, fz=model.ZERO_CEILING, fp2=150e6))
+    ratio = model.return_ratio(truth, SWEEP, 500)
+    margin, crossover, *_ = measure.phase_margin(SWEEP, ratio)
+    fitted = model.fit_lead(replace(truth, fp2=1e9), SWEEP, ratio, margin, crossover)
+    assert fitted.fz > 100 * crossover
+    assert fitted.fp2 == pytest.approx(truth.fp2, rel=0.01)
+
+    # a loop that loses gain faster than its phase allows takes the margin alone
+    lossy = ratio * 0.9
+    margin, crossover, *_ = measure.phase_margin(SWEEP, lossy)
+    fitted = model.fit_lead(replace(truth, fp2=1e9), SWEEP, lossy, margin, crossover)
+    assert fitted.fz == model.ZERO_CEILING
+    model_margin = measure.phase_margin(SWEEP, model.return_ratio(fitted, SWEEP, 500))[0]
+    assert model_margin == pytest.approx(margin, abs=0.01)
+
+
+def fit_case(truth):
+    ratio = model.return_ratio(truth, SWEEP, 500)
+    start = replace(truth, cm=0.3e-12, cg=1.0e-12, c2=1.0e-12, fz=model.ZERO_CEILING, fp2=1e9, r1=1e6)
+    return model.fit_loop(SWEEP, ratio, truth.cg + truth.cm, truth.c2 + truth.cm, start)
+
+
 def test_fit_loop_recovers_the_parameters_from_their_own_loop_gain():
-    frequency = np.logspace(-1, 10, 221)
-    truth = replace(DESIGN, cm=0.8e-12, fp2=80e6, r1=1.6e6, c2=0.3e-12)
-    ratio = model.return_ratio(truth, frequency, 500)
-    start = replace(truth, cm=0.5e-12, fp2=1e9, r1=1e6, c2=1e-12)
-    fitted, deviation = model.fit_loop(frequency, ratio, complex_stage_gain(truth, 500e3), start)
-    assert fitted.cm == pytest.approx(truth.cm, rel=0.01)
-    assert fitted.fp2 == pytest.approx(truth.fp2, rel=0.03)
-    assert fitted.c2 == pytest.approx(truth.c2, rel=0.03)
-    assert fitted.r1 == pytest.approx(truth.r1, rel=0.05)
-    assert deviation < 0.02
+    truth = replace(DESIGN, cm=0.55e-12, cg=0.9e-12, c2=0.7e-12, fz=75e6, fp2=160e6, r1=1.6e6)
+    fitted, deviation = fit_case(truth)
+    for name in ("cm", "cg", "c2", "fz", "fp2", "r1"):
+        assert getattr(fitted, name) == pytest.approx(getattr(truth, name), rel=0.02), name
+    assert deviation < 0.01
+
+
+def test_fit_loop_tells_the_gates_from_the_miller_capacitor():
+    light, _ = fit_case(replace(DESIGN, cm=0.3e-12, cg=0.4e-12))
+    heavy, _ = fit_case(replace(DESIGN, cm=0.3e-12, cg=1.2e-12))
+    assert light.cm == pytest.approx(0.3e-12, rel=0.02)
+    assert heavy.cm == pytest.approx(0.3e-12, rel=0.02)
+    assert heavy.cg == pytest.approx(1.2e-12, rel=0.02)
+
+
+def test_fit_loop_refuses_totals_below_the_miller_capacitance():
+    truth = DESIGN
+    ratio = model.return_ratio(truth, SWEEP, 500)
+    for gates, out in ((0.2e-12, truth.c2 + truth.cm), (truth.cg + truth.cm, 0.2e-12)):
+        with pytest.raises(MeasureError, match="Miller capacitance"):
+            model.fit_loop(SWEEP, ratio, gates, out, truth)
+    with pytest.raises(MeasureError, match="must be positive"):
+        model.fit_loop(SWEEP, ratio, -1e-12, truth.c2 + truth.cm, truth)
 
 
 def test_fit_loop_refuses_a_loop_that_never_crosses():
-    frequency = np.logspace(-1, 10, 221)
-    ratio = 1e6 * np.ones_like(frequency, dtype=complex)
+    ratio = 1e6 * np.ones_like(SWEEP, dtype=complex)
     with pytest.raises(MeasureError):
-        model.fit_loop(frequency, ratio, complex_stage_gain(DESIGN, 500e3), DESIGN)
+        model.fit_loop(SWEEP, ratio, 1.4e-12, 1.4e-12, DESIGN)
 
 
 def test_fit_loop_refuses_a_short_sweep():
     frequency = np.logspace(3, 4, 5)
     with pytest.raises(MeasureError, match="fewer than 20"):
-        model.fit_loop(frequency, model.return_ratio(DESIGN, frequency, 500), complex_stage_gain(DESIGN, 500e3),
-                       DESIGN)
+        model.fit_loop(frequency, model.return_ratio(DESIGN, frequency, 500), 1.4e-12, 1.4e-12, DESIGN)
 
 
 # Ranges

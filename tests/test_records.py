@@ -12,8 +12,9 @@ from fennel.measure import MeasureError
 FREQUENCY = 500e3
 PERIOD = 1 / FREQUENCY
 OMEGA = 2 * np.pi * FREQUENCY
-CARD = (".model fennel_drive_model fennel_drive rf=998.662 gm1=0.000240618661 r1=2127297.16 cm=6.68008624e-13 "
-        "fp2=99378660.6 gm2=0.00727890812 zo=10821.5876 c2=2.20652276e-13 g0=0.000858742324 fps=423.354659 "
+CARD = (".model fennel_drive_model fennel_drive rf=998.662 gm1=0.000240618661 fz=79581330.2 r1=2127297.16 "
+        "cm=6.68008624e-13 cg=8.36242884e-13 fp2=99378660.6 gm2=0.00727890812 zo=10821.5876 c2=2.20652276e-13 "
+        "g0=0.000858742324 fps=423.354659 "
         "isrv=5.03746672e-05 vlow=0.00322972846 vdrop=1.11560235 ios=8.8482e-07 iq=0.00128178 "
         "i1max=0.000132340263")
 GM_LOG = """note: read gm.dat, 8016 rows, columns time vin iout rf
@@ -116,6 +117,7 @@ def test_card_is_read_into_the_model_parameters(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     (CARD.replace(" fp2=99378660.6", ""), "no value for fp2"),
+    (CARD.replace(" cg=8.36242884e-13", ""), "no value for cg"),
     (CARD.replace("gm2=0.00727890812", "gm2=0.0072x"), "gm2 is not a number"),
     (CARD.replace("zo=10821.5876", "zo=inf"), "zo is not finite"),
     (CARD.replace("fennel_drive rf", "fennel_other rf"), "not a .model line"),
