@@ -96,16 +96,19 @@ Cf f_elec ret 10p
 Rf_hold f_drv f_sense 1meg
 Cf_hold f_sense 0 1
 
-* J: admittance of the gate nodes, 1 A of AC shared between gp and gn, out held still by 1 F
-* and the inputs quiet, so the DDA adds only its output admittance
+* J: out held by 1 F to a source and iout held at vret by another, inputs quiet. In the first
+* run both are still and 1 A of AC shared between gp and gn gives the gates' admittance, with the
+* DDA adding only its output admittance. In the second both carry 1 V, so Rf carries nothing and
+* the current into iout is the admittance of the IP's own iout node.
 Ij vdd j_iref 10u
 Xj_bias vdd 0 j_iref pd j_pdb j_bpt j_bns j_bnc j_bpc fennel_bias
 Xj_dda vdd 0 cm cm j_out j_iout j_gp j_gn j_bpt j_bns j_bnc j_bpc pd j_fa j_fb fennel_dda
 Xj_out vdd 0 j_gp j_gn j_out pd j_pdb j_bpt j_bns fennel_out
 Xj_rf j_out j_iout 0 fennel_rf
 Xj_servo vdd 0 j_iout ret j_fa j_fb j_bpt pd fennel_servo
-Rj j_iout ret 500
-Cj_hold j_out 0 1
+Vj_z j_iout ret dc 0 ac 0
+Cj_hold j_out j_drive 1
+Vj_drive j_drive 0 dc 0 ac 0
 Ij_gp 0 j_gp dc 0 ac 0.5
 Ij_gn 0 j_gn dc 0 ac 0.5
 
@@ -178,12 +181,18 @@ wrdata model_gates.dat gate_y
 let out_y = 1 / v(k_out)
 wrdata model_out.dat out_y
 
-* current run of the probe
+* current run of the probe, and iout moved with out
 alter va_probe acmag = 0
 alter ia_probe acmag = 1
+alter ij_gp acmag = 0
+alter ij_gn acmag = 0
+alter vj_z acmag = 1
+alter vj_drive acmag = 1
 ac dec 20 0.1 10g
 let ix = i(va_probe)
 wrdata model_loop_i.dat ix
+let iout_y = -i(vj_z)
+wrdata model_iout.dat iout_y
 
 * Gm into 500 ohm and Zout, at 1 kHz and 500 kHz exactly
 ac lin 1 1k 1k

@@ -39,6 +39,7 @@ class Parameters:
     gm2: float
     zo: float
     c2: float
+    ciout: float
     g0: float
     fps: float
     isrv: float
@@ -107,36 +108,42 @@ def load_impedance(frequency, resistance, capacitance=LOAD_CAPACITANCE):
     return resistance / (1 + s * resistance * capacitance)
 
 
-def _feedback(parameters, frequency, load):
+def _iout_node(parameters, frequency, load):
+    """Impedance from iout to vret: the load beside the IP's own capacitance ciout."""
+    return 1 / (1 / load + 2j * np.pi * frequency * parameters.ciout)
+
+
+def _feedback(parameters, frequency, node):
     """Share of V(out) that returns to the error: across Rf, and through the servo from V(iout)."""
-    share = load / (parameters.rf + load)
+    share = node / (parameters.rf + node)
     return (1 - share) + parameters.rf * servo_admittance(parameters, frequency) * share
 
 
 def return_ratio(parameters, frequency, resistance, capacitance=LOAD_CAPACITANCE):
     """Loop gain T(f) on a load of resistance parallel capacitance, broken at the DDA's error voltage."""
     frequency = _check_frequency(frequency)
-    load = load_impedance(frequency, resistance, capacitance)
-    x, out = _solve(parameters, frequency, 1, 0, 1 / (parameters.rf + load), 0)
-    return _feedback(parameters, frequency, load) * out
+    node = _iout_node(parameters, frequency, load_impedance(frequency, resistance, capacitance))
+    x, out = _solve(parameters, frequency, 1, 0, 1 / (parameters.rf + node), 0)
+    return _feedback(parameters, frequency, node) * out
 
 
 def transconductance(parameters, frequency, resistance, capacitance=LOAD_CAPACITANCE):
-    """Gm(f) = Iout/Vin into a load of resistance parallel capacitance."""
+    """Gm(f) = Iout/Vin, the current in a load of resistance parallel capacitance."""
     frequency = _check_frequency(frequency)
     load = load_impedance(frequency, resistance, capacitance)
-    x, out = _solve(parameters, frequency, 1, _feedback(parameters, frequency, load), 1 / (parameters.rf + load), 0)
-    return out / (parameters.rf + load)
+    node = _iout_node(parameters, frequency, load)
+    x, out = _solve(parameters, frequency, 1, _feedback(parameters, frequency, node), 1 / (parameters.rf + node), 0)
+    return out * node / (parameters.rf + node) / load
 
 
 def output_impedance(parameters, frequency):
-    """Zout(f) at iout held at vret by a test source, with quiet inputs: Zo + Rf (1 + A) and the servo."""
+    """Zout(f) at iout held at vret by a test source, with quiet inputs: Zo + Rf (1 + A), the servo and ciout."""
     p = parameters
     frequency = _check_frequency(frequency)
 
     # verr = -(out - 1) - Rf Ys for 1 V at iout
     x, out = _solve(p, frequency, 1 - p.rf * servo_admittance(p, frequency), 1, 1 / p.rf, 1 / p.rf)
-    return p.rf / (1 - out)
+    return 1 / ((1 - out) / p.rf + 2j * np.pi * frequency * p.ciout)
 
 
 # Calibration from block runs
@@ -173,7 +180,8 @@ def stage_from_loads(gain_high, gain_low, rf, load_high=LOAD_HIGH, load_low=LOAD
 def node_capacitance(frequency, admittance, what, outside=0.0, at=NODE_FREQUENCY):
     """Capacitance in a node's admittance at one frequency, less the admittance of what lies outside it.
 
-    The block runs hold the gates or out still, so the gates hold cg + cm and out holds c2 + cm.
+    The block runs hold the gates or out still, so the gates hold cg + cm and out holds c2 + cm,
+    and they move out with iout, so iout holds ciout.
     """
     admittance = value_at(frequency, admittance, at, what) - outside
     total = admittance.imag / (2 * np.pi * at)

@@ -82,6 +82,7 @@ def calibrate(folder, operating, vdd):
     _, gm1 = load(folder, "model_dda.dat", "frequency", complex_names=("gm1",))
     _, gate_y = load(folder, "model_gates.dat", "frequency", complex_names=("gate_y",))
     _, out_y = load(folder, "model_out.dat", "frequency", complex_names=("out_y",))
+    _, iout_y = load(folder, "model_iout.dat", "frequency", complex_names=("iout_y",))
     _, range_high, servo_high = load(folder, "model_range_high.dat", "v-sweep", real_names=("range_out", "servo_out"))
     _, range_low, servo_low = load(folder, "model_range_low.dat", "v-sweep", real_names=("range_out", "servo_out"))
 
@@ -101,15 +102,16 @@ def calibrate(folder, operating, vdd):
     vlow, vdrop = model.output_range(range_high, range_low, vdd)
     isrv = model.servo_range(servo_high, servo_low)
 
-    # capacitance of the gates and of out, each with the other node held still
+    # capacitance of the gates and of out, each with the other node held still, and of iout
     gate_total = model.node_capacitance(frequency, gate_y, "gates")
     outside = 1 / (rf + model.load_impedance(model.NODE_FREQUENCY, model.LOAD_HIGH))
     out_total = model.node_capacitance(frequency, out_y, "out", outside)
+    ciout = model.node_capacitance(frequency, iout_y, "iout")
 
     # loop fit, starting from half of the smaller as Miller capacitance and no lead
     cm = min(gate_total, out_total) / 2
     start = model.Parameters(rf=rf, gm1=gm1_value, fz=model.ZERO_CEILING, r1=1e6, cm=cm, cg=gate_total - cm,
-                             fp2=1e9, gm2=gm2, zo=zo, c2=out_total - cm, g0=g0, fps=fps, isrv=isrv,
+                             fp2=1e9, gm2=gm2, zo=zo, c2=out_total - cm, ciout=ciout, g0=g0, fps=fps, isrv=isrv,
                              vlow=vlow, vdrop=vdrop, ios=operating["ios_a"], iq=operating["iq_a"])
     ratio = measure.tian_return_ratio(vx, ix)
     parameters, deviation = model.fit_loop(frequency, ratio, gate_total, out_total, start)
@@ -140,6 +142,7 @@ def figures(parameters, deviation, transistor, behaviour):
         "gm2_ms": p.gm2 * 1e3,
         "zo_kohm": p.zo / 1e3,
         "c2_pf": p.c2 * 1e12,
+        "ciout_ff": p.ciout * 1e15,
         "g0_ms": p.g0 * 1e3,
         "fps_hz": p.fps,
         "isrv_ua": p.isrv * 1e6,

@@ -24,7 +24,8 @@ parameter real k3 = 0;
 // class-AB output stage
 parameter real gm2 = 6e-3 from (0:inf);
 parameter real zo = 13e3 from (0:inf);
-parameter real c2 = 0.3e-12 from [0:inf);
+parameter real c2 = 0.8e-12 from [0:inf);
+parameter real ciout = 50e-15 from [0:inf);
 parameter real vlow = 5e-3 from [0:inf);
 parameter real vdrop = 1.0 from [0:inf);
 
@@ -93,8 +94,9 @@ analog begin
     I(out, vss) <+ gclamp * ramp(V(out, vss) - (V(vdd, vss) - vdrop), vknee);
     I(vdd, out) <+ gclamp * ramp(vlow - V(out, vss), vknee);
 
-    // Rf into the electrode
+    // Rf into the electrode, and the IP's own capacitance on iout
     I(out, iout) <+ V(out, iout) / rf;
+    I(iout, vss) <+ ddt(ciout * V(iout, vss));
 
     // supply and reference pin
     I(vdd, vss) <+ on * iq + (1 - on) * ioff;

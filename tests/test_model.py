@@ -9,7 +9,7 @@ from fennel import measure, model, model_bench
 from fennel.measure import MeasureError
 
 DESIGN = model.Parameters(rf=1000.0, gm1=0.24e-3, fz=80e6, r1=2e6, cm=0.6e-12, cg=0.85e-12, fp2=170e6, gm2=7e-3,
-                          zo=11e3, c2=0.8e-12, g0=0.85e-3, fps=400.0, isrv=50e-6, vlow=3e-3, vdrop=1.1, ios=0.9e-6,
+                          zo=11e3, c2=0.8e-12, ciout=50e-15, g0=0.85e-3, fps=400.0, isrv=50e-6, vlow=3e-3, vdrop=1.1, ios=0.9e-6,
                           iq=1.3e-3)
 
 
@@ -31,6 +31,23 @@ def test_output_impedance_at_1k_is_set_by_the_servo():
     zout = model.output_impedance(DESIGN, f)[0]
     servo = model.servo_admittance(DESIGN, f)
     assert abs(zout) == pytest.approx(1 / abs(servo), rel=0.02)
+
+
+def test_output_impedance_at_500k_takes_ciout_beside_the_loop():
+    f = 500e3
+    without = model.output_impedance(replace(DESIGN, ciout=0.0), f)[0]
+    with_ciout = model.output_impedance(DESIGN, f)[0]
+    assert 1 / with_ciout - 1 / without == pytest.approx(2j * np.pi * f * DESIGN.ciout, rel=1e-9)
+    assert abs(with_ciout) < abs(without)
+
+
+def test_ciout_takes_its_share_of_the_current_from_the_load():
+    p = quiet_servo(DESIGN)
+    f = 50e6
+    load = model.load_impedance(f, 500)
+    ratio = model.transconductance(p, f, 500)[0] / model.transconductance(replace(p, ciout=0.0), f, 500)[0]
+    share = 1 / (1 + 2j * np.pi * f * p.ciout * load)
+    assert abs(ratio) == pytest.approx(abs(share), rel=0.02)
 
 
 def test_transconductance_is_one_over_rf_and_the_servo_lowers_it_at_dc():
