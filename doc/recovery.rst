@@ -21,20 +21,22 @@ This calls ``signoff sim design/recovery.toml recovery --corner tt,ss_cold --at 
 Results
 -------
 
-The figures below come from one run of ``make recovery JOBS=8`` on the version that closed the corners with the electrode DC servo and the swing limit XMK. fennel_dda and fennel_rf are simulated from their extracted layout, and fennel_bias, fennel_out and fennel_servo from the schematic with estimated wire loads. Times are counted from pd falling. The error is that of the current's fundamental against Vin/Rf, and it and V(iout) - vret are taken over the last period before 30 ms.
+.. transistor figures: one run of ``make recovery JOBS=8`` on the version that closed the corners with the electrode DC servo and the swing limit XMK
 
-=======  ================  =================  ====================  ==============  =======================
-Corner   V(iout) at start  Current within 2%  V(iout) within 50 mV  Error at 30 ms  V(iout) - vret at 30 ms
-=======  ================  =================  ====================  ==============  =======================
-tt       0.3 V             3.4 ms             10.1 ms               -0.012%         -0.53 mV
-tt       2.0 V             4.3 ms             13.9 ms               -0.012%         -0.53 mV
-tt       2.2 V             5.7 ms             15.3 ms               -0.012%         -0.53 mV
-tt       2.5 V             7.3 ms             16.9 ms               -0.012%         -0.53 mV
-ss_cold  0.3 V             4.0 ms             10.0 ms               -0.066%         -0.31 mV
-ss_cold  2.0 V             7.1 ms             10.4 ms               -0.065%         -0.31 mV
-ss_cold  2.2 V             8.2 ms             11.5 ms               -0.065%         -0.31 mV
-ss_cold  2.5 V             11.0 ms            14.3 ms               -0.065%         -0.31 mV
-=======  ================  =================  ====================  ==============  =======================
+The figures below come from one run of ``make recovery JOBS=8`` on the version that closed the corners with the electrode DC servo and the swing limit XMK. fennel_dda and fennel_rf are simulated from their extracted layout, and fennel_bias, fennel_out and fennel_servo from the schematic with estimated wire loads. Times are counted from pd falling. The error is that of the current's fundamental against Vin/Rf, and it and V(iout) - vret are taken over the last period before 30 ms (the end of the record).
+
+=======  ================  =================  ====================  ================  =========================  ==============
+Corner   V(iout) at start  Current within 2%  V(iout) within 50 mV  Error at the end  V(iout) - vret at the end  View
+=======  ================  =================  ====================  ================  =========================  ==============
+tt       0.3 V             3.4 ms             10.1 ms               -0.012%           -0.53 mV                   extracted core
+tt       2.0 V             4.3 ms             13.9 ms               -0.012%           -0.53 mV                   extracted core
+tt       2.2 V             5.7 ms             15.3 ms               -0.012%           -0.53 mV                   extracted core
+tt       2.5 V             7.3 ms             16.9 ms               -0.012%           -0.53 mV                   extracted core
+ss_cold  0.3 V             4.0 ms             10.0 ms               -0.066%           -0.31 mV                   extracted core
+ss_cold  2.0 V             7.1 ms             10.4 ms               -0.065%           -0.31 mV                   extracted core
+ss_cold  2.2 V             8.2 ms             11.5 ms               -0.065%           -0.31 mV                   extracted core
+ss_cold  2.5 V             11.0 ms            14.3 ms               -0.065%           -0.31 mV                   extracted core
+=======  ================  =================  ====================  ================  =========================  ==============
 
 Every case recovers within 17 ms. Out of range the current clips below the command, so its rectified mean pulls the capacitor toward vret, and once V(iout) is back in range the servo brings it to vret with its own time constant of about 1 ms. The corners ss_hot, ff_cold and ff_hot were not run.
 
