@@ -6,7 +6,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(foreach d,nmos pmos,$(foreach c,tt ss_cold ss_hot ff_cold,design/tables/sg13_hv_$(d)_$(c).csv))
 
-.PHONY: all tables sizes sim test unit signoff layout netlist model picture recovery crossings records unpowered clean
+.PHONY: all tables sizes sim test unit signoff layout netlist model picture recovery recovery-transistors crossings records unpowered clean
 
 all: tables sizes layout netlist model
 
@@ -61,9 +61,17 @@ signoff: layout netlist model
 
 test: unit signoff
 
-# outside CI: wake behind a charged 1 uF, each case bounded at 30 ms of simulated time
-recovery: layout netlist
-	$(SIGNOFF) sim design/recovery.toml recovery --corner tt,ss_cold --at vstart=0.3,2.0,2.2,2.5 -j $(JOBS)
+# outside CI: wake behind a charged 1 uF, each case bounded at 30 ms of simulated time, on the model
+# at every corner against the transistors' figures; RECOVERY_FLAGS=--schematic skips the extracted DDA
+RECOVERY_FLAGS ?=
+RECOVERY_NETLISTS := $(if $(findstring --schematic,$(RECOVERY_FLAGS)),,layout netlist)
+recovery: $(RECOVERY_NETLISTS) model
+	$(PYTHON) -m fennel.recovery --jobs $(JOBS) $(RECOVERY_FLAGS)
+
+# outside CI: the same cases on the transistors at tt and ss_cold, over 40 CPU-minutes each
+recovery-transistors: $(RECOVERY_NETLISTS)
+	$(SIGNOFF) sim design/recovery.toml recovery --corner tt,ss_cold --at vstart=0.3,2.0,2.2,2.5 -j $(JOBS) \
+	  --out build/recovery/transistors $(RECOVERY_FLAGS)
 
 # outside CI: the shortest bench of each block at the crossings beyond the locked corners
 CROSSING_BENCHES := drive gm loop idle zout headroom servo
