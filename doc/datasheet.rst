@@ -113,21 +113,21 @@ Every figure below names its run. "make test" is the sign-off run of this versio
    * - Model Gm against the transistors, 500 kHz
      - within ±0.5%
      - -0.010%
-     - -0.013% (ff_cold)
-     - make test, model bench
-     - model against extracted core
+     - -0.014% (ff_cold)
+     - signoff sim, model bench, five corners
+     - model against schematic
    * - Zout at 1 kHz, model against transistors
      -
-     - 2.99 / 2.99 kohm
-     - +0.15% (ff_hot)
-     - make test, model bench
-     - model against extracted core
+     - 3.00 / 3.00 kohm
+     - +0.14% (ff_hot)
+     - signoff sim, model bench, five corners
+     - model against schematic
    * - Zout at 500 kHz, model against transistors
-     -
-     - 123.2 / 137.0 kohm
-     - -10.9% (ff_cold)
-     - make test, model bench
-     - model against extracted core
+     - within ±5%
+     - 136.5 / 135.4 kohm
+     - +1.11% (ff_hot)
+     - signoff sim, model bench, five corners
+     - model against schematic
    * - Largest excess of the current over the command, vret 0.5 to 2.0 V
      - at most +2%
      - +0.29%
@@ -195,7 +195,7 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - make test, headroom bench
      - extracted core
 
-The limits without a source in this table are the project's own. Every row that is missed stands, with its reason, in signoff/pending.
+The limits without a source in this table are the project's own. Every row that is missed stands, with its reason, in signoff/pending. The three rows of the model against the transistors come from ``signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2``, on the schematic of every block with the lead capacitors Cz in the DDA, because the drawn DDA did not hold Cz yet at that run.
 
 Main curves
 -----------
@@ -263,14 +263,21 @@ Limits
 - The saturation margin of the output NMOS at full drive is missed at the hot 3.0 V corners (-29.6 mV at ss_hot against 50 mV). The output NMOS leaves saturation for a moment at the negative peak. Gm, THD and the function rows meet their limits there, and three attempts to restore the margin are recorded in the design notes (Headroom read at the last time point).
 - The stretch targets are missed: Zout at 500 kHz reaches 122.1 kohm at ff_hot against 300 kohm, and THD -55.7 dBc at ff_hot against -60 dBc.
 - The real part of the servo's transadmittance at 500 kHz is negative (-0.24 to -0.14 uS), because the servo's sense mirror has a pole near 1 MHz.
-- The model's Zout at 500 kHz reads about 10% below the transistors', so its Zout curves err on the safe side near 500 kHz. The model holds no distortion other than its calibrated second- and third-order input terms and its range limits.
+- The model holds no distortion other than its calibrated second- and third-order input terms and its range limits.
 
 Behavioural model
 -----------------
 
-model/fennel_drive.va is a Verilog-A model with the ports of the transistor top level, compiled by `make model` with OpenVAF into build/model/fennel_drive.osdi. It carries Gm = 1/Rf, the loop gain from Gm1, Cm, the output stage's gain and the second pole, the output impedance over frequency and load, the servo's Ys = G0/(1 + jf/fp), the output range, the offset and the supply current. Load it in ngspice with ``pre_osdi build/model/fennel_drive.osdi`` in a ``.control`` block, and take its ``.model`` card for a corner from model_card.spice in that corner's model bench folder.
+model/fennel_drive.va is a Verilog-A model with the ports of the transistor top level, compiled by `make model` with OpenVAF into build/model/fennel_drive.osdi. It carries Gm = 1/Rf, the loop gain from Gm1 with the lead zero of Cz and a double second pole, the Miller capacitance Cm, the capacitance of the output devices' gates, the output stage's gain and its output node, the IP's own capacitance on iout, the servo's Ys = G0/(1 + jf/fp), the output range, the offset and the supply current. Load it in ngspice with ``pre_osdi build/model/fennel_drive.osdi`` in a ``.control`` block, and take its ``.model`` card for a corner from model_card.spice in that corner's model bench folder.
 
-The model bench fits every parameter at each corner from block runs on the extracted core, in the same run that compares the model with the transistors. The table gives the fitted values of the `make records` run at tt and their range over the five corners.
+The first stage's transconductance is gm1 (1 + jf/fz)/(1 + jf/fp2)^2. It drives the gate node x, which holds r1 and cg to ground and cm to out. The output stage sinks gm2 x from out, which holds zo, c2 and cm, and Rf joins out to iout, which holds ciout. The model bench fits the parameters below at each corner from block runs, in the same run that compares the model with the transistors:
+
+* cg + cm from the gates' admittance at 500 kHz with out held still, and c2 + cm from out's admittance at 500 kHz with the gates held still,
+* cm from the magnitude of the loop gain at 1 MHz on 500 ohm, which leaves cg and c2,
+* fz and fp2 so that the model's loop gain equals the transistors' in magnitude and phase at their crossover, where a loop with no lead to fit gets fp2 from the phase margin alone,
+* ciout from the admittance of iout at 500 kHz with out moved together with iout, so that Rf carries no current.
+
+The table gives the fitted values at tt and their range over the five corners, from the calibration that `make recovery RECOVERY_FLAGS=--schematic` made with ``signoff sim signoff/fennel_drive.toml model --schematic`` on the schematic of every block, with the lead capacitors Cz in the DDA.
 
 .. list-table::
    :header-rows: 1
@@ -288,44 +295,59 @@ The model bench fits every parameter at each corner from block runs on the extra
      - 1.108 kohm (ss_hot)
    * - gm1
      - DDA transconductance into the output gates at 1 MHz
-     - 0.241 mS
-     - 0.215 mS (ff_hot)
-     - 0.270 mS (ff_cold)
+     - 0.242 mS
+     - 0.216 mS (ff_hot)
+     - 0.271 mS (ff_cold)
+   * - fz
+     - lead zero of Cz across Rdeg, from the loop gain at its crossover on 500 ohm
+     - 80.0 MHz
+     - 63.5 MHz (ss_hot)
+     - 102.7 MHz (ff_cold)
+   * - fp2
+     - double second pole, from the loop gain at its crossover on 500 ohm
+     - 178.0 MHz
+     - 151.4 MHz (ss_hot)
+     - 205.1 MHz (ff_cold)
    * - cm
      - effective Miller capacitance, from the loop gain at 1 MHz
-     - 0.668 pF
-     - 0.620 pF (ff_cold)
-     - 0.721 pF (ff_hot)
-   * - fp2
-     - second pole, from the loop's phase margin on 500 ohm
-     - 99.4 MHz
-     - 91.4 MHz (ss_hot)
-     - 111.5 MHz (ss_cold)
+     - 0.589 pF
+     - 0.543 pF (ff_cold)
+     - 0.637 pF (ss_cold)
+   * - cg
+     - capacitance of the gates to ground, the rest of their admittance at 500 kHz
+     - 0.836 pF
+     - 0.796 pF (ss_hot)
+     - 0.887 pF (ff_cold)
    * - r1
      - first stage's resistance, from the dominant pole's DC gain
-     - 2.13 Mohm
+     - 2.12 Mohm
      - 0.53 Mohm (ff_hot)
-     - 3.06 Mohm (ss_cold)
+     - 3.05 Mohm (ss_cold)
    * - gm2, zo
      - output stage, from its gain with 100 and 500 ohm behind Rf
      - 7.28 mS, 10.8 kohm
      - 6.00 mS (ss_hot), 8.9 kohm (ff_cold)
      - 8.70 mS (ff_cold), 13.3 kohm (ss_hot)
    * - c2
-     - output node, from the stage's gain at 500 kHz
-     - 0.221 pF
-     - 0.182 pF (ff_cold)
-     - 0.277 pF (ff_hot)
+     - capacitance of out to ground, the rest of its admittance at 500 kHz
+     - 0.803 pF
+     - 0.787 pF (ss_cold)
+     - 0.820 pF (ff_cold)
+   * - ciout
+     - the IP's own capacitance on iout, with out moved together with iout
+     - 45.9 fF
+     - 44.6 fF (ss_cold)
+     - 47.6 fF (ff_hot)
    * - g0, fps
      - servo, Ys = G0/(1 + jf/fp) fitted from 0.1 Hz to 10 kHz
-     - 0.859 mS, 423 Hz
-     - 0.766 mS, 340 Hz
-     - 0.961 mS, 533 Hz
+     - 0.855 mS, 423 Hz
+     - 0.763 mS, 340 Hz
+     - 0.956 mS, 533 Hz
    * - isrv
      - servo's output range, sense swept 1.2 V out
-     - 50.4 uA
-     - 48.7 uA (ff_hot)
-     - 51.2 uA (ff_cold)
+     - 50.2 uA
+     - 48.5 uA (ff_hot)
+     - 51.0 uA (ff_cold)
    * - vlow, vdrop
      - output range of out, input swept far out into 2 kohm
      - 3.2 mV, 1.116 V
@@ -342,4 +364,20 @@ The model bench fits every parameter at each corner from block runs on the extra
      - 1.23 mA (ss_hot)
      - 1.35 mA (ff_cold)
 
-The model holds no temperature or supply dependence of its own, so use the card of the corner you simulate. The limiters on the first stage's node and the knees of the output range are fixed values, not fitted, and k2 and k3 (the input's second- and third-order terms) are zero in the model bench's cards. `make records` fits them to the gm bench at each corner for its THD record.
+Note that cm is the capacitance from the gates to out as the loop sees it, so it includes the output devices' gate-to-drain capacitance beside the Miller capacitors that fennel_out draws. cg holds most of their gate-to-source capacitance.
+
+The parameters below are fixed and are not fitted at any corner. k2 and k3, the input's second- and third-order terms, are zero in the model bench's cards, and `make records` fits them to the gm bench at each corner for its THD record.
+
+=========  ================  =============================================================
+Parameter  Value             Meaning
+=========  ================  =============================================================
+i1max      gm1 times 0.55 V  first stage's current limit, the input pair's linear range
+xmax       0.5 V             the gate node x is held within ±xmax
+vknee      10 mV             width of the knee of every limiter
+gclamp     1 S               slope of the limiters on x and on out beyond the output range
+gleak      1 pS              leak from out to vss
+ioff       1 nA              supply current in power-down
+riref      100 kohm          load on iref
+=========  ================  =============================================================
+
+With pd asserted the model turns off both stages and holds the servo's slow node at its null, as the transistors do. The model holds no temperature or supply dependence of its own, so use the card of the corner you simulate.

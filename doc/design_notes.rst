@@ -161,6 +161,17 @@ Model Zout at 500 kHz below the transistors'
 
 The calibrated model gives 123.2 kohm at 500 kHz at tt where the transistors give 137.0 kohm, and 110.6 against 122.4 kohm at ss_hot, while Gm agrees within 0.01% and Zout at 1 kHz within 0.05% (model bench, the same runs). Two causes were checked and ruled out at ss_hot with the model bench's transistor deck changed by hand. The DDA turns a common-mode signal on its sense inputs into 9.6 nS of output current, 4.5e-5 of Gm1. The transistors' loop gain at 500 kHz with iout held at vret is 79.0, against the model's 82.1, so the model does not underestimate it. Dividing each Zout by the magnitude of 1 + T with iout held (Blackman's formula, with no loop gain left when iout is open) gives 1.55 kohm for the transistors and 1.35 kohm for the model, against an Rf of 1.11 kohm, so the model puts less impedance in series with Rf at 500 kHz than the transistors do, for reasons not found. The model is not changed, so its Zout curves near 500 kHz read about 10% low, which errs on the safe side, and the datasheet takes its Zout figures from the transistors.
 
+Model Zout at 500 kHz: the gates', out's and iout's capacitance
+---------------------------------------------------------------
+
+The cause of the model's low Zout at 500 kHz was the missing capacitance on its gate node x. The fit of the magnitude of T at 1 MHz on 500 ohm then put the gates' own capacitance into cm, where the stage's gain multiplies it, and that weighs more with iout held at vret, where only Rf lies behind the stage, than on the 500 ohm of the fit. The model bench now measures the gates' admittance with out held still (1.43 pF at tt), out's with the gates held still (1.39 pF) and iout's with out moved together with iout, so that Rf carries no current (46 fF). It takes cg and c2 as the rest of the first two once cm is fitted (0.59 pF, against the 0.5 pF drawn and the output devices' gate-to-drain capacitance), and ciout as the third. The model's Zout at 500 kHz then reads 0.3 to 1.1% above the transistors' at the five corners.
+
+Without ciout the model read 2.1 to 3.3% high with Cm as drawn. With Cm cut to 75 fF a side it read 8.4% high at tt and 10.3% at ff_cold, because Zout is then near 360 kohm and 46 fF is about 5% of its admittance. With ciout the same trial reads 2.7 and 3.2% high.
+
+The lead capacitors Cz broke the earlier fit in two places. The stage's complex gain at 500 kHz, from which c2 was taken, carries only 0.4 deg of phase, and with Cz in the schematic it gave a negative c2 at tt and ff_cold. The transistors' loop gain also rises above the first-order slope from 10 MHz (1.07 times the model's at the 45 MHz crossover at tt) while it loses phase, which no single zero and pole can give. The first stage is now gm1 (1 + jf/fz)/(1 + jf/fp2)^2, with fz and fp2 solved so that the model's T equals the transistors' at their crossover, and its T stays within 1.8% of theirs below the crossover at every corner.
+
+These figures come from `signoff sim signoff/fennel_drive.toml model --schematic` at the five corners, on the schematic with Cz, and the trial from the same command at tt and ff_cold with XCP and XCN of fennel_out cut to 7.07 um square by a local edit that was not kept.
+
 Power sequencing without the path into vdd
 ------------------------------------------
 

@@ -776,8 +776,9 @@ def document(order, results, missing, provenance, margins):
     say("Loop gain\n---------",
         "The transistors' loop gain comes from the model bench's Tian probe between fennel_out and Rf, on "
         "500 ohm and 10 pF. The model's is its small-signal return ratio on the same load, with the "
-        "parameters fitted at that corner. Note that the model bench fits the second pole to the "
-        "transistors' phase margin, so the two margins agree by construction, and the crossover shows how "
+        "parameters fitted at that corner. Note that the model bench fits the lead zero and the second "
+        "pole to the transistors' T at their crossover, or the second pole alone to their margin where no "
+        "lead fits, so the two margins agree by construction, and the crossover and the curves show how "
         f"well the rest of the fit holds. The picture shows {typical(results).name}.")
 
     def loop(result):

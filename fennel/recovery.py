@@ -295,8 +295,9 @@ def document(model_figures, missing, transistor, provenance):
             continue
         for start in provenance["starts"]:
             values = model_figures.get((corner, start))
-            if isinstance(values, str):
-                rows.append([corner, f"{start:g} V", "failed", "", "", "", model_view])
+            if values is None or isinstance(values, str):
+                rows.append([corner, f"{start:g} V", "not run" if values is None else "failed", "", "", "",
+                             model_view])
             else:
                 rows.append(row(corner, start, values, model_view))
     say(records.table(TABLE_HEADER, rows))

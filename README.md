@@ -88,14 +88,15 @@ Rows on the drawn blocks alone, from signoff/core.toml and signoff/fennel_core.t
 | Drawn Rf against the kit's rppd of the schematic's size | within ±0.5% | 0.000% | 0.000% | extracted | met |
 | Capacitance that the core puts on iout at 500 kHz | at most 0.3 pF | 47.3 fF | 48.4 fF (ff_cold) | extracted | met |
 
-The model bench also prints the model's and the transistors' output impedance (same run):
+The model bench also prints the model's and the transistors' output impedance, and the project's row model_zout_500k holds the model's Zout at 500 kHz within ±5% of the transistors'. The figures below come from `signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2`, on the schematic of every block with the lead capacitors Cz in the DDA, because the drawn DDA did not hold Cz yet at that run:
 
 | Figure | tt, model / transistors | Range of model against transistors over the corners |
 |---|---|---|
-| Zout at 1 kHz, where the servo sets it | 2.99 / 2.99 kohm | +0.03% to +0.15% |
-| Zout at 500 kHz | 123.2 / 137.0 kohm | -10.9% to -8.9% |
+| Gm at 500 kHz | 1.0009 / 1.0010 mS | -0.014% to -0.006% |
+| Zout at 1 kHz, where the servo sets it | 3.00 / 3.00 kohm | +0.03% to +0.14% |
+| Zout at 500 kHz | 136.5 / 135.4 kohm | +0.31% to +1.11% |
 
-The model's Zout at 500 kHz reads about 10% below the transistors' at every corner. The design notes record what was checked, and the cause is not found. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
+The model carries the capacitance of the output devices' gates, of out and of iout, each fitted from a block run, and the lead zero of Cz with a double second pole, fitted to the loop gain at its crossover. Without the gates' capacitance its Zout at 500 kHz read about 10% low, and the design notes record the cause. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
 
 Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints. The real part of the servo's transadmittance at 500 kHz is negative because the servo's sense mirror has a pole near 1 MHz, and its magnitude reaches 0.24 uS at ff_cold. The saturation-margin row is missed because MN leaves saturation for a moment at the negative peak at the hot 3.0 V corners. The design notes record three attempts to restore it.
 
@@ -148,7 +149,7 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
     make test
 
-`make test` also draws the core, merges its extracted fingers (`make layout netlist`) and compiles the model (`make model`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (about 20 minutes of CPU time a case), `make crossings`, `make records` (the model's curves, doc/records.rst) and `make unpowered` (power sequencing).
+`make test` also draws the core, merges its extracted fingers (`make layout netlist`) and compiles the model (`make model`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (the model at the five corners against the transistors' figures, doc/recovery.rst, about 10 minutes), `make recovery-transistors` (tt and ss_cold, over 40 minutes of CPU time a case), `make crossings`, `make records` (the model's curves, doc/records.rst) and `make unpowered` (power sequencing).
 
 ## Using the IP
 
@@ -165,7 +166,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy, rebuilds 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | rdeg_mismatch | sense pair's degeneration resistor 5% longer than the input pair's | gm_error row | signoff/fennel_drive.toml |
-| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout row; the model's fitted Cm goes from 0.67 to 1.17 pF and its Zout at 500 kHz from 123 to 68 kohm at tt | signoff/fennel_drive.toml |
+| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout row | signoff/fennel_drive.toml |
 | rdeg_via_missing | the Via1 at the second half of the input pair's degeneration resistor left out of the layout, which opens it | LVS | signoff/core.toml |
 
 ## Layout of the repository
