@@ -103,8 +103,13 @@ def card_rf(card):
     return float(match.group(1))
 
 
+def volts(start):
+    """A start voltage as the make targets write it, 2.0 rather than 2."""
+    return np.format_float_positional(start, trim="0")
+
+
 def case_name(corner, start):
-    return f"{corner}_vstart_{start:g}"
+    return f"{corner}_vstart_{volts(start)}"
 
 
 def run_case(corner, vdd, card, start, stop, osdi, output):
@@ -119,7 +124,7 @@ def run_case(corner, vdd, card, start, stop, osdi, output):
     figures, wake, recovered = measure.recovery_figures(time_axis, vin, iout, rf, pd, viout, vret,
                                                         frequency=SIGNAL_FREQUENCY)
     (folder / "recovery.dat").unlink()
-    note(f"{corner} from {start:g} V: " + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
+    note(f"{corner} from {volts(start)} V: " + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
     return figures
 
 
@@ -158,7 +163,7 @@ def transistors_from_run(folder, corners=COMPARED, starts=STARTS):
     figures = {}
     for corner in corners:
         for start in starts:
-            log = folder / "spec" / "recovery" / f"{corner}_vstart_{start:g}" / "post.log"
+            log = folder / "spec" / "recovery" / case_name(corner, start) / "post.log"
             lines = read_lines(log)
             values = printed_figures(lines, FIGURES, str(log))
 
@@ -205,9 +210,9 @@ def transistors_from_doc(path, corners=COMPARED, starts=STARTS):
             raise MeasureError(f"{path}: garbled transistor row {line.strip()!r}") from None
         values["recovered"] = float(all(name in values for name in TIMES))
         if (corner, start) in figures:
-            raise MeasureError(f"{path}: {corner} from {start:g} V appears twice")
+            raise MeasureError(f"{path}: {corner} from {volts(start)} V appears twice")
         figures[(corner, start)] = dict(values, view=view)
-    absent = [f"{corner} from {start:g} V" for corner in corners for start in starts if (corner, start) not in figures]
+    absent = [f"{corner} from {volts(start)} V" for corner in corners for start in starts if (corner, start) not in figures]
     if absent:
         raise MeasureError(f"{path}: no transistor figures for {', '.join(absent)}")
     views = {values.pop("view") for values in figures.values()}
@@ -223,14 +228,14 @@ def time_cell(values, name):
 
 
 def row(corner, start, values, view):
-    return [corner, f"{start:g} V", time_cell(values, "current_ms"), time_cell(values, "shift_ms"),
+    return [corner, f"{volts(start)} V", time_cell(values, "current_ms"), time_cell(values, "shift_ms"),
             f"{values['end_error_pct']:.3f}%", f"{values['end_shift_mv']:.2f} mV", view]
 
 
 def difference(model_values, transistor_values, name):
     if name not in model_values or name not in transistor_values:
         return "not recovered"
-    return f"{model_values[name] - transistor_values[name]:+.1f} ms"
+    return f"{records.signed(model_values[name] - transistor_values[name], 1)} ms"
 
 
 def document(model_figures, missing, transistor, provenance):
@@ -296,7 +301,7 @@ def document(model_figures, missing, transistor, provenance):
         for start in provenance["starts"]:
             values = model_figures.get((corner, start))
             if values is None or isinstance(values, str):
-                rows.append([corner, f"{start:g} V", "not run" if values is None else "failed", "", "", "",
+                rows.append([corner, f"{volts(start)} V", "not run" if values is None else "failed", "", "", "",
                              model_view])
             else:
                 rows.append(row(corner, start, values, model_view))
@@ -325,9 +330,9 @@ def document(model_figures, missing, transistor, provenance):
             if reference is None:
                 continue
             if values is None or isinstance(values, str):
-                rows.append([corner, f"{start:g} V", "no model", ""])
+                rows.append([corner, f"{volts(start)} V", "no model", ""])
                 continue
-            rows.append([corner, f"{start:g} V", difference(values, reference, "current_ms"),
+            rows.append([corner, f"{volts(start)} V", difference(values, reference, "current_ms"),
                          difference(values, reference, "shift_ms")])
     say(records.table(("Corner", "V(iout) at start", "Current within 2%", "V(iout) within 50 mV"), rows))
     spread = [(abs(values[name] - transistor_figures[case][name]), name, case)
@@ -337,13 +342,13 @@ def document(model_figures, missing, transistor, provenance):
         largest, name, (corner, start) = max(spread)
         band = "current" if name == "current_ms" else "V(iout)"
         say(f"The largest difference is {largest:.1f} ms, in the time for the {band} band at {corner} from "
-            f"{start:g} V.")
+            f"{volts(start)} V.")
 
     # failures
     lines = [f"* {corner}, no model: {records.readable(reason)}" for corner, reason in missing.items()]
-    lines += [f"* {corner} from {start:g} V: {records.readable(reason)}"
+    lines += [f"* {corner} from {volts(start)} V: {records.readable(reason)}"
               for (corner, start), reason in model_figures.items() if isinstance(reason, str)]
-    lines += [f"* {corner} from {start:g} V: not recovered within the record on the model"
+    lines += [f"* {corner} from {volts(start)} V: not recovered within the record on the model"
               for (corner, start), values in model_figures.items()
               if not isinstance(values, str) and not values["recovered"]]
     if lines:
@@ -445,7 +450,7 @@ def main(argv=None):
         try:
             return run_case(corner, supplies[corner], cards[corner], start, args.stop, osdi, output)
         except (MeasureError, OSError) as error:
-            note(f"{corner} from {start:g} V failed: {error}")
+            note(f"{corner} from {volts(start)} V failed: {error}")
             return str(error)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         model_figures = dict(zip(cases, pool.map(attempt, cases)))
@@ -462,7 +467,7 @@ def main(argv=None):
     note(f"wrote {doc} in {(time.time() - started) / 60:.1f} minutes")
 
     failed = [f"{name} model" for name in missing]
-    failed += [f"{corner} from {start:g} V" for (corner, start), values in model_figures.items()
+    failed += [f"{corner} from {volts(start)} V" for (corner, start), values in model_figures.items()
                if isinstance(values, str) or not values["recovered"]]
     if failed:
         print(f"error: recovery: failed or not recovered: {', '.join(failed)}", file=sys.stderr)

@@ -92,7 +92,7 @@ def write_run(folder, stuck=(), dda="fennel_dda.schematic.spice"):
     (folder / "netlists" / dda).write_text("* netlist\n")
     for corner in recovery.COMPARED:
         for start in recovery.STARTS:
-            case = folder / "spec" / "recovery" / f"{corner}_vstart_{start:g}"
+            case = folder / "spec" / "recovery" / f"{corner}_vstart_{start:.1f}"
             case.mkdir(parents=True)
             values = STUCK if (corner, start) in stuck else dict(RECOVERED, current_ms=start)
             lines = ["note: pd falls at 2.0100 us"] + [f"{name} = {value:.9g}" for name, value in values.items()]
@@ -133,7 +133,8 @@ def test_comparison_is_model_less_transistors_and_names_the_largest_either_way()
     text = recovery.document(model, {}, (transistors, "schematic", "a run"), provenance())
     assert "+2.0 ms" in text
     assert "-3.0 ms" in text
-    assert "The largest difference is 3.0 ms, in the time for the V(iout) band at ss_cold from 2 V." in text
+    assert "+0.0 ms" in text and "-0.0 ms" not in text
+    assert "The largest difference is 3.0 ms, in the time for the V(iout) band at ss_cold from 2.0 V." in text
 
     model[("tt", 0.3)] = dict(RECOVERED, current_ms=7.4)
     text = recovery.document(model, {}, (transistors, "schematic", "a run"), provenance())
@@ -147,7 +148,7 @@ def test_failed_and_unrecovered_model_cases_are_listed():
                              provenance(corners=["tt", "ss_hot"], starts=[0.3, 2.0]))
     assert "* ss_hot, no model: model bench failed" in text
     assert "* tt from 0.3 V: ngspice exited with 1" in text
-    assert "* tt from 2 V: not recovered within the record on the model" in text
+    assert "* tt from 2.0 V: not recovered within the record on the model" in text
 
 
 # Command
