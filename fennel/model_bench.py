@@ -108,7 +108,7 @@ def calibrate(folder, operating, vdd):
     out_total = model.node_capacitance(frequency, out_y, "out", outside)
     ciout = model.node_capacitance(frequency, iout_y, "iout")
 
-    # loop fit, starting from half of the smaller as Miller capacitance and no lead
+    # loop fit, from no lead, a high second pole and cm at half the smaller total
     cm = min(gate_total, out_total) / 2
     start = model.Parameters(rf=rf, gm1=gm1_value, fz=model.ZERO_CEILING, r1=1e6, cm=cm, cg=gate_total - cm,
                              fp2=1e9, gm2=gm2, zo=zo, c2=out_total - cm, ciout=ciout, g0=g0, fps=fps, isrv=isrv,

@@ -64,6 +64,7 @@ Rows of the project's own, from the same run:
 |---|---|---|---|---|---|
 | Saturation margin of tails, sinks and MN at full drive | at least 50 mV | 53.5 mV | -29.6 mV (ss_hot) | extracted core | missed, pending |
 | Largest excess of the current over the command, vret 0.5 to 2.0 V | at most +2% | +0.29% | +0.48% (ff_hot) | extracted core | met |
+| Model Zout at 500 kHz against the transistors, iout held at vret | within ±5% | +0.85% | +1.11% (ff_hot) | model against schematic (see below) | met |
 | Current back within 2% after the electrode reconnects | at most 5 us | 0.07 us | 0.19 us (ss_cold) | extracted core | met |
 | V(iout) shift behind 1 uF and 100 kohm at full drive, +20 uA | at most 50 mV | 22.5 mV | 25.3 mV (ss_hot) | extracted core | met |
 | V(iout) shift behind 1 uF and 100 kohm at full drive, -20 uA | at least -50 mV | -23.5 mV | -27.3 mV (ff_hot) | extracted core | met |
@@ -104,7 +105,7 @@ Every row that is missed or not built is listed, with its reason, in signoff/pen
 
 At full drive into 500 ohm with vret stepped from 0.5 to 2.0 V (compliance bench, same run), the current never exceeds the command by more than +0.48%. Gm stays within 1% of 1/Rf for vret from 0.75 to 1.0 V at ss_cold and ss_hot, 0.75 to 1.25 V at ff_hot, 0.75 to 1.5 V at tt and 0.75 to 1.75 V at ff_cold (0.25 V steps). Above that range the swing limit XMK clips the positive peak, so the current falls below the command, and below it MN clips the negative peak.
 
-Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.4 to 11.0 ms, and V(iout) within 50 mV of vret in 10.0 to 16.9 ms, at tt and ss_cold (`make recovery`, extracted core, recorded in doc/recovery.rst). The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row except the saturation margin at ff_cold with wcs passives (24.5 mV).
+Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the transistors bring the current back within 2% of the command in 3.4 to 11.0 ms, and V(iout) within 50 mV of vret in 10.0 to 16.9 ms, at tt and ss_cold (`make recovery-transistors`, extracted core, on the version before the lead capacitors Cz). The calibrated model gives 1.0 to 8.6 ms and 9.8 to 21.1 ms at the five corners, and comes within 2.4 ms of the transistors' figures at tt and ss_cold (`make recovery RECOVERY_FLAGS=--schematic`, the model calibrated on the schematic with Cz). Both are recorded in doc/recovery.rst. The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row except the saturation margin at ff_cold with wcs passives (24.5 mV).
 
 ## Drawn core
 
