@@ -66,6 +66,7 @@ Rows of the project's own, from the same run:
 |---|---|---|---|---|---|
 | Saturation margin of tails, sinks and MN at full drive | at least 50 mV | 53.5 mV | -29.6 mV (ss_hot) | extracted core | missed, pending |
 | Largest excess of the current over the command, vret 0.5 to 2.0 V | at most +2% | +0.29% | +0.48% (ff_hot) | extracted core | met |
+| Model Zout at 500 kHz against the transistors, iout held at vret | within ±5% | +0.85% | +1.11% (ff_hot) | model against schematic (see below) | met |
 | Current back within 2% after the electrode reconnects | at most 5 us | 0.07 us | 0.19 us (ss_cold) | extracted core | met |
 | V(iout) shift behind 1 uF and 100 kohm at full drive, +20 uA | at most 50 mV | 22.5 mV | 25.3 mV (ss_hot) | extracted core | met |
 | V(iout) shift behind 1 uF and 100 kohm at full drive, -20 uA | at least -50 mV | -23.5 mV | -27.3 mV (ff_hot) | extracted core | met |
@@ -90,14 +91,15 @@ Rows on the drawn blocks alone, from signoff/core.toml and signoff/fennel_core.t
 | Drawn Rf against the kit's rppd of the schematic's size | within ±0.5% | 0.000% | 0.000% | extracted | met |
 | Capacitance that the core puts on iout at 500 kHz | at most 0.1 pF | 78.2 fF | 80.6 fF (ff_cold) | extracted | met |
 
-The model bench also prints the model's and the transistors' output impedance (same run):
+The model bench also prints the model's and the transistors' output impedance, and the project's row model_zout_500k holds the model's Zout at 500 kHz within ±5% of the transistors'. The figures below come from `signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2`, on the schematic of every block with the lead capacitors Cz in the DDA, because the drawn DDA did not hold Cz yet at that run:
 
 | Figure | tt, model / transistors | Range of model against transistors over the corners |
 |---|---|---|
-| Zout at 1 kHz, where the servo sets it | 2.99 / 2.99 kohm | +0.03% to +0.15% |
-| Zout at 500 kHz | 123.2 / 137.0 kohm | -10.9% to -8.9% |
+| Gm at 500 kHz | 1.0009 / 1.0010 mS | -0.014% to -0.006% |
+| Zout at 1 kHz, where the servo sets it | 3.00 / 3.00 kohm | +0.03% to +0.14% |
+| Zout at 500 kHz | 136.5 / 135.4 kohm | +0.31% to +1.11% |
 
-The model's Zout at 500 kHz reads about 10% below the transistors' at every corner. The design notes record what was checked, and the cause is not found. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
+The model carries the capacitance of the output devices' gates, of out and of iout, each fitted from a block run, and the lead zero of Cz with a double second pole, fitted to the loop gain at its crossover. Without the gates' capacitance its Zout at 500 kHz read about 10% low, and the design notes record the cause. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
 
 Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints. The real part of the servo's transadmittance at 500 kHz is negative because the servo's sense mirror has a pole near 1 MHz, and its magnitude reaches 0.24 uS at ff_cold. The saturation-margin row is missed because MN leaves saturation for a moment at the negative peak at the hot 3.0 V corners. The design notes record three attempts to restore it.
 
@@ -105,7 +107,7 @@ Every row that is missed or not built is listed, with its reason, in signoff/pen
 
 At full drive into 500 ohm with vret stepped from 0.5 to 2.0 V (compliance bench, same run), the current never exceeds the command by more than +0.48%. Gm stays within 1% of 1/Rf for vret from 0.75 to 1.0 V at ss_cold and ss_hot, 0.75 to 1.25 V at ff_hot, 0.75 to 1.5 V at tt and 0.75 to 1.75 V at ff_cold (0.25 V steps). Above that range the swing limit XMK clips the positive peak, so the current falls below the command, and below it MN clips the negative peak.
 
-Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.4 to 11.0 ms, and V(iout) within 50 mV of vret in 10.0 to 16.9 ms, at tt and ss_cold (`make recovery`, extracted core, recorded in doc/recovery.rst). The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row except the saturation margin at ff_cold with wcs passives (24.5 mV).
+Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the transistors bring the current back within 2% of the command in 3.4 to 11.0 ms, and V(iout) within 50 mV of vret in 10.0 to 16.9 ms, at tt and ss_cold (`make recovery-transistors`, extracted core, on the version before the lead capacitors Cz). The calibrated model gives 1.0 to 8.6 ms and 9.8 to 21.1 ms at the five corners, and comes within 2.4 ms of the transistors' figures at tt and ss_cold (`make recovery RECOVERY_FLAGS=--schematic`, the model calibrated on the schematic with Cz). Both are recorded in doc/recovery.rst. The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row except the saturation margin at ff_cold with wcs passives (24.5 mV).
 
 ## Drawn core
 
@@ -163,7 +165,7 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
     make test
 
-`make test` also draws the core, merges its extracted fingers (`make layout netlist`) and compiles the model (`make model`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (about 20 minutes of CPU time a case), `make crossings`, `make records` (the model's curves, doc/records.rst) and `make unpowered` (power sequencing).
+`make test` also draws the core, merges its extracted fingers (`make layout netlist`) and compiles the model (`make model`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (the model at the five corners against the transistors' figures, doc/recovery.rst, about 10 minutes), `make recovery-transistors` (tt and ss_cold, over 40 minutes of CPU time a case), `make crossings`, `make records` (the model's curves, doc/records.rst) and `make unpowered` (power sequencing).
 
 ## Using the IP
 
@@ -180,7 +182,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy, rebuilds 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | rdeg_mismatch | sense pair's degeneration resistor 5% longer than the input pair's | gm_error row | signoff/fennel_drive.toml |
-| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout row; the model's fitted Cm goes from 0.67 to 1.17 pF and its Zout at 500 kHz from 123 to 68 kohm at tt | signoff/fennel_drive.toml |
+| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout row | signoff/fennel_drive.toml |
 | rdeg_via_missing | the Via1 at the second half of the input pair's degeneration resistor left out of the layout, which opens it | LVS | signoff/core.toml |
 
 ## Layout of the repository
