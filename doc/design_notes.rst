@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a failure met while designing, its cause and its fix. Every figure comes from the schematic in ngspice, at the corner given, on the circuit as it stood at that step. Node voltages and offsets were read from operating points of a scratch deck, not kept in the project, that holds the same circuit as the idle bench (inputs quiet, 500 ohm and 10 pF to vret). The mismatch spread came from the idc_mismatch row of `signoff run signoff/fennel_drive.toml`. The split by device group came from 30-seed operating-point runs of the idle bench with mm_ok = 0 on all other devices, made by a script that is not kept in the project.
+Each entry records a failure met while designing, its cause and its fix. Every figure comes from the schematic in ngspice, at the corner given, on the circuit as it stood at that step, unless the entry names another view. Node voltages and offsets were read from operating points of a scratch deck, not kept in the project, that holds the same circuit as the idle bench (inputs quiet, 500 ohm and 10 pF to vret). The mismatch spread came from the idc_mismatch row of `signoff run signoff/fennel_drive.toml`. The split by device group came from 30-seed operating-point runs of the idle bench with mm_ok = 0 on all other devices, made by a script that is not kept in the project.
 
 NMOS cascode bias too high
 --------------------------
@@ -196,3 +196,94 @@ Power sequencing without the path into vdd
 ------------------------------------------
 
 The review of the first cut found 274 uA flowing from an electrode network at 1.0 V through Rf and MP's drain junction into an unpowered vdd. The swing limit XMK now sits between MP's drain and out, and with vdd at 0 V its gate is off and its junctions on out face the substrate, so that path is gone. `make unpowered` shows at most 1.8 nA into iout with the electrode at 3.0 V (ff_hot) and 3.8 pA with it at 1.0 V at tt. An electrode pulled to -1 V still draws 240 to 328 uA from vss through the junctions of MN and XMK on out.
+
+Extracted devices without the gate fringe
+-----------------------------------------
+
+Magic marks every extracted MOS device pre_layout=0, under which the kit's model drops the gate fringe and part of the overlap capacitance on the assumption that the extractor adds them back. Magic does not, so the extracted core read a few degrees of phase margin too many. layout/fingers.py now writes pre_layout=1 on every merged device, in fennel_dda and in fennel_core. On the final circuit, `signoff sim signoff/fennel_drive.toml loop zout` at the five corners, with the same extracted core and only that parameter changed, gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pre_layout
+     - Phase margin on 100 ohm, tt / ss_cold / ss_hot / ff_cold / ff_hot
+     - Zout at 500 kHz, tt / ss_cold / ss_hot / ff_cold / ff_hot
+   * - 0
+     - 71.8 / 73.7 / 73.8 / 69.3 / 74.5 deg
+     - 443.0 / 403.9 / 377.6 / 557.8 / 370.0 kohm
+   * - 1
+     - 66.8 / 69.0 / 69.2 / 63.9 / 69.7 deg
+     - 420.2 / 387.4 / 360.8 / 521.8 / 352.1 kohm
+
+Keeping the fringe costs 4.6 to 5.4 deg of phase margin and 4 to 7% of Zout.
+
+Phase margin lost to the drawn wiring
+-------------------------------------
+
+The first trial of the lead zero (Cz 0.25 pF across each Rdeg, Cm cut to 75 fF a side) gave 64.8 deg at ff_cold on 100 ohm on the schematic, and 57.5 deg on the extracted core with pre_layout=1. Setting the extracted wiring capacitance of single nets to zero in a scratch copy of the merged netlist showed where the 7 deg went: 5 deg to the folding nodes fa and fb (125 fF each, mostly the long Metal2 tracks) and 3 deg to the pair sources s1 to s4 (72 fF each, mostly the pair devices' own n-wells), against under 0.3 deg for ma, gp, gn and out. The folding pole is gm of the cascodes XC1 and XC2 over the folding nodes' capacitance, so the folded-cascode branch was raised from 60 to 140 uA (sinks of 23 fingers), with the cascodes and the mirror scaled at the same gm/ID. That gave 68.0 deg at ff_cold, and Cm could then drop to 60 fF a side (65.2 deg, Zout at least 350 kohm). A mirror at 0.5 um instead of 1 um raised the crossover from 121 to 161 MHz and cut the gain margin to 6.8 dB, because the mirror's doublet no longer trims the gain above the crossover, so the mirror stays at 1 um. A Cz of 0.35 pF cost 3 deg at ff_cold and one of 0.18 pF cost 1.4 deg at ff_cold and gave 5 deg at ss_cold, so Cz sits at 0.23 pF (zero near 100 MHz). These trials used the old layout's extracted wiring with each trial's devices in place of the drawn ones, a scratch netlist that read within 0.4 deg of the true extraction at ff_cold, run with `signoff sim` on a scratch configuration not kept.
+
+XC2 in triode at the hot 3.0 V corners
+--------------------------------------
+
+With 100 uA in the folded-cascode branch, the loop gain at 1 kHz fell to 44 dB at ff_hot and to 33 dB with 140 uA, and Gm erred by up to 2%. The cascode XC2 sits between fb (0.45 V) and gn, which is one Vgs of MN above ground and only 0.55 V at ff_hot, so XC2 ran with 0.11 V across it. The folding nodes are now near 0.3 V: the sinks run at gm/ID 7 and 3 um (Vdsat 0.24 V), the cascodes at gm/ID 14 (Vdsat 0.14 V), and the cascode bias XD3 is 8 um wide, which sets bnc 0.26 V lower. The sinks keep at least 56 mV of margin at full drive at every corner, and XC2 is saturated except for a moment at gn's lowest point at ff_hot (-19 mV). The sinks at a higher gm/ID raised the output DC current's spread over 30 samples from -7.2 to 6.6 uA to -10.7 to 11.8 uA (sigma 5.7 uA, about 5.7 mV at the input against the plan's 5 mV), which the idc_mismatch row of 20 uA still holds. Sinks 4 um long (598 um wide) gave a sigma of 5.5 uA and cost 0.9 deg of phase margin, so they stay at 3 um. These figures came from the idle bench's mismatch run at tt (`signoff sim`, extracted core).
+
+THD at the 3.0 V corners
+------------------------
+
+HD2 sets the THD at the 3.0 V corners. Run at 100 kHz instead of 500 kHz, HD2 at ff_hot stayed at -57.4 dBc while HD3 fell by 10 dB, so HD2 is a static error of the DDA, not distortion of the output stage left by the loop gain. On the schematic, ideal current sources in place of the sinks gave -61 dBc of HD2 and -70 dBc of HD3 at ff_hot, tails twice as long changed it by under 0.5 dB and sense devices 1 um long by 1.7 dB. The sinks and the cascodes share the room between ground and gn, which is least at the hot 3.0 V corners. Four attempts were made, each with the gm bench (`signoff sim`), the first three on the old layout's wiring with each trial's devices and vret = 1.0 V, the fourth on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - THD, ff_hot / ss_hot / ss_cold
+     - Cost
+   * - fa and fb lowered by 0.15 V, branch at 140 uA, Cm 60 fF a side
+     - -56.0 / -56.5 / -57.8 dBc
+     - none, kept
+   * - all four pair devices 0.75 um long
+     - -57.3 / -57.1 / -58.0 dBc
+     - 8 deg of phase margin (57.0 deg at ff_cold on 100 ohm)
+   * - sinks at gm/ID 8 and cascodes at gm/ID 16, for more room at the folding nodes
+     - -57.4 / -56.7 / -57.8 dBc
+     - 1.4 deg of phase margin (63.4 deg at ff_cold)
+   * - MN narrowed from 160 to 48 um, which lifts gn, with Cm 75 fF a side and vret = 0.95 V
+     - -60.1 / -59.2 / -60.5 dBc
+     - MN runs in triode at the negative peak (headroom row), kept
+
+With vret = 1.0 V the MN widths of 100, 80, 64, 48 and 32 um gave -58.3, -59.4, -60.3, -61.5 and -62.4 dBc at ff_hot. At vret = 0.95 V, the window's centre, the negative peak of out is 50 mV lower, and MN of 32 um gave -58.2 dBc at ss_hot, so MN is 48 um. The thd_stretch row stays missed at ss_hot, with -59.2 dBc on the extracted core, and met at the other four corners.
+
+Wake timers after the sinks were resized
+----------------------------------------
+
+The wake sequencer's timers run from bns through 1 um by 5 um devices sized as a fourteenth of the old sink finger. With the sinks at 3 um their current fell to 0.6 uA, the hold lasted 3.5 us, and the wake case at a command peak exceeded the command by 20% at tt, because the input shunt opened within 0.1 us. The timer sources are now a fourteenth of the new finger at the sinks' length (1.4 um by 3 um), and the fade capacitor is 1.5 pF, so the shunt opens over about 1 us. wake_excess is then 0.8 to 1.2% at the five corners and the wake takes 3.0 to 3.4 us (drive bench, `signoff sim`, extracted core).
+
+Wake overshoot from the sink bias
+---------------------------------
+
+When pd falls, the tails' bias comes up in about 0.3 us and the sinks' bias in about 0.9 us, since 20 uA charges several pF of sink gate. In between, the tails pull fa and fb up, gn rises and MN pulls out to vss, so the current sat 36 to 38% above the command amplitude for about 0.4 us (ff_hot and ss_cold, schematic). The output stage's clamps are now held by a timer in fennel_wake that starts only when the sinks' bias comes up.
+
+Releasing the held output
+-------------------------
+
+A hard release landed on a wound-up DDA and gave +12% at ss_cold when it fell on a positive peak, because the overshoot starves the sense tail. Slow ramps on all six clamps, on the gate clamps alone, and on XMK's gate gave +17%, +46% and +26% (scratch decks, schematic, not kept). The input shunt of fennel_wake holds the DDA's input near zero while the output is released, so the loop closes on about 5% of the command and is never wound up, and it then opens slowly.
+
+Floating node in the fade timer
+-------------------------------
+
+The node between XF2 and XF3 of the fade timer floated near 1.4 V in power-down. XF4 ties it to vss while hold is high.
+
+Blocking sweep without a crossing
+---------------------------------
+
+With the larger offset spread of the resized sinks, mismatch sample 19 at tt settles at -3.6 mV with -20 uA of added error, and the negative sweep, which started 2 mV below vret and went down, found its crossing only at the edge and failed in another sample. Each sweep now starts 2 mV on the other side of vret and runs through zero. A start 30 mV away needed ngspice's transient fallback in eight runs of 155 at ss_cold and ff_cold. With the 2 mV start, the negative sweep's first point at ss_cold still reaches its operating point only by the fallback, and it gives the same settled state (-28.2 mV) as the 30 mV start. These figures came from `signoff sim signoff/fennel_drive.toml blocking` at the five corners with 30 samples each.
+
+Leadoff run stopped by the time step
+------------------------------------
+
+With the lead zero and the smaller Cm, the leadoff bench stopped with 'timestep too small' at tt, ss_cold and ff_cold on a scratch netlist during the 20 us with the electrode open, where iout carries only the 10 pF and the current spikes to 250 uA each half-cycle as iout hits its rails. A tighter truncation error tolerance (trtol = 1) let every corner run, and on the extracted core the bench ran at tt as it is. The deck is unchanged, and the CI run shows whether every corner runs.
+
+Layout: mirror cascodes below the tails
+---------------------------------------
+
+With the branch at 140 uA the mirror cascodes XP1 and XP2 grew to 29 um fingers and reached below the tails, and the vdd n-well, drawn as the box over the tails, mirror and cascodes, then covered the pair channel and the pair row's switches, so LVS found vdd and vss shorted. The pair channel now starts below the lowest of the tails and the cascodes.
