@@ -40,23 +40,25 @@ A block that is added later brings its shortest bench into ``CROSSING_BENCHES`` 
 Results
 -------
 
-The figures below come from one run of ``make crossings JOBS=6`` on the version that closed the corners with the electrode DC servo and the swing limit. fennel_dda and fennel_rf are simulated from their extracted layout, and fennel_bias, fennel_out and fennel_servo from the schematic with estimated wire loads.
+The figures below come from one run of ``make crossings JOBS=2`` on the version with the lead zero, the 140 uA folded-cascode branch, Cm of 75 fF a side, MN of 48 um, the wake sequencer and vret at 0.95 V. fennel_dda and fennel_rf are simulated from their extracted layout with the kit's gate fringe kept (pre_layout=1), and fennel_bias, fennel_out, fennel_servo and fennel_wake from the schematic with estimated wire loads.
 
-==================  ============  ======  ===========  ===========
-Figure              Limit         ss_bcs  ff_cold_wcs  tt_low_cold
-==================  ============  ======  ===========  ===========
-function_error_pct  within ±2     -0.040  -0.012       -0.037
-wake_us             at most 5     1.00    0.98         0.99
-gm_error_pct        within ±1     -0.033  -0.007       -0.037
-thd_dbc             at most -50   -62.8   -65.2        -62.1
-pm_deg, 100 ohm     at least 60   66.2    72.2         69.3
-pm_deg, 500 ohm     at least 60   75.2    81.3         78.5
-zout_kohm           at least 100  158.1   127.4        140.3
-idd_ma              at most 3     1.25    1.37         1.27
-idc_ua                            -0.33   -0.74        -0.38
-headroom_mv         at least 50   103.7   24.5         75.8
-servo pm_deg        at least 45   69.4    76.8         74.0
-servo g0_ms                       0.97    0.78         0.86
-==================  ============  ======  ===========  ===========
+=======================  ============  ======  ===========  ===========
+Figure                   Limit         ss_bcs  ff_cold_wcs  tt_low_cold
+=======================  ============  ======  ===========  ===========
+function_error_pct       within ±2     -0.098  -0.077       -0.099
+wake_us                  at most 5     2.75    3.64         3.02
+wake_excess_pct          at most 2     0.79    1.40         0.87
+gm_error_pct             within ±1     -0.094  -0.074       -0.099
+thd_dbc                  at most -50   -62.0   -65.2        -62.2
+pm_deg, 100 ohm          at least 60   64.7    68.0         67.3
+pm_deg, 500 ohm          at least 60   69.1    72.1         71.7
+gain margin, 100 ohm                   12.3    11.9         12.1
+zout_kohm                at least 100  534.6   379.6        437.4
+idd_ma                   at most 3     1.20    1.29         1.21
+idc_ua                                 -1.72   -3.54        -1.99
+headroom_mv              at least 50   34.7    -74.2        -16.1
+servo pm_deg             at least 45   71.5    76.8         75.9
+servo g0_ms                            0.97    0.78         0.86
+=======================  ============  ======  ===========  ===========
 
-Every row is met at the three crossings except headroom at ff_cold_wcs (24.5 mV), where MN leaves saturation for a moment at the negative peak, as it does at the hot 3.0 V corners. That case is part of the headroom row, which stands in signoff/pending with its three attempts in the design notes. Of the stretch rows, thd_stretch (-60 dBc) is met and zout_stretch (300 kohm) is missed at all three, as at the locked corners. The least phase margin is at ss_bcs on 100 ohm.
+Every row is met at the three crossings except headroom, where MN runs in triode at the negative peak of out (0.15 V at vret = 0.95 V), as it does at the locked corners. That row stands in signoff/pending with its attempts in the design notes. Both stretch rows are met at the three crossings: thd_stretch (-60 dBc) and zout_stretch (300 kohm), which the project row zout_300k now holds. The least phase margin is at ss_bcs on 100 ohm, 0.8 deg above the least at the locked corners (63.9 deg at ff_cold).
