@@ -15,6 +15,10 @@ Rl elec ret {rload}
 * electrode opened from 6.5 us to 26.5 us, reconnected at a peak of the command
 Vlink link 0 pwl(0 1 6.5u 1 6.51u 0 26.5u 0 26.51u 1)
 
+* The open electrode leaves iout on 10 pF alone, and its rail-to-rail edges stop ngspice with a
+* time step too small at some corners unless the truncation error is held tighter.
+.options trtol=1
+
 .control
 * set the input for 1 mA p-p through the Rf of this corner
 op

@@ -281,7 +281,7 @@ With the larger offset spread of the resized sinks, mismatch sample 19 at tt set
 Leadoff run stopped by the time step
 ------------------------------------
 
-With the lead zero and the smaller Cm, the leadoff bench stopped with 'timestep too small' at tt, ss_cold and ff_cold on a scratch netlist during the 20 us with the electrode open, where iout carries only the 10 pF and the current spikes to 250 uA each half-cycle as iout hits its rails. A tighter truncation error tolerance (trtol = 1) let every corner run, and on the extracted core the bench ran at tt as it is. The deck is unchanged, and the CI run shows whether every corner runs.
+With the lead zero and the smaller Cm, the leadoff bench stopped with 'timestep too small' at tt, ss_cold and ff_cold on a scratch netlist during the 20 us with the electrode open, where iout carries only the 10 pF and the current spikes to 250 uA each half-cycle as iout hits its rails. On the extracted core with the wake sequencer the same happened at tt and ff_cold. The deck now sets a tighter truncation error tolerance (trtol = 1), with which it runs at all five corners in 25 s of wall time (`signoff sim signoff/fennel_drive.toml leadoff`, extracted core), with recovery times of 0.04 to 0.13 us.
 
 Layout: mirror cascodes below the tails
 ---------------------------------------
