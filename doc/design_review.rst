@@ -133,8 +133,8 @@ The first cut was measured on its schematic outside CI: crossings of process, su
    * - L5
      - HD2 sets the THD (-55.6 dBc at ff_hot) and comes from the sense pair's common-mode swing.
      - moderate
-     - One attempt, recorded in the design notes: longer sense devices lower HD2 by up to 3.8 dB but cost up to 12 degrees of phase margin, so the pairs stay at 0.5 um.
-     - thd row at ff_hot; thd_stretch missed
+     - One attempt, recorded in the design notes: longer sense devices lower HD2 by up to 3.8 dB but cost up to 12 degrees of phase margin, so the pairs stay at 0.5 um. The margin revision (M1) took it further.
+     - thd row at ff_hot; thd_stretch, see M1
    * - L6
      - With vdd at 0 V and the electrode network at 1.0 V, 274 uA flows from iout through Rf and MP's drain junction into vdd.
      - moderate
@@ -143,8 +143,8 @@ The first cut was measured on its schematic outside CI: crossings of process, su
    * - L7
      - Zout is limited by the loop gain, so more bandwidth alone cannot reach the 300 kohm stretch.
      - moderate
-     - None yet. A compensation that raises the gain at 500 kHz without moving the crossover is left until the specification stands.
-     - zout_stretch row, missed
+     - The lead zero of D10 lets Cm drop to 75 fF a side, and Zout at 500 kHz is now 352 kohm or more at every corner.
+     - zout_stretch row, met, and the zout_300k row that holds it
 
 Review of the electrode DC servo
 --------------------------------
@@ -181,3 +181,103 @@ The electrode DC servo changes the architecture, so its plan was reviewed the sa
      - The model carries Ys = G0/(1 + jf/fp), fitted to the servo's transadmittance at each corner.
      - model bench, which prints the model's and the transistors' Zout at 1 kHz at every corner
 
+
+Review of the drawn core, by reading and simulation
+---------------------------------------------------
+
+The drawn core and the model were read as at a design review and measured outside CI: the extracted core with the kit's gate fringe kept, a trial of the loop's compensation, and limit and mode-change cases at the corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Extracted MOS devices are simulated with pre_layout=0, which drops part of the kit's gate capacitance that Magic does not add back. One 185/0.5 um sense device reads 245 fF of Cgg instead of 351 fF, and the core's phase margin read 4 deg high.
+     - serious
+     - layout/fingers.py writes pre_layout=1 on every merged device of fennel_dda and fennel_core. The design notes give the phase margin and Zout with both settings from one run (5 deg and 4 to 7%).
+     - phase_margin, zout and iout_cap rows on the extracted core; tests/test_fingers.py
+   * - D2
+     - The model has no capacitance on the output gates' node, so its fitted Cm rises and its Zout at 500 kHz reads about 10% low.
+     - serious (model)
+     - A gate capacitance cg, fitted from the gates' admittance at 500 kHz, with the second pole refitted, and the IP's own capacitance on iout.
+     - model_zout_500k row (within 5% at every corner); tests/test_model.py
+   * - D3
+     - The folding sinks, the largest offset source, are not common centroid: their centroids are 3.1 um apart.
+     - moderate
+     - Two rows of four slots of equal pitch, AABB over BBAA, with units chosen so that both devices share one centroid for any finger count.
+     - tests/test_layout.py, which reads the GDS and checks every matched group within 0.1 um
+   * - D4
+     - Each head of Rf carries the 0.5 mA peak through one 0.19 um Via1.
+     - moderate
+     - A Metal2 pad on a row of two Via1 cuts on each head, and the out and iout straps on Metal2 onto those pads.
+     - DRC and LVS of core.toml and fennel_core.toml
+   * - D5
+     - layout/core.py holds a channel search for each stub, which is a router rather than a short script.
+     - moderate
+     - Not fixed here. The additions of this revision (Cz, the sinks' slots, Rf's pads) are placed by the script, and the rewrite with explicit straps is part of drawing the whole IP.
+     - open
+   * - D6
+     - The datasheet says that every model parameter is fitted at each corner, but some are fixed.
+     - moderate
+     - The datasheet's model section names the fixed parameters and their values.
+     - datasheet
+   * - D7
+     - The vret window is narrow at 3.0 V, and the nominal 1.0 V sat on its upper edge at the slow corners.
+     - serious
+     - The compliance bench prints the window with Gm within 1% and THD at most -50 dBc at every corner, and the benches' nominal vret is 0.95 V, the centre of the window that the 3.0 V corners share. XMK is not widened.
+     - compliance bench (window_low_v, window_high_v), datasheet
+   * - D8
+     - Waking at a command peak, the current sat 27 to 31% above the command for about 0.3 us.
+     - serious
+     - fennel_wake holds the output stage until the sinks' bias has run a timer down, and shunts the DDA's input while the output is released, then opens the shunt slowly.
+     - wake_excess row (at most 2% at every corner) on the drive bench's second case
+   * - D9
+     - Outside the compliance range the current exceeds the command (17% at ss_cold with the return at 3.0 V).
+     - moderate
+     - The compliance bench records the excess from vret 0 to 3.0 V, and the datasheet's ratings give the range in which the current stays below the command and state that the blocking capacitor blocks the DC beyond it.
+     - compliance bench, datasheet ratings
+   * - D10
+     - Zout is loop-gain bound (74 to 89 at 500 kHz), and the excess phase at the crossover is spread over the mirror, the folding nodes and the pair sources.
+     - serious
+     - A lead capacitor Cz of 0.23 pF across each Rdeg, equal in both pairs, Cm of 75 fF a side, the folded-cascode branch at 140 uA for the folding pole, and the folding nodes lowered so that XC2 stays saturated. On the extracted core with the gate fringe kept: Zout 352 kohm or more, phase margin 63.9 deg or more and gain margin 11.4 dB or more at every corner.
+     - zout_stretch, then the zout_300k row; phase_margin row; make crossings
+
+Review of the margin revision
+-----------------------------
+
+The revision (lead zero, sense-pair linearity, vret window, gate fringe, drawing the whole IP) was worked by reading, hand calculation and short schematic runs before it was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A drain cascode on the sense devices has no room at out's negative peak, so THD cannot reach -60 dBc by that way as the circuit stood.
+     - serious
+     - Four attempts, recorded in the design notes. The folding nodes were lowered by 0.15 V and MN narrowed to 48 um, which lifts gn and leaves room for the sinks and cascodes. THD is -59.2 dBc at ss_hot and -60.1 dBc or better at the other corners, so the stretch is missed at one corner.
+     - thd_stretch row, printed; headroom bench
+   * - M2
+     - The top of the vret window is set by XMK, and its width cannot buy it.
+     - serious
+     - XMK keeps its width. The window is stated per corner.
+     - compliance bench, phase_margin row
+   * - M3
+     - The headroom budget used the typical Rf. At the 3.0 V corners Rf is about 1.10 kohm, so out spans vret ± 0.80 V.
+     - moderate
+     - Swing and headroom taken at vret ± 0.80 V. At vret = 0.95 V out's negative peak is 0.15 V, where MN cannot hold 50 mV of saturation margin at any practical width.
+     - headroom row, pending with its attempts
+   * - M4
+     - The 0.3 pF budget on iout was set at 150 kohm. At about 360 kohm each 0.1 pF costs about 10%.
+     - moderate
+     - At most 0.1 pF in total on iout.
+     - iout_cap row of the core assembly, at 100 fF
