@@ -166,6 +166,23 @@ Three attempts were made to restore the margin, each run with `signoff sim` at s
 
 At 3.0 V the full-drive swing of out (1.5 V p-p) leaves too little room between MN's saturation at the bottom and the swing limit at the top. MN stays at 160 um, which keeps the best THD and Zout, and the headroom row stands in signoff/pending with its figure.
 
+On the revised loop, with vret at 0.95 V, the window's centre, out's negative peak is 0.15 V with the wcs Rf of 1.10 kohm, below what MN needs for 50 mV of margin at 0.6 mA at any practical width (a Vdsat under 0.1 V wants weak inversion and well over 1 mm of gate). One more attempt was run there with `signoff sim` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt on the revised loop
+     - Headroom, ss_cold / ss_hot / ff_hot
+     - THD, ss_cold / ss_hot / ff_hot
+   * - MN 160 um (XRN1 10 um)
+     - -16.5 / -70.0 / -66.1 mV
+     - -58.2 / -56.5 / -55.8 dBc
+   * - MN 48 um (XRN1 3 um), kept
+     - -75.6 / -182.7 / -172.6 mV
+     - -60.5 / -59.2 / -60.1 dBc
+
+MN stays at 48 um, where it runs in triode at the negative peak and the loop lifts gn to hold the current, and the headroom row stays in signoff/pending.
+
 No recovery from a charged blocking capacitor
 ---------------------------------------------
 
