@@ -22,9 +22,9 @@ def instances(path):
     return found
 
 
-def run(tmp_path, extracted, schematic):
-    out = tmp_path / "merged.spice"
-    argv = ["fingers.py", str(extracted), str(schematic), str(out), "--cell", "pair"]
+def run(tmp_path, extracted, schematic, cell="pair", name="merged.spice"):
+    out = tmp_path / name
+    argv = ["fingers.py", str(extracted), str(schematic), str(out), "--cell", cell]
     old = sys.argv
     sys.argv = argv
     try:
@@ -105,15 +105,8 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
 
 
 def test_assembly_is_merged_against_its_flattened_schematic(tmp_path):
-    out = tmp_path / "wrap.spice"
-    argv = ["fingers.py", str(CASES / "assembly_extracted.spice"), str(CASES / "assembly.spice"), str(out),
-            "--cell", "wrap"]
-    old = sys.argv
-    sys.argv = argv
-    try:
-        status = fingers.main()
-    finally:
-        sys.argv = old
+    status, out = run(tmp_path, CASES / "assembly_extracted.spice", CASES / "assembly.spice", cell="wrap",
+                      name="wrap.spice")
     assert status == 0
     merged = instances(out)
 
