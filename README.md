@@ -126,7 +126,7 @@ signoff/core.toml holds DRC, LVS and extraction of both cells and one row on eac
 | DDA Gm1, input pair to the gp and gn current into fennel_out's gates at 1 MHz | 0.20 to 0.30 mS | 0.215 mS (ff_hot) | 0.270 mS (ff_cold) |
 | Drawn Rf against the kit's rppd of the schematic's size | within ±0.5% | 0.000% | 0.000% |
 
-The same script writes fennel_core, in which fennel_rf is placed against the DDA's left edge, mirrored so that its body faces the DDA. Each of Rf's heads carries a Metal2 pad on a row of two Via1 cuts in fennel_rf itself, because one cut is rated 0.4 mA in the kit's technology LEF and the output current peaks at 0.5 mA. The iout track runs straight onto the pad of Rf's lower head, level with it, and out rises on Metal2 between the two blocks to the pad of the upper head, so the output current crosses no other via between the DDA's tracks and Rf. fennel_core is drawn for the layout checks only. signoff/core.toml and signoff/fennel_drive.toml still check and simulate fennel_dda and fennel_rf from their own GDS files, because a listed parent hides its children's layouts, so the benches of fennel_drive do not see the joining metal (under 1 fF on iout).
+The same script writes fennel_core, in which fennel_rf is placed against the DDA's left edge, mirrored so that its body faces the DDA. Each of Rf's heads carries a Metal2 pad on a row of two Via1 cuts in fennel_rf itself, because one cut is rated 0.4 mA (SG13G2 Process Specification, section Maximum Current Densities, at 105 C for 11 years) and the output current peaks at 0.5 mA. The iout track runs straight onto the pad of Rf's lower head, level with it, and out rises on Metal2 between the two blocks to the pad of the upper head, so the output current crosses no other via between the DDA's tracks and Rf. fennel_core is drawn for the layout checks only. signoff/core.toml and signoff/fennel_drive.toml still check and simulate fennel_dda and fennel_rf from their own GDS files, because a listed parent hides its children's layouts, so the benches of fennel_drive do not see the joining metal (under 1 fF on iout).
 
 signoff/fennel_core.toml holds DRC and LVS of fennel_core against cells/fennel_core.spice, and one row. Its figure comes from `signoff run signoff/fennel_core.toml` of this version, on the extracted assembly, at the five corners.
 
