@@ -79,7 +79,9 @@ Ee_off e_mid e_iout sw 0 1.5
 Ve_inj e_sense e_mid dc 0 ac 1
 Ve_h e_iout ret 0
 
-* F: Gm1 of the DDA into the output stage's gates, the sense input held still in AC
+* F: Gm1 of the DDA, the sense input held still in AC. The gates are held still by 1 F each and
+* the current is read in the holds, because read on its way into fennel_out's gates it would lose
+* the share that the DDA's own capacitance on gp and gn takes (about 10% at 1 MHz).
 Vf_sp f_sp cm dc 0 ac 0.5
 Vf_sn cm f_sn dc 0 ac 0.5
 Rf_p f_sp f_inp 1k
@@ -87,9 +89,11 @@ Rf_n f_sn f_inn 1k
 If vdd f_iref 10u
 Xf_bias vdd 0 f_iref pd f_pdb f_bpt f_bns f_bnc f_bpc fennel_bias
 Xf_dda vdd 0 f_inp f_inn f_sense ret f_gp f_gn f_bpt f_bns f_bnc f_bpc pd f_fa f_fb fennel_dda
-Vf_gp f_gp f_gpl 0
-Vf_gn f_gn f_gnl 0
-Xf_out vdd 0 f_gpl f_gnl f_drv pd f_pdb f_bpt f_bns fennel_out
+Xf_out vdd 0 f_gp f_gn f_drv pd f_pdb f_bpt f_bns fennel_out
+Cf_gp f_gp f_gph 1
+Vf_gp f_gph 0 0
+Cf_gn f_gn f_gnh 1
+Vf_gn f_gnh 0 0
 Xf_rf f_drv f_elec 0 fennel_rf
 Rf f_elec ret 500
 Cf f_elec ret 10p
