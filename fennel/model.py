@@ -23,6 +23,7 @@ RANGE_POINTS = 3
 PAIR_LINEAR_RANGE = 0.55
 POLE_RANGE = (1e6, 1e11)
 ZERO_CEILING = 1e12
+DDA_PHASE_LIMIT = 2.0
 
 
 @dataclass(frozen=True)
@@ -152,6 +153,21 @@ def value_at(frequency, values, at, what):
     """One complex value of a sweep at a frequency, interpolated in log f as impedance_at does."""
     values = np.asarray(values, dtype=complex)
     return measure.impedance_at(frequency, values, np.ones_like(values), at, what)
+
+
+def dda_transconductance(frequency, gm1, at=DDA_FREQUENCY, phase_limit=DDA_PHASE_LIMIT):
+    """Gm1 at one frequency from the DDA's output current into its gates held still.
+
+    A short-circuit current carries only the fraction of a degree that the lead zero and the
+    second pole give at 1 MHz. A larger phase means that the gates moved, so part of the current
+    went into the DDA's own capacitance on gp and gn, and the reading is refused.
+    """
+    value = value_at(frequency, gm1, at, "dda")
+    phase = np.degrees(np.angle(value))
+    if not abs(phase) <= phase_limit:
+        raise MeasureError(f"dda: Gm1 at {at:g} Hz carries {phase:.2f} deg, more than {phase_limit:g} deg, "
+                           f"so its gates were not held still")
+    return float(abs(value))
 
 
 def stage_from_loads(gain_high, gain_low, rf, load_high=LOAD_HIGH, load_low=LOAD_LOW):

@@ -88,7 +88,7 @@ def calibrate(folder, operating, vdd):
 
     # Rf, DDA and servo
     rf = operating["rf_ohm"]
-    gm1_value = abs(model.value_at(frequency, gm1, model.DDA_FREQUENCY, "dda"))
+    gm1_value = model.dda_transconductance(frequency, gm1)
     g0, fps, _ = measure.first_order_fit(frequency, ys, band=model.SERVO_BAND)
 
     # output stage from its gain at two loads

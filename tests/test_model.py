@@ -100,6 +100,42 @@ def test_card_names_every_parameter():
     assert f"i1max={0.24e-3 * model.PAIR_LINEAR_RANGE:.9g}" in card
 
 
+# DDA transconductance
+
+def held_gates_current(frequency, gm1=0.24e-3, fz=70e6, fp2=150e6):
+    return gm1 * (1 + 1j * frequency / fz) / (1 + 1j * frequency / fp2) ** 2
+
+
+def test_dda_transconductance_known_answer():
+    frequency = np.logspace(3, 9, 121)
+    expected = abs(held_gates_current(model.DDA_FREQUENCY))
+    assert model.dda_transconductance(frequency, held_gates_current(frequency)) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(0.24e-3, rel=1e-3)
+
+
+def test_dda_transconductance_refuses_a_current_read_into_free_gates():
+    frequency = np.logspace(3, 9, 121)
+
+    # the gates' input beside the DDA's own 1 uS and 0.19 pF, as fennel_out's gates took it at tt
+    gates = node_admittance(0.0, 1.68e-12, frequency)
+    own = node_admittance(1.0e-6, 0.19e-12, frequency)
+    read = held_gates_current(frequency) * gates / (gates + own)
+    with pytest.raises(MeasureError, match="not held still"):
+        model.dda_transconductance(frequency, read)
+
+
+def test_dda_transconductance_refuses_a_swapped_sign_or_garbled_sweep():
+    frequency = np.logspace(3, 9, 121)
+    with pytest.raises(MeasureError, match="not held still"):
+        model.dda_transconductance(frequency, -held_gates_current(frequency))
+    garbled = held_gates_current(frequency)
+    garbled[50] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        model.dda_transconductance(frequency, garbled)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        model.dda_transconductance(frequency[:40], held_gates_current(frequency[:40]))
+
+
 # Output stage
 
 def stage_gain(parameters, load):
@@ -190,9 +226,10 @@ def test_fit_lead_without_a_lead_fits_the_pole_to_the_margin():
     assert model_margin == pytest.approx(margin, abs=0.01)
 
 
-def fit_case(truth):
+def fit_case(truth, gm1=None):
     ratio = model.return_ratio(truth, SWEEP, 500)
-    start = replace(truth, cm=0.3e-12, cg=1.0e-12, c2=1.0e-12, fz=model.ZERO_CEILING, fp2=1e9, r1=1e6)
+    start = replace(truth, gm1=gm1 or truth.gm1, cm=0.3e-12, cg=1.0e-12, c2=1.0e-12, fz=model.ZERO_CEILING, fp2=1e9,
+                    r1=1e6)
     return model.fit_loop(SWEEP, ratio, truth.cg + truth.cm, truth.c2 + truth.cm, start)
 
 
@@ -210,6 +247,18 @@ def test_fit_loop_tells_the_gates_from_the_miller_capacitor():
     assert light.cm == pytest.approx(0.3e-12, rel=0.02)
     assert heavy.cm == pytest.approx(0.3e-12, rel=0.02)
     assert heavy.cg == pytest.approx(1.2e-12, rel=0.02)
+
+
+def test_fit_loop_with_gm1_read_low_puts_cm_low_and_zout_high():
+    truth = replace(DESIGN, gm1=0.24e-3, cm=0.21e-12, cg=0.76e-12, c2=0.78e-12, gm2=3.1e-3, zo=27.7e3, r1=0.93e6,
+                    fz=69e6, fp2=154e6)
+    held, _ = fit_case(truth)
+    low, _ = fit_case(truth, gm1=0.9 * truth.gm1)
+    assert held.cm == pytest.approx(truth.cm, rel=0.02)
+    assert low.cm < 0.9 * truth.cm
+    zout = abs(model.output_impedance(truth, 500e3)[0])
+    assert abs(model.output_impedance(held, 500e3)[0]) == pytest.approx(zout, rel=0.01)
+    assert abs(model.output_impedance(low, 500e3)[0]) > 1.05 * zout
 
 
 def test_fit_loop_refuses_totals_below_the_miller_capacitance():
