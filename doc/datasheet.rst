@@ -112,22 +112,22 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - extracted core
    * - Model Gm against the transistors, 500 kHz
      - within ±0.5%
-     - -0.010%
-     - -0.014% (ff_cold)
+     - -0.019%
+     - -0.022% (ff_cold)
      - signoff sim, model bench, five corners
-     - model against schematic
+     - model against extracted core
    * - Zout at 1 kHz, model against transistors
      -
-     - 3.00 / 3.00 kohm
-     - +0.14% (ff_hot)
+     - 2.995 / 2.990 kohm
+     - +0.28% (ff_hot)
      - signoff sim, model bench, five corners
-     - model against schematic
+     - model against extracted core
    * - Zout at 500 kHz, model against transistors
      - within ±5%
-     - 136.5 / 135.4 kohm
-     - +1.11% (ff_hot)
+     - 423.4 / 417.6 kohm
+     - +1.92% (ff_hot)
      - signoff sim, model bench, five corners
-     - model against schematic
+     - model against extracted core
    * - Largest excess of the current over the command, vret 0.5 to 2.0 V
      - at most +2%
      - +0.29%
@@ -195,7 +195,7 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - make test, headroom bench
      - extracted core
 
-The limits without a source in this table are the project's own. Every row that is missed stands, with its reason, in signoff/pending. The three rows of the model against the transistors come from ``signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2``, on the schematic of every block with the lead capacitors Cz in the DDA, because the drawn DDA did not hold Cz yet at that run.
+The limits without a source in this table are the project's own. Every row that is missed stands, with its reason, in signoff/pending. The three rows of the model against the transistors come from ``signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on the final circuit, with the model calibrated on the extracted core and compared with it in the same run.
 
 Main curves
 -----------
@@ -256,7 +256,7 @@ At the three 3.0 V corners the windows share 0.90 to 1.00 V, so the nominal vret
 
 The same bench records the current from vret = 0 to 3.0 V for the ratings. From 0 to 2.75 V the largest peak stays within +1.9% of the command at every corner, although outside the window the current is distorted and its fundamental falls below the command. At 3.0 V the sinking peak is 17.9% above the command at ss_cold, so keep the electrode's DC level below 2.75 V. The blocking capacitor blocks the DC beyond that range.
 
-Out of range the driver clips below its command, never above it. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits with out held between 2.5 to 4.3 mV above vss and 0.99 to 1.13 V below vdd.
+Out of range the driver clips below its command, never above it. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits by holding out at least 8.7 to 15.1 mV above vss and 0.99 to 1.13 V below vdd, depending on the corner (model bench, the run named under Behavioural model).
 
 Recovery from a charged blocking capacitor
 ------------------------------------------
@@ -290,12 +290,13 @@ model/fennel_drive.va is a Verilog-A model with the ports of the transistor top 
 
 The first stage's transconductance is gm1 (1 + jf/fz)/(1 + jf/fp2)^2. It drives the gate node x, which holds r1 and cg to ground and cm to out. The output stage sinks gm2 x from out, which holds zo, c2 and cm, and Rf joins out to iout, which holds ciout. The model bench fits the parameters below at each corner from block runs, in the same run that compares the model with the transistors:
 
+* gm1 from the DDA's output current at 1 MHz into its gates held still, so that none of it goes into the DDA's own capacitance on gp and gn,
 * cg + cm from the gates' admittance at 500 kHz with out held still, and c2 + cm from out's admittance at 500 kHz with the gates held still,
 * cm from the magnitude of the loop gain at 1 MHz on 500 ohm, which leaves cg and c2,
 * fz and fp2 so that the model's loop gain equals the transistors' in magnitude and phase at their crossover, where a loop with no lead to fit gets fp2 from the phase margin alone,
 * ciout from the admittance of iout at 500 kHz with out moved together with iout, so that Rf carries no current.
 
-The table gives the fitted values at tt and their range over the five corners, from the calibration that `make recovery RECOVERY_FLAGS=--schematic` made with ``signoff sim signoff/fennel_drive.toml model --schematic`` on the schematic of every block, with the lead capacitors Cz in the DDA.
+The table gives the fitted values at tt and their range over the five corners, from ``signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``, calibrated on the extracted core. `make recovery` makes the same calibration before its runs. The model's T stays within 1.8% of the transistors' below the crossover at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -312,77 +313,79 @@ The table gives the fitted values at tt and their range over the five corners, f
      - 0.895 kohm (ff_cold)
      - 1.108 kohm (ss_hot)
    * - gm1
-     - DDA transconductance into the output gates at 1 MHz
-     - 0.242 mS
-     - 0.216 mS (ff_hot)
-     - 0.271 mS (ff_cold)
+     - DDA transconductance at 1 MHz, gates held still
+     - 0.241 mS
+     - 0.215 mS (ss_hot)
+     - 0.270 mS (ff_cold)
    * - fz
      - lead zero of Cz across Rdeg, from the loop gain at its crossover on 500 ohm
-     - 80.0 MHz
-     - 63.5 MHz (ss_hot)
-     - 102.7 MHz (ff_cold)
+     - 69.3 MHz
+     - 57.7 MHz (ss_hot)
+     - 83.5 MHz (ff_cold)
    * - fp2
      - double second pole, from the loop gain at its crossover on 500 ohm
-     - 178.0 MHz
-     - 151.4 MHz (ss_hot)
-     - 205.1 MHz (ff_cold)
+     - 153.6 MHz
+     - 135.4 MHz (ss_hot)
+     - 170.2 MHz (ff_cold)
    * - cm
      - effective Miller capacitance, from the loop gain at 1 MHz
-     - 0.589 pF
-     - 0.543 pF (ff_cold)
-     - 0.637 pF (ss_cold)
+     - 0.212 pF
+     - 0.200 pF (ff_cold)
+     - 0.229 pF (ff_hot)
    * - cg
      - capacitance of the gates to ground, the rest of their admittance at 500 kHz
-     - 0.836 pF
-     - 0.796 pF (ss_hot)
-     - 0.887 pF (ff_cold)
+     - 0.757 pF
+     - 0.722 pF (ss_hot)
+     - 0.801 pF (ff_cold)
    * - r1
      - first stage's resistance, from the dominant pole's DC gain
-     - 2.12 Mohm
-     - 0.53 Mohm (ff_hot)
-     - 3.05 Mohm (ss_cold)
+     - 0.93 Mohm
+     - 0.58 Mohm (ff_hot)
+     - 1.08 Mohm (ss_cold)
    * - gm2, zo
      - output stage, from its gain with 100 and 500 ohm behind Rf
-     - 7.28 mS, 10.8 kohm
-     - 6.00 mS (ss_hot), 8.9 kohm (ff_cold)
-     - 8.70 mS (ff_cold), 13.3 kohm (ss_hot)
+     - 3.13 mS, 27.7 kohm
+     - 2.52 mS (ss_hot), 22.2 kohm (ff_cold)
+     - 3.87 mS (ff_cold), 34.4 kohm (ss_hot)
    * - c2
      - capacitance of out to ground, the rest of its admittance at 500 kHz
-     - 0.803 pF
-     - 0.787 pF (ss_cold)
-     - 0.820 pF (ff_cold)
+     - 0.784 pF
+     - 0.767 pF (ss_hot)
+     - 0.802 pF (ff_cold)
    * - ciout
      - the IP's own capacitance on iout, with out moved together with iout
-     - 45.9 fF
-     - 44.6 fF (ss_cold)
-     - 47.6 fF (ff_hot)
+     - 55.2 fF
+     - 53.9 fF (ss_cold)
+     - 57.4 fF (ff_hot)
    * - g0, fps
      - servo, Ys = G0/(1 + jf/fp) fitted from 0.1 Hz to 10 kHz
-     - 0.855 mS, 423 Hz
-     - 0.763 mS, 340 Hz
-     - 0.956 mS, 533 Hz
+     - 0.858 mS, 423 Hz
+     - 0.765 mS, 340 Hz
+     - 0.960 mS, 533 Hz
    * - isrv
      - servo's output range, sense swept 1.2 V out
-     - 50.2 uA
-     - 48.5 uA (ff_hot)
-     - 51.0 uA (ff_cold)
+     - 47.5 uA
+     - 46.4 uA (ff_hot)
+     - 47.8 uA (ss_hot)
    * - vlow, vdrop
      - output range of out, input swept far out into 2 kohm
-     - 3.2 mV, 1.116 V
-     - 2.5 mV, 0.990 V
-     - 4.3 mV, 1.134 V
+     - 11.1 mV, 1.116 V
+     - 8.7 mV, 0.990 V
+     - 15.1 mV, 1.134 V
    * - ios
      - output DC current at zero input, iout at vret
-     - 0.89 uA
-     - 0.41 uA (ss_cold)
-     - 1.19 uA (ff_cold)
+     - 3.66 uA
+     - 2.41 uA (ss_cold)
+     - 5.17 uA (ff_cold)
    * - iq
      - supply current at zero input
-     - 1.28 mA
-     - 1.23 mA (ss_hot)
-     - 1.35 mA (ff_cold)
+     - 1.22 mA
+     - 1.18 mA (ss_cold)
+     - 1.26 mA (ff_cold)
 
-Note that cm is the capacitance from the gates to out as the loop sees it, so it includes the output devices' gate-to-drain capacitance beside the Miller capacitors that fennel_out draws. cg holds most of their gate-to-source capacitance.
+Note that cm is the capacitance from the gates to out as the loop sees it, so it includes the output devices' gate-to-drain capacitance beside the 75 fF a side of Miller capacitors that fennel_out draws (0.212 pF against 0.150 pF drawn at tt). cg holds most of their gate-to-source capacitance and the DDA's own capacitance on gp and gn.
+
+The model leaves out two effects near 500 kHz, each worth about 1% of Zout there. The servo's transadmittance lags its first-order fit by 14 to 20 deg, so its real part is negative (-0.14 to -0.25 uS), and the DDA turns the common mode of its sense inputs, which moves with iout, into a small output current. They set the remaining error of -0.64 to +1.92% in the model's Zout at 500 kHz.
 
 The parameters below are fixed and are not fitted at any corner. k2 and k3, the input's second- and third-order terms, are zero in the model bench's cards, and `make records` fits them to the gm bench at each corner for its THD record.
 

@@ -192,6 +192,10 @@ The lead capacitors Cz broke the earlier fit in two places. The stage's complex 
 
 These figures come from `signoff sim signoff/fennel_drive.toml model --schematic` at the five corners, on the schematic with Cz, and the trial from the same command at tt and ff_cold with XCP and XCN of fennel_out cut to 7.07 um square by a local edit that was not kept.
 
+On the final circuit (Cm 75 fF a side, MN 48 um, Cz 0.23 pF, extracted core) the model read high instead, 487.0 against 417.6 kohm at tt and 10.3 to 18.1% high over the five corners, while its T on 500 ohm still matched within 0.9%. The bench read Gm1 as the current into fennel_out's gates, which were free to move. With Cm this small the gates' input capacitance is only about 1.7 pF, so the DDA's own capacitance on gp and gn (about 0.19 pF, from the drains of XP2 and XC2 and the wiring) took about 10% of the current at 1 MHz, and Gm1 read 0.216 mS where the short-circuit figure is 0.241 mS. The fit of T at 1 MHz then cut cm to 0.168 pF to make up for it, below the 0.150 pF drawn plus the output devices' gate-to-drain capacitance. The two errors cancel in T on 500 ohm, which goes as gm1 over cg + cm (1 + A2), where A2 is the stage's gain. With iout held at vret, out follows iout while the gates barely move, so the first stage mainly supplies the Miller capacitors' current and Zout at 500 kHz goes nearly as gm1/cm, which the low cm raised.
+
+The block run now holds the gates still by 1 F each and reads Gm1 in the holds, and the model bench refuses a Gm1 whose phase at 1 MHz exceeds 2 deg, since that shows the gates moved. At tt the fit then gives gm1 0.241 mS, cm 0.212 pF and r1 0.93 Mohm. A scratch deck that moved out and iout together with the gates held read 0.21 pF from out to the gates at 500 kHz. The model's Zout at 500 kHz reads -0.64 to +1.92% from the transistors' at the five corners, Gm -0.022 to -0.014% and Zout at 1 kHz +0.13 to +0.28% (`signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, model against extracted core). The rest of the error comes from two effects that the model leaves out, each about 1%. The servo's Ys at 500 kHz lags its first-order fit by 14 to 20 deg (the bench's own servo run), and the DDA turns the common mode of its sense inputs into output current (the scratch deck at tt).
+
 Power sequencing without the path into vdd
 ------------------------------------------
 
