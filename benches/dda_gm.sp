@@ -20,6 +20,11 @@ Cl elec ret 10p
 Rhold drv sense 1meg
 Chold sense 0 1
 
+* The gates are held still at the measuring frequency too, so the DDA's own capacitance on gp
+* and gn takes none of the current. The second run frees them, for the current into the gates alone.
+Cgp gpl 0 1
+Cgn gnl 0 1
+
 .control
 save i(vagp) i(vagn) v(inp) v(inn)
 alter vsp acmag = 0.5
@@ -28,5 +33,11 @@ ac lin 1 1meg 1meg
 let gm1_ms = 1e3 * mag(-(i(vagp) + i(vagn)) / (v(inp) - v(inn)))
 let gm1_phase_deg = 180 / pi * cph(-(i(vagp) + i(vagn)) / (v(inp) - v(inn)))
 print gm1_ms gm1_phase_deg
+
+alter cgp capacitance = 1e-21
+alter cgn capacitance = 1e-21
+ac lin 1 1meg 1meg
+let gm1_gates_ms = 1e3 * mag(-(i(vagp) + i(vagn)) / (v(inp) - v(inn)))
+print gm1_gates_ms
 .endc
 .end

@@ -308,3 +308,8 @@ Layout: mirror cascodes below the tails
 ---------------------------------------
 
 With the branch at 140 uA the mirror cascodes XP1 and XP2 grew to 29 um fingers and reached below the tails, and the vdd n-well, drawn as the box over the tails, mirror and cascodes, then covered the pair channel and the pair row's switches, so LVS found vdd and vss shorted. The pair channel now starts below the lowest of the tails and the cascodes.
+
+DDA Gm1 read with the gates free
+--------------------------------
+
+The dda_gm bench read the DDA's Gm1 as the current into fennel_out's gates, with the gates free to move. With the folded-cascode branch at 140 uA, the larger drains of XC2 and XP2 and their wiring put about 0.19 pF of the DDA's own on gp and gn, which took about 10% of the current at 1 MHz, and the row read 0.192 mS at ss_hot and ff_hot against its band of 0.20 to 0.30 mS. The row is a transconductance, 2/(Rdeg + 2/gm), so the bench now holds the gates still at 1 MHz with 1 F each, with fennel_out still setting their DC, and reads 0.216 to 0.271 mS at the five corners, the same band as before the revision. It also prints the current into the gates alone (gm1_gates_ms, 0.192 to 0.245 mS), which the row does not judge. These figures came from `signoff sim signoff/core.toml dda_gm`, extracted DDA.
