@@ -313,3 +313,8 @@ DDA Gm1 read with the gates free
 --------------------------------
 
 The dda_gm bench read the DDA's Gm1 as the current into fennel_out's gates, with the gates free to move. With the folded-cascode branch at 140 uA, the larger drains of XC2 and XP2 and their wiring put about 0.19 pF of the DDA's own on gp and gn, which took about 10% of the current at 1 MHz, and the row read 0.192 mS at ss_hot and ff_hot against its band of 0.20 to 0.30 mS. The row is a transconductance, 2/(Rdeg + 2/gm), so the bench now holds the gates still at 1 MHz with 1 F each, with fennel_out still setting their DC, and reads 0.216 to 0.271 mS at the five corners, the same band as before the revision. It also prints the current into the gates alone (gm1_gates_ms, 0.192 to 0.245 mS), which the row does not judge. These figures came from `signoff sim signoff/core.toml dda_gm`, extracted DDA.
+
+Model THD against the transistors' at vret = 0.95 V
+---------------------------------------------------
+
+`make records` fits the model's input terms k2 and k3 to the transistors' HD2 and HD3 at 1 mA p-p, and then checks the model's THD against the transistors' within 1 dB. With vret at 0.95 V the check fails at tt (-1.1 dB), ss_hot (-3.3 dB) and ff_hot (-3.7 dB), because at the negative peak MN runs in triode and the transistors' THD holds harmonics 4 to 9 (about -62 dBc together at ss_hot), which k2 and k3 cannot give. The model's THD curves therefore read low at full drive at those corners. The record names the failed checks.
