@@ -182,7 +182,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy, rebuilds 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | rdeg_mismatch | sense pair's degeneration resistor 5% longer than the input pair's | gm_error row | signoff/fennel_drive.toml |
-| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout row | signoff/fennel_drive.toml |
+| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout_300k row (Zout at 500 kHz 197 to 269 kohm); the model's fitted Cm goes from 0.21 to 0.37 pF and its Zout at 500 kHz from 423 to 228 kohm at tt | signoff/fennel_drive.toml |
 | rdeg_via_missing | the Via1 at the second half of the input pair's degeneration resistor left out of the layout, which opens it | LVS | signoff/core.toml |
 
 ## Layout of the repository
