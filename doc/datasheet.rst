@@ -25,7 +25,7 @@ Port       Direction  Function
 =========  =========  ================================================================================
 vdd        supply     3.0 to 3.6 V
 vss        supply     0 V
-inp, inn   input      differential signal, Gm = 1/Rf, common mode 1.0 V
+inp, inn   input      differential signal, Gm = 1/Rf, common mode 1.0 V; shunted while waking
 iout       output     electrode current, into the electrode's series blocking capacitor
 vret       input      electrode return voltage, sensed by one gate of the servo and carrying no current
 iref       input      10 uA sunk from a source referred to vdd
@@ -43,14 +43,14 @@ Temperature                    -20 to 85 C
 Input                          1 V p-p differential for 1 mA p-p, through 1 kohm per input
 Input common mode              1.0 V
 Electrode                      100 to 500 ohm with 10 pF, behind a series blocking capacitor
-vret                           0.5 to 2.0 V (see Output range)
+vret                           0.95 V nominal, 0 to 2.5 V rated (see Output range)
 Reference current              10 uA into iref
 =============================  ===========================================================
 
 Results
 -------
 
-Every figure below names its run. "make test" is the sign-off run of this version, `signoff run` on every configuration in signoff/, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). The view says what was simulated. "Extracted core" means that fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only) and fennel_bias, fennel_out and fennel_servo from their schematics with junction areas and estimated wire loads. "Model" means the Verilog-A model, calibrated at that corner by the model bench from block runs on the extracted core.
+Every figure below names its run. "make test" is the sign-off run of this version, `signoff run` on every configuration in signoff/, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives), with vret at 0.95 V. The view says what was simulated. "Extracted core" means that fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only, with the kit's gate fringe kept) and fennel_bias, fennel_out, fennel_servo and fennel_wake from their schematics with junction areas and estimated wire loads. "Model" means the Verilog-A model, calibrated at that corner by the model bench from block runs on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -64,49 +64,61 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - View
    * - Output current against Vin/Rf after wake-up, 1 V p-p at 500 kHz into 500 ohm and 10 pF
      - within ±2%
-     - -0.012%
-     - -0.106% (ff_hot)
+     - -0.095%
+     - -0.200% (ff_hot)
      - make test, drive bench
      - extracted core
-   * - Wake-up, pd falling to the current within 2% of its final value
+   * - Wake-up, pd falling to the current within 2% of its final value, two wake phases
      - at most 5 us
-     - 1.01 us
-     - 1.05 us (ss_hot)
+     - 3.27 us
+     - 3.37 us (ss_hot)
+     - make test, drive bench
+     - extracted core
+   * - Largest current during the wake against the command amplitude, two wake phases
+     - at most +2%
+     - +1.02%
+     - +1.23% (ff_cold)
      - make test, drive bench
      - extracted core
    * - Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm and 10 pF
      - within ±1%
-     - -0.012%
-     - -0.085% (ff_hot)
+     - -0.095%
+     - -0.197% (ff_hot)
      - make test, gm bench
      - extracted core
    * - Output impedance at 500 kHz
-     - at least 100 kohm
-     - 137.6 kohm
-     - 122.1 kohm (ff_hot)
+     - at least 100 kohm, stretch 300 kohm
+     - 420.2 kohm
+     - 352.1 kohm (ff_hot)
      - make test, zout bench
      - extracted core
    * - THD at 1 mA p-p, 500 kHz, into 500 ohm and 10 pF
-     - at most -50 dBc
+     - at most -50 dBc, stretch -60 dBc
      - -63.6 dBc
-     - -55.7 dBc (ff_hot)
+     - -59.2 dBc (ss_hot)
      - make test, gm bench
      - extracted core
    * - Phase margin of the current loop, 100 to 500 ohm with 10 pF
      - at least 60 deg
-     - 68.5 deg (100 ohm)
-     - 66.6 deg (ff_cold, 100 ohm)
+     - 66.8 deg (100 ohm)
+     - 63.9 deg (ff_cold, 100 ohm)
+     - make test, loop bench
+     - extracted core
+   * - Gain margin of the current loop, 100 to 500 ohm with 10 pF
+     -
+     - 12.3 dB (100 ohm)
+     - 11.4 dB (ss_cold, 100 ohm)
      - make test, loop bench
      - extracted core
    * - Output DC current at zero input, 30 mismatch samples, untrimmed
      - within ±20 uA
-     - -7.2 to 6.6 uA
-     - -7.2 uA (sample 28)
+     - -10.7 to 11.8 uA
+     - 11.8 uA (sample 19)
      - make test, idle bench
      - extracted core
    * - Quiescent supply current
      - at most 3 mA
-     - 1.30 mA
+     - 1.24 mA
      - tt only
      - make test, idle bench
      - extracted core
@@ -114,88 +126,88 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - within ±0.5%
      - -0.019%
      - -0.022% (ff_cold)
-     - signoff sim, model bench, five corners
+     - make test, model bench
      - model against extracted core
    * - Zout at 1 kHz, model against transistors
      -
      - 2.995 / 2.990 kohm
      - +0.28% (ff_hot)
-     - signoff sim, model bench, five corners
+     - make test, model bench
      - model against extracted core
    * - Zout at 500 kHz, model against transistors
      - within ±5%
      - 423.4 / 417.6 kohm
      - +1.92% (ff_hot)
-     - signoff sim, model bench, five corners
+     - make test, model bench
      - model against extracted core
    * - Largest excess of the current over the command, vret 0.5 to 2.0 V
      - at most +2%
-     - +0.29%
-     - +0.48% (ff_hot)
+     - +0.54%
+     - +0.75% (ff_cold)
      - make test, compliance bench
      - extracted core
    * - Current back within 2% after the electrode reconnects
      - at most 5 us
-     - 0.07 us
-     - 0.19 us (ss_cold)
+     - 0.05 us
+     - 0.13 us (ss_cold)
      - make test, leadoff bench
      - extracted core
    * - V(iout) shift behind 1 uF and 100 kohm at full drive, ±20 uA of DC error
      - within ±50 mV
-     - +22.5 / -23.5 mV
-     - -27.3 mV (ff_hot), ±35.5 mV over 30 samples
+     - +19.5 / -26.6 mV
+     - -29.4 mV (ff_hot), +43.4 mV over 30 samples
      - make test, blocking bench
      - extracted core
    * - Servo DC transadmittance G0 and pole
      - G0 0.5 to 1 mS
      - 0.86 mS, 423 Hz
-     - 0.77 to 0.96 mS, 340 to 533 Hz
+     - 0.76 to 0.96 mS, 340 to 533 Hz
      - make test, blocking and model benches
      - extracted core
    * - Servo loop phase margin
      - at least 45 deg
-     - 74.5 deg
-     - 69.2 deg (ff_cold)
+     - 76.3 deg
+     - 71.3 deg (ff_cold)
      - make test, servo bench
      - extracted core
    * - Output noise current at 500 kHz, iout held at vret (estimate)
      -
-     - 51.6 pA/√Hz
-     - 53.5 pA/√Hz (ff_hot)
+     - 63.5 pA/√Hz
+     - 65.7 pA/√Hz (ff_hot)
      - make test, servo bench
      - extracted core
    * - Gm flatness, 10 kHz to 1 MHz, into 500 ohm and 10 pF
      -
-     - -0.12%, -1.65 deg
-     - -0.19% (ff_hot), -1.93 deg (ss_hot)
+     - -0.24%, +1.03 deg
+     - -0.32% (ff_hot), +1.45 deg (ff_cold)
      - make records
      - model
-   * - Largest load at 1 mA p-p before the amplitude falls by 1%, vret 1.0 V
+   * - Largest load at 1 mA p-p before the amplitude falls by 1%, vret 0.95 V
      -
-     - 1116 ohm
-     - 740 ohm (ss_cold)
+     - 1078 ohm
+     - 710 ohm (ss_cold)
      - make records
      - model
    * - iout current in power-down, 1 us after pd rises at full drive
      - at most 1 uA
-     - 4.0 nA
-     - 5.5 nA (ff_hot)
+     - 4.1 nA
+     - 5.9 nA (ff_hot)
      - make test, pdoff bench
      - extracted core
    * - iout impedance at 500 kHz in power-down
      - at least 100 kohm
-     - 167.7 kohm
-     - 160.4 kohm (ff_hot)
+     - 187.0 kohm
+     - 180.6 kohm (ff_hot)
      - make test, pdleak bench
      - extracted core
    * - Saturation margin of tails, sinks and the output NMOS at full drive
      - at least 50 mV
-     - 53.5 mV
-     - -29.6 mV (ss_hot), missed
+     - -55.2 mV
+     - -182.7 mV (ss_hot), missed
      - make test, headroom bench
      - extracted core
 
-The limits without a source in this table are the project's own. Every row that is missed stands, with its reason, in signoff/pending. The three rows of the model against the transistors come from ``signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on the final circuit, with the model calibrated on the extracted core and compared with it in the same run.
+The limits without a source in this table are the project's own. Every row that is missed stands, with its reason, in signoff/pending. The stretch limits gate nothing: Zout meets its stretch at every corner and a row of the project's own holds it there, and THD misses its stretch at ss_hot only.
 
 Main curves
 -----------
@@ -208,11 +220,11 @@ The curves below come from the model, calibrated at each corner, except where a 
 
 .. figure:: zout_load.png
 
-   Effective Zout at 500 kHz and the amplitude error at 1 mA p-p, against the load resistance with 10 pF, model. The small-signal Zout does not depend on the load. The amplitude stays within 1% of Vin/Rf up to 740 ohm at ss_cold and 1116 ohm at tt, above which the output range clips the current.
+   Effective Zout at 500 kHz and the amplitude error at 1 mA p-p, against the load resistance with 10 pF, model. The small-signal Zout does not depend on the load. The amplitude stays within 1% of Vin/Rf up to 710 ohm at ss_cold and 1078 ohm at tt, above which the output range clips the current.
 
 .. figure:: loop_gain.png
 
-   Loop gain of the current loop at tt on 500 ohm and 10 pF, transistors (Tian's probe between fennel_out and Rf) and the fitted model. The crossover is 39.9 MHz with 77.4 deg of margin.
+   Loop gain of the current loop at tt on 500 ohm and 10 pF, transistors (Tian's probe between fennel_out and Rf) and the fitted model. The crossover is 78.5 MHz with 71.1 deg of margin (make records).
 
 .. figure:: thd.png
 
@@ -225,38 +237,38 @@ The curves below come from the model, calibrated at each corner, except where a 
 Using the IP
 ------------
 
-Place the electrode behind its series blocking capacitor. The capacitor is the system's DC safety element, because it keeps any DC current of the driver, from offset or from a fault, out of the body. The servo holds the electrode's DC at vret behind it. With 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 27.3 mV at the corners and 35.5 mV over 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage.
+Place the electrode behind its series blocking capacitor. The capacitor is the system's DC safety element, because it keeps any DC current of the driver, from offset or from a fault, out of the body. The servo holds the electrode's DC at vret behind it. With 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 29.4 mV at the corners and 43.4 mV over 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage.
 
 Set the input for the current you need from Gm = 1/Rf. Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The model bench measured Rf from 0.895 kohm (ff_cold, bcs passives) to 1.108 kohm (ss_hot and ff_hot, wcs passives) over the five corners (make test, extracted), so a fixed input gives that spread of current. Gm itself stays within 0.1% of 1/Rf at every corner. If your system needs an absolute current, calibrate the input against a second rppd resistor of the same size on the chip, as the benches do.
 
-Use the driver well above the servo's pole. Below about 10 kHz the servo sets the output impedance (2.99 kohm at 1 kHz at tt, model bench) and takes part of the current into a load returned to vret. From 10 kHz to 1 MHz, Gm into 500 ohm and 10 pF stays within 0.19% of 1/Rf and its phase within 1.93 deg (make records, model).
+Use the driver well above the servo's pole. Below about 10 kHz the servo sets the output impedance (2.99 kohm at 1 kHz at tt, model bench) and takes part of the current into a load returned to vret. From 10 kHz to 1 MHz, Gm into 500 ohm and 10 pF stays within 0.32% of 1/Rf and its phase within 1.45 deg (make records, model).
 
-Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 160 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.5 nA flowing 1 us after pd rises at full drive (make test, extracted core). The driver wakes to within 2% of its final current in at most 1.05 us after pd falls.
+Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 180 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.9 nA flowing 1 us after pd rises at full drive (make test, extracted core). The driver wakes to within 2% of its final current in at most 3.37 us after pd falls.
 
-When pd falls, fennel_wake holds both output devices off until a timer, run from the folding sinks' bias, has run down about 1 us after that bias comes up. The folding sinks are the last bias to settle, and until they do the DDA would drive the output NMOS hard on. An input shunt of about 100 ohm between inp and inn then holds the DDA's input near zero while the output is released, and opens over a few hundred nanoseconds, so the loop closes on a small command and the current grows to the command without overshoot. For about 2.5 us after pd falls your input source therefore sees the shunt between its two sides. The shunt is open in power-down. Waking as the input crosses zero or at its peak, the driver is within 2% of its final current 2.08 to 2.48 us after pd falls, and its current stays at most 0.74% above the command amplitude from pd falling on, at every corner (drive bench, `signoff sim` with `--schematic`, every block from its schematic). Without the sequencer the current sat at the output NMOS's limit, 36 to 38% above the command amplitude, for about 0.4 us.
+When pd falls, fennel_wake holds both output devices off until a timer, run from the folding sinks' bias, has run down about 1 us after that bias comes up. The folding sinks are the last bias to settle, and until they do the DDA would drive the output NMOS hard on. An input shunt of about 100 ohm between inp and inn then holds the DDA's input near zero while the output is released, and opens over about 1 us, so the loop closes on a small command and the current grows to the command without overshoot. For about 3 us after pd falls your input source therefore sees the shunt between its two sides. The shunt is open in power-down. Waking as the input crosses zero or at its peak, the driver is within 2% of its final current 3.09 to 3.37 us after pd falls, and its current stays at most 1.23% above the command amplitude from pd falling on, at every corner (drive bench, make test, extracted core). Without the sequencer the current sat at the output NMOS's limit, 36 to 38% above the command amplitude, for about 0.4 us (drive bench on the schematic).
 
 Output range
 ------------
 
-The output range is the span of vret over which the compliance bench drives 1 mA p-p into 500 ohm: 0.5 to 2.0 V. Over that span the current never exceeds the command by more than +0.48% (ff_hot, make test, extracted core). Gm stays within 1% of 1/Rf for vret from 0.75 to 1.0 V at ss_cold and ss_hot, 0.75 to 1.25 V at ff_hot, 0.75 to 1.5 V at tt and 0.75 to 1.75 V at ff_cold (0.25 V steps, same run).
+The output range is the span of vret over which the compliance bench drives 1 mA p-p into 500 ohm, stepped from 0 to 3.0 V and 50 mV apart from 0.5 to 2.0 V. Over 0.5 to 2.0 V the current never exceeds the command by more than +0.75% (ff_cold, make test, extracted core).
 
-The window of vret in which Gm stays within 1% of 1/Rf and THD at most -50 dBc is narrower, because the THD rises first where either output device reaches its limit. The compliance bench steps vret by 50 mV from 0.5 to 2.0 V, and each edge below is the last level inside the window (`signoff sim` with `--schematic`, every block from its schematic).
+The window of vret in which Gm stays within 1% of 1/Rf and THD at most -50 dBc is narrower, because the THD rises first where either output device reaches its limit. Each edge below is the last level inside the window (same run).
 
-=========  ===============  ==============  ==========
+=========  ===============  ==============  ==============
 Corner     Window           Centre          Gm within 1%
-=========  ===============  ==============  ==========
-tt         0.80 to 1.40 V   1.10 V          0.70 to 1.50 V
-ss_cold    0.85 to 1.00 V   0.925 V         0.75 to 1.10 V
-ss_hot     0.90 to 1.00 V   0.95 V          0.75 to 1.10 V
-ff_cold    0.75 to 1.75 V   1.25 V          0.65 to 1.85 V
-ff_hot     0.90 to 1.15 V   1.025 V         0.75 to 1.25 V
-=========  ===============  ==============  ==========
+=========  ===============  ==============  ==============
+tt         0.85 to 1.40 V   1.125 V         0.75 to 1.50 V
+ss_cold    0.85 to 1.00 V   0.925 V         0.80 to 1.10 V
+ss_hot     0.90 to 1.05 V   0.975 V         0.80 to 1.10 V
+ff_cold    0.75 to 1.75 V   1.25 V          0.70 to 1.85 V
+ff_hot     0.90 to 1.15 V   1.025 V         0.80 to 1.25 V
+=========  ===============  ==============  ==============
 
-At the three 3.0 V corners the windows share 0.90 to 1.00 V, so the nominal vret of 1.0 V sits on the upper edge at ss_cold and ss_hot.
+At the three 3.0 V corners the windows share 0.90 to 1.00 V, and the nominal vret of 0.95 V is its centre. Tie vret to the electrode network's return voltage, and keep that voltage at the nominal where you need the full drive at 3.0 V.
 
-The same bench records the current from vret = 0 to 3.0 V for the ratings. From 0 to 2.75 V the largest peak stays within +1.9% of the command at every corner, although outside the window the current is distorted and its fundamental falls below the command. At 3.0 V the sinking peak is 17.9% above the command at ss_cold, so keep the electrode's DC level below 2.75 V. The blocking capacitor blocks the DC beyond that range.
+Ratings: the same bench records the current from vret = 0 to 3.0 V. From 0 to 2.5 V the largest peak stays within +1.4% of the command at every corner, although outside the window the current is distorted and its fundamental falls below the command. At 2.75 V the peak exceeds the command by 31% at ss_cold and 6.4% at ss_hot, and at 3.0 V by up to 68% (ss_cold), so keep the electrode's DC level between 0 and 2.5 V. The blocking capacitor blocks the DC beyond that range. The levels from 1.95 to 3.0 V at tt, ss_cold and ff_cold reach their operating point only by ngspice's transient fallback, which the sign-off run notes.
 
-Out of range the driver clips below its command, never above it. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits by holding out at least 8.7 to 15.1 mV above vss and 0.99 to 1.13 V below vdd, depending on the corner (model bench, the run named under Behavioural model).
+Out of range the driver clips below its command, never above it, within the rated range. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits with out held between 8.7 and 15.1 mV above vss and 0.99 to 1.13 V below vdd.
 
 Recovery from a charged blocking capacitor
 ------------------------------------------
@@ -266,22 +278,22 @@ If the blocking capacitor holds charge when the driver wakes, the driver pulls V
 Power sequencing
 ----------------
 
-You can power the electrode network before vdd. With vdd at 0 V, XMK is off and separates out from the output PMOS's drain junction, so no path leads from iout into vdd. With the electrode at 1.0 V, iout carries 3.8 pA at tt, and at most 1.8 nA with the electrode at 3.0 V at ff_hot. Ramping vdd from 0 V to its corner's value with pd tied to vdd, so that it stays asserted, iout carries at most 4.7 nA (ff_cold). Keep the electrode above about -0.5 V while vdd is off, because the junctions of the output NMOS and XMK on out then conduct from vss: 240 to 328 uA with the electrode at -1 V through 500 ohm. These figures come from `make unpowered`, at the five corners, with fennel_dda and fennel_rf extracted.
+You can power the electrode network before vdd. With vdd at 0 V, XMK is off and separates out from the output PMOS's drain junction, so no path leads from iout into vdd. With the electrode at 1.0 V, iout carries 2.7 pA at tt, and at most 1.2 nA with the electrode at 3.0 V at ff_hot. Ramping vdd from 0 V to its corner's value with pd tied to vdd, so that it stays asserted, iout carries at most 2.2 nA (ff_hot). Keep the electrode above about -0.5 V while vdd is off, because the junctions of the output NMOS and XMK on out then conduct from vss: 215 to 296 uA with the electrode at -1 V through 500 ohm. These figures come from one run of `make unpowered` on this version, at the five corners, with fennel_dda and fennel_rf extracted.
 
 The first cut, before XMK was added, fed 274 uA from an electrode network at 1.0 V through Rf and the output PMOS's drain junction into an unpowered vdd.
 
 Noise
 -----
 
-The output noise current at 500 kHz, with iout held at vret, is 51.6 pA/√Hz at tt and 47.8 to 53.5 pA/√Hz over the corners. The servo adds at most 6.3% of the driver's own noise (servo bench, make test, extracted core). The figure is an estimate from a small-signal .noise analysis at the quiet operating point. ngspice has no periodic noise analysis, so noise folded by the signal swing is not included.
+The output noise current at 500 kHz, with iout held at vret, is 63.5 pA/√Hz at tt and 58.8 to 65.7 pA/√Hz over the corners. The servo adds at most 5.1% of the driver's own noise (servo bench, make test, extracted core). The folded-cascode branch of 140 uA, which raised the folding pole, raised the noise from about 52 pA/√Hz. The figure is an estimate from a small-signal .noise analysis at the quiet operating point. ngspice has no periodic noise analysis, so noise folded by the signal swing is not included.
 
 Limits
 ------
 
-- The saturation margin of the output NMOS at full drive is missed at the hot 3.0 V corners (-29.6 mV at ss_hot against 50 mV). The output NMOS leaves saturation for a moment at the negative peak. Gm, THD and the function rows meet their limits there, and three attempts to restore the margin are recorded in the design notes (Headroom read at the last time point).
-- The stretch targets are missed: Zout at 500 kHz reaches 122.1 kohm at ff_hot against 300 kohm, and THD -55.7 dBc at ff_hot against -60 dBc.
-- The real part of the servo's transadmittance at 500 kHz is negative (-0.24 to -0.14 uS), because the servo's sense mirror has a pole near 1 MHz.
-- The model holds no distortion other than its calibrated second- and third-order input terms and its range limits.
+- The saturation margin of the output NMOS at full drive is missed (-182.7 mV at ss_hot against 50 mV). At vret = 0.95 V the negative peak of out is 0.15 V at the 3.0 V corners, and the output NMOS runs in triode there while the loop lifts its gate. Gm, THD and the function rows meet their limits, and four attempts to restore the margin are recorded in the design notes (Headroom read at the last time point).
+- THD misses its -60 dBc stretch at ss_hot (-59.2 dBc), and meets it at the other four corners.
+- The real part of the servo's transadmittance at 500 kHz is negative (-0.25 to -0.14 uS), because the servo's sense mirror has a pole near 1 MHz.
+- The model holds no distortion other than its calibrated second- and third-order input terms and its range limits, so at vret = 0.95 V its THD reads up to 3.7 dB low at full drive, where the transistors' output NMOS adds higher harmonics (make records).
 
 Behavioural model
 -----------------

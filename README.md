@@ -20,7 +20,7 @@ An electrode DC servo holds the electrode's DC at vret behind its series blockin
 | Block | File | Contents |
 |---|---|---|
 | fennel_bias | cells/fennel_bias.spice | iref diode, bias mirrors and cascode biases, pd inverter, power-down switches |
-| fennel_dda | cells/fennel_dda.spice | degenerated PMOS input and sense pairs with split tails, folded cascode, cascoded mirror; folding nodes fa and fb brought out |
+| fennel_dda | cells/fennel_dda.spice | degenerated PMOS input and sense pairs with split tails, a lead capacitor Cz across each pair's Rdeg, folded cascode, cascoded mirror; folding nodes fa and fb brought out |
 | fennel_out | cells/fennel_out.spice | output devices, swing limit XMK, floating class-AB control with translinear references, Miller capacitors, power-down clamps |
 | fennel_rf | cells/fennel_rf.spice | Rf, one rppd resistor between out and iout |
 | fennel_servo | cells/fennel_servo.spice | degenerated sense pair on iout and vret, slow node on 30 pF with a leak pair, degenerated injection pair into fa and fb |
@@ -33,81 +33,95 @@ An electrode DC servo holds the electrode's DC at vret behind its series blockin
 | Port | Direction | Level and load |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V |
-| inp, inn | input | 1 V p-p differential, common mode 1.0 V, each through 1 kohm on the benches |
+| inp, inn | input | 1 V p-p differential, common mode 1.0 V, each through 1 kohm on the benches; shunted by about 100 ohm for about 3 us after pd falls |
 | iout | output | electrode, returned through the load to vret |
-| vret | input | electrode return voltage (1.0 V on the benches), sensed by one gate of the servo only |
+| vret | input | electrode return voltage (0.95 V on the benches, the centre of the window shared by the 3.0 V corners), sensed by one gate of the servo only |
 | iref | input | 10 uA sunk from a source referred to vdd |
 | pd | input | power-down, active high, 3.3 V CMOS; asserted, both output devices are off and iout is high impedance |
 
 ## Results
 
-The figures below come from one `make test` of this version, which runs `signoff run` on every configuration in signoff/, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). Mismatch runs use 30 fixed seeds at tt. In the view column, "extracted core" means that fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only) and fennel_bias, fennel_out and fennel_servo from their schematics with junction areas and estimated wire loads. "extracted" means that the block is simulated from its layout alone. The model's figures come from the Verilog-A model, calibrated at each corner by the model bench from block runs on the extracted core in the same run.
+The figures below come from one `make test` of this version, which runs `signoff run` on every configuration in signoff/, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives). Mismatch runs use 30 fixed seeds at tt. The benches drive 1 mA p-p at 500 kHz with vret at 0.95 V. In the view column, "extracted core" means that fennel_dda and fennel_rf are simulated as extracted from their layout (capacitance only, with the kit's gate fringe kept, pre_layout=1) and fennel_bias, fennel_out, fennel_servo and fennel_wake from their schematics with junction areas and estimated wire loads. "extracted" means that the block is simulated from its layout alone. The model's figures come from the Verilog-A model, calibrated at each corner by the model bench from block runs on the extracted core in the same run.
 
 Rows of the specification, from signoff/fennel_drive.toml:
 
 | Row | Limit | tt | Worst (corner) | View | Status |
 |---|---|---|---|---|---|
-| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.012% | -0.012% (tt) | extracted core | met |
-| Output current against Vin/Rf after wake-up | within ±2% | -0.012% | -0.106% (ff_hot) | extracted core | met |
-| Wake-up, pd falling to the current within 2% of its final value | at most 5 us | 1.01 us | 1.05 us (ss_hot) | extracted core | met |
-| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.012% | -0.085% (ff_hot) | extracted core | met |
-| Output impedance at 500 kHz | at least 100 kohm | 137.6 kohm | 122.1 kohm (ff_hot) | extracted core | met |
-| Output impedance at 500 kHz, stretch | at least 300 kohm | 137.6 kohm | 122.1 kohm (ff_hot) | extracted core | missed (stretch) |
-| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -63.6 dBc | -55.7 dBc (ff_hot) | extracted core | met |
-| THD, stretch | at most -60 dBc | -63.6 dBc | -55.7 dBc (ff_hot) | extracted core | missed (stretch) |
-| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 68.5 deg (100 ohm) | 66.6 deg (ff_cold, 100 ohm) | extracted core | met |
-| Output DC current at zero input, 30 mismatch samples | within ±20 uA | -7.2 to 6.6 uA | 7.2 uA (sample 28) | extracted core | met |
-| Quiescent supply current | at most 3 mA | 1.30 mA | 1.30 mA (tt only) | extracted core | met |
-| Model Gm against the transistors, 500 kHz | within ±0.5% | -0.010% | -0.013% (ff_cold) | model against extracted core | met |
+| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.095% | -0.095% (tt) | extracted core | met |
+| Output current against Vin/Rf after wake-up | within ±2% | -0.095% | -0.200% (ff_hot) | extracted core | met |
+| Wake-up, pd falling to the current within 2% of its final value | at most 5 us | 3.27 us | 3.37 us (ss_hot) | extracted core | met |
+| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.095% | -0.197% (ff_hot) | extracted core | met |
+| Output impedance at 500 kHz | at least 100 kohm | 420.2 kohm | 352.1 kohm (ff_hot) | extracted core | met |
+| Output impedance at 500 kHz, stretch | at least 300 kohm | 420.2 kohm | 352.1 kohm (ff_hot) | extracted core | met (stretch) |
+| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -63.6 dBc | -59.2 dBc (ss_hot) | extracted core | met |
+| THD, stretch | at most -60 dBc | -63.6 dBc | -59.2 dBc (ss_hot) | extracted core | missed at ss_hot (stretch) |
+| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 66.8 deg (100 ohm) | 63.9 deg (ff_cold, 100 ohm) | extracted core | met |
+| Output DC current at zero input, 30 mismatch samples | within ±20 uA | -10.7 to 11.8 uA | 11.8 uA (sample 19) | extracted core | met |
+| Quiescent supply current | at most 3 mA | 1.24 mA | 1.24 mA (tt only) | extracted core | met |
+| Model Gm against the transistors, 500 kHz | within ±0.5% | -0.019% | -0.022% (ff_cold) | model against extracted core | met |
+
+The gain margin of the current loop is 11.4 dB or more (ss_cold, 100 ohm), and the crossover lies between 68 and 94 MHz (loop bench, same run).
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | Worst (corner) | View | Status |
 |---|---|---|---|---|---|
-| Saturation margin of tails, sinks and MN at full drive | at least 50 mV | 53.5 mV | -29.6 mV (ss_hot) | extracted core | missed, pending |
-| Largest excess of the current over the command, vret 0.5 to 2.0 V | at most +2% | +0.29% | +0.48% (ff_hot) | extracted core | met |
-| Model Zout at 500 kHz against the transistors, iout held at vret | within ±5% | +0.85% | +1.11% (ff_hot) | model against schematic (see below) | met |
-| Current back within 2% after the electrode reconnects | at most 5 us | 0.07 us | 0.19 us (ss_cold) | extracted core | met |
-| V(iout) shift behind 1 uF and 100 kohm at full drive, +20 uA | at most 50 mV | 22.5 mV | 25.3 mV (ss_hot) | extracted core | met |
-| V(iout) shift behind 1 uF and 100 kohm at full drive, -20 uA | at least -50 mV | -23.5 mV | -27.3 mV (ff_hot) | extracted core | met |
-| The same, +20 uA, 30 mismatch samples | at most 50 mV | 12.3 to 35.1 mV | 35.1 mV (sample 6) | extracted core | met |
-| The same, -20 uA, 30 mismatch samples | at least -50 mV | -35.5 to -11.9 mV | -35.5 mV (sample 28) | extracted core | met |
-| Servo loop phase margin, five electrode cases | at least 45 deg | 74.5 deg | 69.2 deg (ff_cold) | extracted core | met |
-| Servo DC transadmittance G0 at full drive | 0.5 to 1 mS | 0.86 mS | 0.77 to 0.96 mS | extracted core | met |
-| Real part of the servo's transadmittance at 500 kHz | at most 0.2 uS | -0.20 uS | -0.24 to -0.14 uS | extracted core | met (negative) |
-| Servo output noise at 500 kHz over the driver's own | at most 0.1 | 0.062 | 0.063 (ss_hot) | extracted core | met |
+| Output impedance at 500 kHz, held at the stretch limit | at least 300 kohm | 420.2 kohm | 352.1 kohm (ff_hot) | extracted core | met |
+| Largest excess of the current over the command during the wake, two wake phases | at most 2% | 1.02% | 1.23% (ff_cold) | extracted core | met |
+| Model Zout at 500 kHz against the transistors, iout held at vret | within ±5% | +1.37% | +1.92% (ff_hot) | model against extracted core | met |
+| Saturation margin of tails, sinks and MN at full drive | at least 50 mV | -55.2 mV | -182.7 mV (ss_hot) | extracted core | missed, pending |
+| Largest excess of the current over the command, vret 0.5 to 2.0 V | at most +2% | +0.54% | +0.75% (ff_cold) | extracted core | met |
+| Current back within 2% after the electrode reconnects | at most 5 us | 0.05 us | 0.13 us (ss_cold) | extracted core | met |
+| V(iout) shift behind 1 uF and 100 kohm at full drive, +20 uA | at most 50 mV | 19.5 mV | 23.1 mV (ss_hot) | extracted core | met |
+| V(iout) shift behind 1 uF and 100 kohm at full drive, -20 uA | at least -50 mV | -26.6 mV | -29.4 mV (ff_hot) | extracted core | met |
+| The same, +20 uA, 30 mismatch samples | at most 50 mV | 6.3 to 43.4 mV | 43.4 mV (sample 19) | extracted core | met |
+| The same, -20 uA, 30 mismatch samples | at least -50 mV | -40.7 to -3.0 mV | -40.7 mV (sample 27) | extracted core | met |
+| Servo loop phase margin, five electrode cases | at least 45 deg | 76.3 deg | 71.3 deg (ff_cold) | extracted core | met |
+| Servo DC transadmittance G0 at full drive | 0.5 to 1 mS | 0.86 mS | 0.76 to 0.96 mS | extracted core | met |
+| Real part of the servo's transadmittance at 500 kHz | at most 0.2 uS | -0.20 uS | -0.25 to -0.14 uS | extracted core | met (negative) |
+| Servo output noise at 500 kHz over the driver's own | at most 0.1 | 0.051 | 0.051 (ss_hot) | extracted core | met |
 | Servo supply current | at most 50 uA | 16.9 uA | 17.5 uA (ff_cold) | extracted core | met |
 | Servo injection with iout at vret + 1.2 V | at most -4 uA | -6.6 uA | -6.4 uA (ss_hot) | extracted core | met |
 | Servo injection with iout at vret - 0.7 V | at least 4 uA | 6.6 uA | 6.4 uA (ff_hot) | extracted core | met |
-| iout current 1 us after pd rises at full drive | at most 1 uA | 4.0 nA | 5.5 nA (ff_hot) | extracted core | met |
+| iout current 1 us after pd rises at full drive | at most 1 uA | 4.1 nA | 5.9 nA (ff_hot) | extracted core | met |
 | iout leakage in power-down, 0 V to vdd | at most 1 uA | 0.07 pA | 3.7 nA (ff_hot) | extracted core | met |
-| iout impedance at 500 kHz in power-down | at least 100 kohm | 167.7 kohm | 160.4 kohm (ff_hot) | extracted core | met |
+| iout impedance at 500 kHz in power-down | at least 100 kohm | 187.0 kohm | 180.6 kohm (ff_hot) | extracted core | met |
 
 Rows on the drawn blocks alone, from signoff/core.toml and signoff/fennel_core.toml, where DRC and LVS also pass:
 
 | Row | Limit | tt | Range over the corners | View | Status |
 |---|---|---|---|---|---|
-| DDA Gm1 into fennel_out's gates, 1 MHz | 0.20 to 0.30 mS | 0.241 mS | 0.215 (ff_hot) to 0.270 mS (ff_cold) | extracted | met |
+| DDA Gm1 into fennel_out's gates held still, 1 MHz | 0.20 to 0.30 mS | 0.241 mS | 0.216 (ss_hot) to 0.271 mS (ff_cold) | extracted | met |
 | Drawn Rf against the kit's rppd of the schematic's size | within ±0.5% | 0.000% | 0.000% | extracted | met |
-| Capacitance that the core puts on iout at 500 kHz | at most 0.1 pF | 78.2 fF | 80.6 fF (ff_cold) | extracted | met |
+| Capacitance that the core puts on iout at 500 kHz | at most 0.1 pF | 74.9 fF | 77.1 fF (ff_cold) | extracted | met |
 
-The model bench also prints the model's and the transistors' output impedance, and the project's row model_zout_500k holds the model's Zout at 500 kHz within ±5% of the transistors'. The figures below come from `signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2`, on the schematic of every block with the lead capacitors Cz in the DDA, because the drawn DDA did not hold Cz yet at that run:
+The model bench also prints the model's and the transistors' output impedance (same run):
 
 | Figure | tt, model / transistors | Range of model against transistors over the corners |
 |---|---|---|
-| Gm at 500 kHz | 1.0009 / 1.0010 mS | -0.014% to -0.006% |
-| Zout at 1 kHz, where the servo sets it | 3.00 / 3.00 kohm | +0.03% to +0.14% |
-| Zout at 500 kHz | 136.5 / 135.4 kohm | +0.31% to +1.11% |
+| Gm at 500 kHz | 0.99979 / 0.99998 mS | -0.022% to -0.014% |
+| Zout at 1 kHz, where the servo sets it | 2.995 / 2.990 kohm | +0.13% to +0.28% |
+| Zout at 500 kHz | 423.4 / 417.6 kohm | -0.64% to +1.92% |
 
-The model carries the capacitance of the output devices' gates, of out and of iout, each fitted from a block run, and the lead zero of Cz with a double second pole, fitted to the loop gain at its crossover. Without the gates' capacitance its Zout at 500 kHz read about 10% low, and the design notes record the cause. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
+The model carries the capacitance of the output devices' gates, of out and of iout, each fitted from a block run, and the lead zero of Cz with a double second pole, fitted to the loop gain at its crossover. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
 
-Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints. The real part of the servo's transadmittance at 500 kHz is negative because the servo's sense mirror has a pole near 1 MHz, and its magnitude reaches 0.24 uS at ff_cold. The saturation-margin row is missed because MN leaves saturation for a moment at the negative peak at the hot 3.0 V corners. The design notes record three attempts to restore it.
+Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints. The real part of the servo's transadmittance at 500 kHz is negative because the servo's sense mirror has a pole near 1 MHz, and its magnitude reaches 0.25 uS at ff_cold. The saturation-margin row is missed because MN runs in triode at the negative peak, where out is at 0.15 V at the 3.0 V corners, and the design notes record four attempts and why no practical MN holds it. The THD stretch is missed at ss_hot only, and the design notes record four attempts on it.
 
 ## Output range and recovery
 
-At full drive into 500 ohm with vret stepped from 0.5 to 2.0 V (compliance bench, same run), the current never exceeds the command by more than +0.48%. Gm stays within 1% of 1/Rf for vret from 0.75 to 1.0 V at ss_cold and ss_hot, 0.75 to 1.25 V at ff_hot, 0.75 to 1.5 V at tt and 0.75 to 1.75 V at ff_cold (0.25 V steps). Above that range the swing limit XMK clips the positive peak, so the current falls below the command, and below it MN clips the negative peak.
+The compliance bench drives 1 mA p-p into 500 ohm with vret stepped from 0 to 3.0 V, 50 mV apart from 0.5 to 2.0 V (same run). Over 0.5 to 2.0 V the current never exceeds the command by more than +0.75% (ff_cold). The window in which Gm stays within 1% of 1/Rf and THD at most -50 dBc is given below, each edge being the last level inside it.
 
-Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the transistors bring the current back within 2% of the command in 3.4 to 11.0 ms, and V(iout) within 50 mV of vret in 10.0 to 16.9 ms, at tt and ss_cold (`make recovery-transistors`, extracted core, on the version before the lead capacitors Cz). The calibrated model gives 1.0 to 8.6 ms and 9.8 to 21.1 ms at the five corners, and comes within 2.4 ms of the transistors' figures at tt and ss_cold (`make recovery RECOVERY_FLAGS=--schematic`, the model calibrated on the schematic with Cz). Both are recorded in doc/recovery.rst. The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row except the saturation margin at ff_cold with wcs passives (24.5 mV).
+| Corner | Window, Gm within 1% and THD at most -50 dBc | Centre | Gm within 1% alone |
+|---|---|---|---|
+| tt | 0.85 to 1.40 V | 1.125 V | 0.75 to 1.50 V |
+| ss_cold | 0.85 to 1.00 V | 0.925 V | 0.80 to 1.10 V |
+| ss_hot | 0.90 to 1.05 V | 0.975 V | 0.80 to 1.10 V |
+| ff_cold | 0.75 to 1.75 V | 1.25 V | 0.70 to 1.85 V |
+| ff_hot | 0.90 to 1.15 V | 1.025 V | 0.80 to 1.25 V |
+
+The three 3.0 V corners share 0.90 to 1.00 V, and the benches' nominal vret of 0.95 V sits at its centre. Above the window the swing limit XMK clips the positive peak, so the current falls below the command, and below it MN clips the negative peak. From vret = 0 to 2.5 V the current's largest peak stays within +1.4% of the command at every corner. At 2.75 V it exceeds the command by 31% at ss_cold and 6.4% at ss_hot, and at 3.0 V by up to 68% (ss_cold), so the electrode's DC level must stay at or below 2.5 V, beyond which the blocking capacitor blocks the DC.
+
+RECOVERY_PARAGRAPH
 
 ## Drawn core
 
@@ -123,7 +137,7 @@ signoff/core.toml holds DRC, LVS and extraction of both cells and one row on eac
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| DDA Gm1, input pair to the gp and gn current into fennel_out's gates at 1 MHz | 0.20 to 0.30 mS | 0.215 mS (ff_hot) | 0.270 mS (ff_cold) |
+| DDA Gm1, input pair to the gp and gn current at 1 MHz, gates held still | 0.20 to 0.30 mS | 0.216 mS (ss_hot) | 0.271 mS (ff_cold) |
 | Drawn Rf against the kit's rppd of the schematic's size | within ±0.5% | 0.000% | 0.000% |
 
 The same script writes fennel_core, in which fennel_rf is placed against the DDA's left edge, mirrored so that its body faces the DDA. Each of Rf's heads carries a Metal2 pad on a row of two Via1 cuts in fennel_rf itself, because one cut is rated 0.4 mA (SG13G2 Process Specification, section Maximum Current Densities, at 105 C for 11 years) and the output current peaks at 0.5 mA. The iout track runs straight onto the pad of Rf's lower head, level with it, and out rises on Metal2 between the two blocks to the pad of the upper head, so the output current crosses no other via between the DDA's tracks and Rf. fennel_core is drawn for the layout checks only. signoff/core.toml and signoff/fennel_drive.toml still check and simulate fennel_dda and fennel_rf from their own GDS files, because a listed parent hides its children's layouts, so the benches of fennel_drive do not see the joining metal (under 1 fF on iout).
@@ -132,22 +146,24 @@ signoff/fennel_core.toml holds DRC and LVS of fennel_core against cells/fennel_c
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| Capacitance that the core puts on iout at 500 kHz | at most 0.1 pF | 73.7 fF (ss_cold) | 80.6 fF (ff_cold) |
+| Capacitance that the core puts on iout at 500 kHz | at most 0.1 pF | 70.8 fF (ss_cold) | 77.1 fF (ff_cold) |
 
-The iout_cap bench biases the assembly with fennel_bias and fennel_out, so the loop sets the operating point at DC, and holds out, gp and gn still at 500 kHz. An AC source at vret drives iout, and the figure is the imaginary part of its admittance. It contains XS2's gate, most of which is bootstrapped by the degenerated source s4, Rf's own capacitance, and the wiring, with the coupling to out counted in full. Magic's extraction puts 29.7 fF of wiring on iout in fennel_core (28.6 fF in fennel_dda, of which 13.6 fF couples to s4 and 6.5 fF to out, and 1.1 fF in fennel_rf and the straps). fennel_core is simulated from build/netlist/fennel_core.spice, Magic's extraction with each device's fingers merged by layout/fingers.py, which keeps the kit's gate fringe and overlap (pre_layout=1). Magic's own netlist, which carries pre_layout=0, gives 47.6 fF at tt (`signoff sim` of iout_cap on a scratch copy of signoff/fennel_core.toml without its netlist entry, not kept), against 78.2 fF with the fringe kept. The schematic gives 60.6 fF at tt, and it holds no wiring.
+The iout_cap bench biases the assembly with fennel_bias and fennel_out, so the loop sets the operating point at DC, and holds out, gp and gn still at 500 kHz. An AC source at vret drives iout, and the figure is the imaginary part of its admittance. It contains XS2's gate, most of which is bootstrapped by the degenerated source s4, Rf's own capacitance, and the wiring, with the coupling to out counted in full. Magic's extraction puts 29.7 fF of wiring on iout in fennel_core, of which 13.5 fF couples to s4 and 6.6 fF to out. fennel_core is simulated from build/netlist/fennel_core.spice, Magic's extraction with each device's fingers merged by layout/fingers.py, which keeps the kit's gate fringe and overlap (pre_layout=1). Magic's own netlist, which carries pre_layout=0, gave 47.6 fF at tt on the layout before the folded-cascode branch was raised (`signoff sim` of iout_cap on a scratch copy of signoff/fennel_core.toml without its netlist entry, not kept), against 78.2 fF with the fringe kept, and 74.9 fF with the fringe kept on this version. The schematic gives 60.6 fF at tt, and it holds no wiring.
+
+fennel_dda covers 44,993 um² and fennel_core 47,009 um² (make test, the lvs figures). The pair channel starts below the lower of the tails and the mirror cascodes, whose 29 um fingers at 140 uA reach below the tails, so that the vdd n-well stays above it.
 
 The centroids of the matched groups are read back from the GDS. Each placed unit carries a GDS property (attribute 1) that names its schematic device, and layout/centroids.py takes the area-weighted centroid of each device's gates over Activ, rppd body or MIM. tests/test_layout.py (make unit, which builds the layout first) holds the centroids of each group within 0.1 um. On the GDS of this version they coincide to within 1 nm in every group (`python3 layout/centroids.py build/gds/fennel_dda.gds`):
 
 | Group | Members | Common centroid (um) |
 |---|---|---|
-| input pair, sense pair and both pairs | XI1, XI2, XS1, XS2 | (62.160, -81.150) |
-| Rdeg | XR1, XR2 | (62.160, -84.177) |
-| Cz | XCZ1A with XCZ1B, XCZ2A with XCZ2B | (62.160, -60.650) |
+| input pair, sense pair and both pairs | XI1, XI2, XS1, XS2 | (62.160, -108.750) |
+| Rdeg | XR1, XR2 | (62.160, -111.778) |
+| Cz | XCZ1A with XCZ1B, XCZ2A with XCZ2B | (62.160, -88.425) |
 | tails | XT1 to XT4 | (73.785, -31.750) |
-| folding sinks | XK1, XK2 | (86.678, -123.518) |
-| mirror | XM1, XM2 | (172.445, -14.750) |
+| folding sinks | XK1, XK2 | (67.078, -156.640) |
+| mirror | XM1, XM2 | (172.445, -26.250) |
 
-In the previous layout the sinks' centroids lay 3.10 um apart in x, and the pairs' centroid 0.83 um left of the resistors' (the same reading of that layout, with the properties added to a scratch copy of its script). An odd finger count cannot be split into mirrored units, so each sink row now holds four equal slots, each with one unit centred in it: XK1 at 4 and 5 fingers and XK2 at 4 and 5 in the upper row, and XK2 at 4 and 6 and XK1 at 6 and 4 in the lower. Each row holds as many fingers of XK1 as of XK2, and both devices have the same moment about the slots' centre. The right gap of the pair row is widened by twice the offset of each pair unit's gates from the centre of its box, which carries the well tap on the right.
+In the previous layout the sinks' centroids lay 3.10 um apart in x, and the pairs' centroid 0.83 um left of the resistors' (the same reading of that layout, with the properties added to a scratch copy of its script). An odd finger count cannot be split into mirrored units, so each sink row holds four equal slots, each with one unit centred in it: for the 23 fingers of each sink, XK1 at 5 and 6 fingers and XK2 at 5 and 6 in the upper row, and XK2 at 5 and 7 and XK1 at 7 and 5 in the lower. Each row holds as many fingers of XK1 as of XK2, and both devices have the same moment about the slots' centre. The right gap of the pair row is widened by twice the offset of each pair unit's gates from the centre of its box, which carries the well tap on the right.
 
 To draw the core and its assembly, merge the extracted fingers and redraw the picture:
 
@@ -169,7 +185,7 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
 ## Using the IP
 
-The electrode must sit behind its series blocking capacitor, which is the system's DC safety element. The servo holds the electrode's DC at vret behind it: with 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 27.3 mV at the corners and 35.5 mV over the 30 mismatch samples at tt (blocking bench). Tie vret to the electrode network's return voltage. The servo senses it with one gate only, so it carries no current.
+The electrode must sit behind its series blocking capacitor, which is the system's DC safety element. The servo holds the electrode's DC at vret behind it: with 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 29.4 mV at the corners and 43.4 mV over the 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage. The servo senses it with one gate only, so it carries no current.
 
 Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The benches compare Gm with an Rf taken from a second fennel_rf at the same corner.
 
