@@ -210,7 +210,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy, rebuilds 
 | design/ | gm/ID table generator, the sizing script and the configurations of the runs outside CI (crossings, recovery, unpowered) |
 | fennel/ | measurement code used by the benches, the model's equations and calibration, the model bench and the gm/ID lookup |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| layout/ | layout script of the drawn core and its assembly, the finger merge and the picture script |
+| layout/ | layout script of the drawn core and its assembly, the finger merge, the centroid reader and the picture script |
 | model/ | Verilog-A behavioural model |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | datasheet, design review, design notes, crossing, recovery and model records, and the plots |
