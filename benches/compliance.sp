@@ -20,6 +20,10 @@ let rf_op = (v(rta) - v(ret)) / 0.5e-3
 let amp = 0.25e-3 * rf_op
 alterparam vamp = $&amp
 
+* keep the fixture's vret, the nominal about which the window is searched
+let nominal_vret = v(ret)
+set nominal = $&nominal_vret
+
 * hold each vret level from its own operating point and write one record per level,
 * in 50 mV steps where the window's edges fall and 250 mV steps out to the ratings
 foreach level 0 250 500 550 600 650 700 750 800 850 900 950 1000 1050 1100 1150 1200 1250 1300 1350 1400 1450 1500 1550 1600 1650 1700 1750 1800 1850 1900 1950 2000 2250 2500 2750 3000
@@ -32,7 +36,8 @@ foreach level 0 250 500 550 600 650 700 750 800 850 900 950 1000 1050 1100 1150 
   let iout = i(vm)
   let rf = (v(rta) - v(ret)) / 0.5e-3
   let vret = v(ret)
-  wrdata compliance_{$level}.dat vin iout rf vret
+  let nominal = 0 * vret + $nominal
+  wrdata compliance_{$level}.dat vin iout rf vret nominal
 end
 .endc
 .end

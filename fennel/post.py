@@ -362,15 +362,22 @@ COMPLIANCE_LEVELS_MV = (0, 250) + tuple(range(500, 2001, 50)) + (2250, 2500, 275
 
 def bench_compliance(directory):
     levels = {}
+    nominals = set()
     for level in COMPLIANCE_LEVELS_MV:
         filename = f"compliance_{level}.dat"
-        time, vin, iout, rf, vret = load(directory, filename, "time", ("vin", "iout", "rf", "vret"))
+        time, vin, iout, rf, vret, nominal = load(directory, filename, "time", ("vin", "iout", "rf", "vret", "nominal"))
+        nominals.add(round(measure.constant_value(nominal, f"{filename} nominal"), 6))
         # vret may be 0 V, so it is checked against its level rather than as a constant
         farthest = vret[np.argmax(np.abs(vret * 1e3 - level))]
         if abs(farthest * 1e3 - level) > 1.0:
             raise MeasureError(f"{filename}: vret is {farthest:.4g} V, expected {level / 1e3:.4g} V")
         levels[level / 1e3] = measure.compliance_level(time, vin, iout, rf, frequency=SIGNAL_FREQUENCY)
-    figures, worst, span = measure.compliance_figures(levels)
+
+    # the window is searched about the fixture's vret, which every record carries
+    if len(nominals) != 1:
+        raise MeasureError(f"compliance: the records give {len(nominals)} nominal vret values, expected one")
+    nominal = nominals.pop()
+    figures, worst, span = measure.compliance_figures(levels, nominal=nominal)
     note(f"largest excess from 0.5 to 2.0 V at vret = {worst:.2f} V")
     if span is None:
         note("Gm is off by more than 1% at the nominal vret, so there is no span")
@@ -378,7 +385,7 @@ def bench_compliance(directory):
         note(f"Gm within 1% for vret from {span[0]:.2f} to {span[1]:.2f} V")
 
     # window of both Gm and THD, placed ahead of the levels
-    window = measure.compliance_window(levels)
+    window = measure.compliance_window(levels, nominal=nominal)
     if window is None:
         note("Gm or THD misses at the nominal vret, so there is no window")
         return figures

@@ -236,7 +236,7 @@ def compliance_gain(level):
     return {2000: 1.10, 3000: 1.30}.get(level, 0.95)
 
 
-def write_compliance(directory, levels=COMPLIANCE_LEVELS, shifted=None):
+def write_compliance(directory, levels=COMPLIANCE_LEVELS, shifted=None, nominal=1.0, stray=None):
     """Each level with its gain and a second harmonic at -60 dBc from 0.85 to 1.2 V, -40 dBc elsewhere."""
     time = uneven_grid(12e-6, PERIOD / 300, PERIOD / 100)
     vin = 0.5 * np.cos(OMEGA * time)
@@ -245,8 +245,10 @@ def write_compliance(directory, levels=COMPLIANCE_LEVELS, shifted=None):
         second = 0.001 if 850 <= level <= 1200 else 0.01
         iout = 0.5e-3 * (compliance_gain(level) * np.cos(theta) + second * np.cos(2 * theta))
         vret = np.full_like(time, (shifted if level == 1000 and shifted else level) / 1e3)
+        carried = stray if stray is not None and level == 2000 else nominal
         write_wrdata(directory / f"compliance_{level}.dat", ("time", time),
-                     {"vin": vin, "iout": iout, "rf": np.full_like(time, 1000.0), "vret": vret})
+                     {"vin": vin, "iout": iout, "rf": np.full_like(time, 1000.0), "vret": vret,
+                      "nominal": np.full_like(time, carried)})
 
 
 def write_leadoff(directory):
@@ -447,6 +449,23 @@ def test_compliance_values(tmp_path, post):
     assert (figures["window_low_v"], figures["window_high_v"]) == (0.85, 1.2)
     assert figures["window_centre_v"] == pytest.approx(1.025, abs=1e-9)
     assert "note: largest excess from 0.5 to 2.0 V at vret = 2.00 V" in run.stdout.splitlines()
+
+
+def test_compliance_window_is_searched_about_the_nominal_vret(tmp_path, post):
+    write_compliance(tmp_path, nominal=1.2)
+    _, figures = post("compliance", tmp_path)
+    assert (figures["window_low_v"], figures["window_high_v"]) == (0.85, 1.2)
+
+    # a nominal outside the window has no window
+    write_compliance(tmp_path, nominal=1.5)
+    run, figures = post("compliance", tmp_path)
+    assert "window_low_v" not in figures
+    assert "note: Gm or THD misses at the nominal vret, so there is no window" in run.stdout.splitlines()
+
+
+def test_compliance_with_records_of_two_nominals_fails(tmp_path, post):
+    write_compliance(tmp_path, stray=1.1)
+    assert_fails(*post("compliance", tmp_path), "2 nominal vret values")
 
 
 def test_compliance_at_zero_volts_is_read(tmp_path, post):
