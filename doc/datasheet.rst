@@ -3,7 +3,7 @@ fennel-drive datasheet
 
 fennel-drive is a current driver for one electrode of a wearable electrical impedance tomography (EIT) chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. You give it a differential voltage, and it drives a current of Vin/Rf into the electrode, where Rf is an on-chip rppd resistor of 1 kohm. At full drive it delivers 1 mA p-p at 500 kHz into a 500 ohm electrode.
 
-A differential difference amplifier (DDA) compares the input with the voltage across Rf. Its two degenerated PMOS pairs, one on the input and one on the two ends of Rf, share a folded cascode, which drives the gates of a Miller-compensated class-AB output stage. The stage drives Rf, and Rf drives the electrode. The loop forces the voltage across Rf to equal the input, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. An electrode DC servo compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. It holds the electrode's DC at vret behind the electrode's series blocking capacitor.
+A differential difference amplifier (DDA) compares the input with the voltage across Rf. Its two degenerated PMOS pairs, one on the input and one on the two ends of Rf, share a folded cascode, which drives the gates of a Miller-compensated class-AB output stage. The stage drives Rf, and Rf drives the electrode. The loop forces the voltage across Rf to equal the input, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. A lead capacitor across each pair's degeneration resistor returns phase near the crossover, so the Miller capacitors can stay small and the loop gain at 500 kHz high. An electrode DC servo compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. It holds the electrode's DC at vret behind the electrode's series blocking capacitor.
 
 .. code-block:: text
 
@@ -16,6 +16,7 @@ A differential difference amplifier (DDA) compares the input with the voltage ac
          │                           │                                            │
          │            fennel_servo: V(iout) - V(vret), low-pass near 400 Hz ◄──────┘ ◄── vret
     iref, pd ─► fennel_bias ─► bias lines and power-down to every block
+                pdb, bns ─► fennel_wake ─► hold to fennel_out, shunt across inp and inn
 
 Ports
 -----

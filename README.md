@@ -1,6 +1,6 @@
 # fennel-drive
 
-fennel-drive is a wideband current driver for one electrode of a wearable electrical impedance tomography chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. It turns a differential input voltage into an electrode current of Vin/Rf, where Rf is an on-chip 1 kohm rppd resistor. A differential difference amplifier (DDA) compares the input with the voltage across Rf, and a Miller-compensated class-AB stage drives Rf and the electrode, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. At full drive it injects 1 mA p-p at 500 kHz into a 500 ohm electrode.
+fennel-drive is a wideband current driver for one electrode of a wearable electrical impedance tomography chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. It turns a differential input voltage into an electrode current of Vin/Rf, where Rf is an on-chip 1 kohm rppd resistor. A differential difference amplifier (DDA) compares the input with the voltage across Rf, and a Miller-compensated class-AB stage drives Rf and the electrode, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. At full drive it injects 1 mA p-p at 500 kHz into a 500 ohm electrode. A lead capacitor across each pair's degeneration resistor returns phase near the crossover, so the Miller capacitors can stay small and the loop gain at 500 kHz high, which puts Zout at 500 kHz above 350 kohm.
 
 An electrode DC servo holds the electrode's DC at vret behind its series blocking capacitor. It compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. Out of range the driver clips below its command, never above it, because an NMOS in the output device's drain stops out below the level where the sense pair loses its range.
 
