@@ -307,7 +307,7 @@ With the lead zero and the smaller Cm, the leadoff bench stopped with 'timestep 
 Layout: mirror cascodes below the tails
 ---------------------------------------
 
-With the branch at 140 uA the mirror cascodes XP1 and XP2 grew to 29 um fingers and reached below the tails, and the vdd n-well, drawn as the box over the tails, mirror and cascodes, then covered the pair channel and the pair row's switches, so LVS found vdd and vss shorted. The pair channel now starts below the lowest of the tails and the cascodes. The vdd well's box then leaves a strip about 25 um high below the tails with nothing in it, and fennel_dda grew from 33,727 to 44,993 um². The strip is left for the rewrite of the layout with explicit straps, which places the cascodes beside the mirror.
+With the branch at 140 uA the mirror cascodes XP1 and XP2 grew to 29 um fingers and reached below the tails, and the vdd n-well, drawn as the box over the tails, mirror and cascodes, then covered the pair channel and the pair row's switches, so LVS found vdd and vss shorted. The pair channel now starts below the lowest of the tails and the cascodes. The vdd well's box then leaves a strip about 25 um high below the tails with nothing in it, and fennel_dda grew from 33,727 to 44,993 um². The strip is left as it is, and placing the cascodes beside the mirror would remove it.
 
 DDA Gm1 read with the gates free
 --------------------------------
