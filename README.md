@@ -181,7 +181,7 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
     make test
 
-`make test` also draws the core, merges its extracted fingers (`make layout netlist`) and compiles the model (`make model`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (the model at the five corners against the transistors' figures, doc/recovery.rst, about 10 minutes), `make recovery-transistors` (tt and ss_cold, over 40 minutes of CPU time a case), `make crossings`, `make records` (the model's curves, doc/records.rst) and `make unpowered` (power sequencing).
+`make test` also draws the core, merges its extracted fingers (`make layout netlist`) and compiles the model (`make model`) before the sign-off runs. `.ci/run` installs the Python packages and calls `make test`. The long records outside CI are `make recovery` (the model at the five corners against the transistors' figures, doc/recovery.rst, about 10 minutes), `make recovery-transistors` (tt and ss_cold, about an hour of CPU time a case), `make crossings`, `make records` (the model's curves, doc/records.rst) and `make unpowered` (power sequencing).
 
 ## Using the IP
 
