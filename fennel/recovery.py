@@ -252,8 +252,8 @@ def document(model_figures, missing, transistor, provenance):
         "milliseconds of simulated time, so they are made outside CI, on the Verilog-A model at every corner "
         "and on the transistors at tt and ss_cold.",
         "The testbench (benches/recovery.sp) wakes the driver at 1 mA p-p and 500 kHz, with the input "
-        "amplitude set from the Rf of the corner. iout drives 1 uF in series with 500 ohm and 10 pF to vret "
-        "(1.0 V), with a 100 kohm bleed from iout to vret. The capacitor starts charged so that iout sits at "
+        "amplitude set from the Rf of the corner. iout drives 1 uF in series with 500 ohm and 10 pF to vret, "
+        "with a 100 kohm bleed from iout to vret. The capacitor starts charged so that iout sits at "
         "0.3, 2.0, 2.2 or 2.5 V, and pd falls at 2 us. The model runs use the same circuit with the model in "
         "place of the transistors. The model carries the servo, which power-down holds at its null as in the "
         "transistors, and the output range of out, both fitted at each corner by the model bench.",
