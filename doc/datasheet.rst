@@ -274,7 +274,7 @@ Out of range the driver clips below its command, never above it, within the rate
 Recovery from a charged blocking capacitor
 ------------------------------------------
 
-If the blocking capacitor holds charge when the driver wakes, the driver pulls V(iout) back to vret while it drives, because out of range its rectified error points toward vret. Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.4 to 11.0 ms, and V(iout) within 50 mV of vret in 10.0 to 16.9 ms, on the transistors at tt and ss_cold (make recovery-transistors, extracted core, on the version before the lead capacitors Cz). The model, calibrated at each corner on the extracted core of the final circuit, gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (make recovery). At tt and ss_cold it differs from the transistor figures above, which come from the earlier version, by at most 2.1 ms. The slowest case is ff_cold from 2.5 V, where V(iout) takes 24.0 ms, because at 3.6 V the output range is wider, so the current soon stops clipping and the servo, limited to about 47 uA, and the bleed bring the capacitor back for most of the way. The runs and the comparison of the model with the transistors are in the recovery record (Recovery from a charged blocking capacitor).
+If the blocking capacitor holds charge when the driver wakes, the driver pulls V(iout) back to vret while it drives, because out of range its rectified error points toward vret. Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.9 to 7.0 ms at tt and 4.4 to 8.0 ms at ss_cold, and V(iout) within 50 mV of vret in 9.4 to 17.2 ms and 9.2 to 12.2 ms, on the transistors (make recovery-transistors on this version, extracted core). The ss_cold case from 2.5 V did not finish within the 90 minutes that the run then allowed, and has no transistor figure. The model, calibrated at each corner on the extracted core, gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (make recovery), within 1.6 ms of the transistor figures above. The slowest case is ff_cold from 2.5 V, where V(iout) takes 24.0 ms, because at 3.6 V the output range is wider, so the current soon stops clipping and the servo, limited to about 47 uA, and the bleed bring the capacitor back for most of the way. The model's runs are in the recovery record (Recovery from a charged blocking capacitor), which compares them with the transistor figures of the version before the lead capacitors Cz.
 
 Power sequencing
 ----------------

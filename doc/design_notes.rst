@@ -318,3 +318,8 @@ Model THD against the transistors' at vret = 0.95 V
 ---------------------------------------------------
 
 `make records` fits the model's input terms k2 and k3 to the transistors' HD2 and HD3 at 1 mA p-p, and then checks the model's THD against the transistors' within 1 dB. With vret at 0.95 V the check fails at tt (-1.1 dB), ss_hot (-3.3 dB) and ff_hot (-3.7 dB), because at the negative peak MN runs in triode and the transistors' THD holds harmonics 4 to 9 (about -62 dBc together at ss_hot), which k2 and k3 cannot give. The model's THD curves therefore read low at full drive at those corners. The record names the failed checks.
+
+Transistor recovery case over its time limit
+--------------------------------------------
+
+`make recovery-transistors` on the revised loop ran the tt cases in 55 to 70 minutes of CPU time each, with all eight cores busy. The ss_cold cases ran as a second `signoff sim` of design/recovery.toml into a folder of their own, at the same time, and the case from 2.5 V had not finished when the bench's limit of 90 minutes ran out, so it has no figure. The limit is now 150 minutes. Because the recovery script needs every transistor case, doc/recovery.rst still compares the model with the transistor figures of the version before the lead capacitors, and the README and the datasheet give this version's seven transistor cases beside the model's. One more case, tt from 2.5 V, was stopped during its post script, and its post was then run by hand with the command that signoff runs (`python3 -m fennel.post recovery`, in that case's folder).

@@ -121,7 +121,7 @@ The compliance bench drives 1 mA p-p into 500 ohm with vret stepped from 0 to 3.
 
 The three 3.0 V corners share 0.90 to 1.00 V, and the benches' nominal vret of 0.95 V sits at its centre. Above the window the swing limit XMK clips the positive peak, so the current falls below the command, and below it MN clips the negative peak. From vret = 0 to 2.5 V the current's largest peak stays within +1.4% of the command at every corner. At 2.75 V it exceeds the command by 31% at ss_cold and 6.4% at ss_hot, and at 3.0 V by up to 68% (ss_cold), so the electrode's DC level must stay at or below 2.5 V, beyond which the blocking capacitor blocks the DC.
 
-RECOVERY_PARAGRAPH
+Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the transistors bring the current back within 2% of the command in 3.9 to 7.0 ms at tt and 4.4 to 8.0 ms at ss_cold, and V(iout) within 50 mV of vret in 9.4 to 17.2 ms and 9.2 to 12.2 ms (`make recovery-transistors` on this version, extracted core). The ss_cold case from 2.5 V did not finish within the 90 minutes that the run then allowed, so it has no figure; each case takes about an hour of CPU time, and the limit is now 150 minutes. The calibrated model gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (`make recovery`, doc/recovery.rst, model calibrated on the extracted core), and comes within 1.6 ms of this version's transistor figures at tt and ss_cold. doc/recovery.rst compares the model with the transistor figures of the version before the lead capacitors Cz, because its script needs every transistor case. The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row except the saturation margin.
 
 ## Drawn core
 
