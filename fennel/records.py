@@ -864,6 +864,24 @@ def write_atomic(path, data):
     partial.replace(path)
 
 
+def chosen_corners(text, supplies):
+    """Corner names of a comma-separated argument, each one of the locked corners in supplies."""
+    corners = [name for name in text.split(",") if name]
+    unknown = [name for name in corners if name not in supplies]
+    if not corners or unknown:
+        raise MeasureError(f"unknown corner {', '.join(unknown) or '(none)'}; the locked corners are "
+                           f"{', '.join(supplies)}")
+    return corners
+
+
+def compiled_model(path):
+    """The compiled model's path, which must hold a file."""
+    osdi = Path(path).resolve()
+    if not osdi.is_file() or osdi.stat().st_size == 0:
+        raise MeasureError(f"{osdi} is missing; run make model")
+    return osdi
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m fennel.records", description="Run the model's long records at each corner.")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners (default all five)")
@@ -878,17 +896,11 @@ def main(argv=None):
 
     try:
         # check the arguments before anything runs
-        corners = [name for name in args.corners.split(",") if name]
         supplies = corner_supplies()
-        unknown = [name for name in corners if name not in supplies]
-        if not corners or unknown:
-            raise MeasureError(f"unknown corner {', '.join(unknown) or '(none)'}; the locked corners are "
-                               f"{', '.join(supplies)}")
+        corners = chosen_corners(args.corners, supplies)
         if args.jobs < 1:
             raise MeasureError(f"--jobs must be at least 1, got {args.jobs}")
-        osdi = Path(args.osdi).resolve()
-        if not osdi.is_file() or osdi.stat().st_size == 0:
-            raise MeasureError(f"{osdi} is missing; run make model")
+        osdi = compiled_model(args.osdi)
         doc = Path(args.doc)
         if not doc.is_dir():
             raise MeasureError(f"{doc} is not a folder")

@@ -387,20 +387,14 @@ def main(argv=None):
 
     try:
         # check the arguments and the transistor figures before anything runs
-        corners = [name for name in args.corners.split(",") if name]
         supplies = records.corner_supplies()
-        unknown = [name for name in corners if name not in supplies]
-        if not corners or unknown:
-            raise MeasureError(f"unknown corner {', '.join(unknown) or '(none)'}; the locked corners are "
-                               f"{', '.join(supplies)}")
+        corners = records.chosen_corners(args.corners, supplies)
         starts = floats(args.starts, "--starts")
         if args.jobs < 1:
             raise MeasureError(f"--jobs must be at least 1, got {args.jobs}")
         if not args.stop > 10 / SIGNAL_FREQUENCY + WAKE:
             raise MeasureError(f"--stop must leave at least 10 periods after pd falls, got {args.stop:g} s")
-        osdi = Path(args.osdi).resolve()
-        if not osdi.is_file() or osdi.stat().st_size == 0:
-            raise MeasureError(f"{osdi} is missing; run make model")
+        osdi = records.compiled_model(args.osdi)
         doc = Path(args.doc)
         transistor_folder = Path(args.transistors)
         if (transistor_folder / "spec" / "recovery").is_dir():
