@@ -247,13 +247,36 @@ def bench_zout(directory):
     return measure.zout_figures(frequency, viout, iiout, at=SIGNAL_FREQUENCY)
 
 
-def bench_loop(directory):
-    frequency, vx = load(directory, "loop_v.dat", "frequency", complex_names=("vx",))
-    frequency_i, ix = load(directory, "loop_i.dat", "frequency", complex_names=("ix",))
+def loop_ratio(directory, stem):
+    """Return ratio from the two runs of Tian's probe, stem_v.dat and stem_i.dat."""
+    frequency, vx = load(directory, f"{stem}_v.dat", "frequency", complex_names=("vx",))
+    frequency_i, ix = load(directory, f"{stem}_i.dat", "frequency", complex_names=("ix",))
     if frequency.shape != frequency_i.shape or not np.allclose(frequency, frequency_i, rtol=1e-7, atol=0):
-        raise MeasureError("loop_v.dat and loop_i.dat do not share one frequency sweep")
-    ratio = measure.tian_return_ratio(vx, ix)
-    return measure.loop_figures(frequency, ratio)
+        raise MeasureError(f"{stem}_v.dat and {stem}_i.dat do not share one frequency sweep")
+    return frequency, measure.tian_return_ratio(vx, ix)
+
+
+def bench_loop(directory):
+    return measure.loop_figures(*loop_ratio(directory, "loop"))
+
+
+# operating points of the loop bench at the peaks of full drive
+LOOP_PEAKS = ("pos", "neg")
+
+
+def bench_loop_peak(directory):
+    margins = {}
+    figures = {}
+    for peak in LOOP_PEAKS:
+        result = measure.loop_figures(*loop_ratio(directory, f"loop_{peak}"))
+        for name, value in result.items():
+            figures[f"{peak}_{name}"] = value
+        margins[peak] = result["pm_deg"]
+
+    # the row judges the worse peak
+    worst, peak = measure.worst_case(margins)
+    note(f"least phase margin at the {peak} peak")
+    return {"pm_deg": worst, **figures}
 
 
 def bench_headroom(directory):
@@ -420,6 +443,7 @@ BENCHES = {
     "idle": bench_idle,
     "zout": bench_zout,
     "loop": bench_loop,
+    "loop_peak": bench_loop_peak,
     "headroom": bench_headroom,
     "blocking": bench_blocking,
     "servo": bench_servo,

@@ -142,14 +142,24 @@ def three_pole(frequency):
     return 1000 / ((1 + s / 1e4) * (1 + s / 2e7) * (1 + s / 2e8))
 
 
-def write_loop(directory):
+def write_loop(directory, stem="loop", ratio_of=three_pole):
     # any vx works, ix then follows from T = (ix - vx) / (1 + vx - ix)
     frequency = np.logspace(3, 10, 351)
-    ratio = three_pole(frequency)
+    ratio = ratio_of(frequency)
     vx = 0.3 * np.exp(-1j * frequency / 1e9) / (1 + ratio)
     ix = vx + ratio / (1 + ratio)
-    write_wrdata(directory / "loop_v.dat", ("frequency", frequency), {"vx": vx, "ix": 0.1 * vx})
-    write_wrdata(directory / "loop_i.dat", ("frequency", frequency), {"vx": 2 * vx, "ix": ix})
+    write_wrdata(directory / f"{stem}_v.dat", ("frequency", frequency), {"vx": vx, "ix": 0.1 * vx})
+    write_wrdata(directory / f"{stem}_i.dat", ("frequency", frequency), {"vx": 2 * vx, "ix": ix})
+
+
+def nearer_pole(frequency):
+    s = 1j * np.asarray(frequency)
+    return 1000 / ((1 + s / 1e4) * (1 + s / 2e7) * (1 + s / 5e7))
+
+
+def write_loop_peak(directory, order=(three_pole, nearer_pole)):
+    for peak, ratio_of in zip(("pos", "neg"), order):
+        write_loop(directory, f"loop_{peak}", ratio_of)
 
 
 def write_headroom(directory, order):
@@ -279,6 +289,7 @@ WRITERS = {
     "idle": write_idle,
     "zout": write_zout,
     "loop": write_loop,
+    "loop_peak": write_loop_peak,
     "headroom": lambda directory: write_headroom(directory, ("m_tail", "m_sink")),
     "blocking": write_blocking,
     "servo": write_servo,
@@ -296,6 +307,8 @@ NAMES = {
     "idle": ["idc_ua", "idd_ma"],
     "zout": ["zout_kohm", "zout_phase_deg"],
     "loop": ["pm_deg", "crossover_mhz", "gain_margin_db", "t_lf_db"],
+    "loop_peak": ["pm_deg"] + [f"{peak}_{name}" for peak in ("pos", "neg")
+                               for name in ("pm_deg", "crossover_mhz", "gain_margin_db", "t_lf_db")],
     "headroom": ["headroom_mv"],
     "blocking": [f"{name}_{sign}_{unit}" for sign in ("pos", "neg")
                  for name, unit in (("shift", "mv"), ("residual", "uv"), ("remaining", "uv"), ("end", "mv"))]
@@ -508,6 +521,26 @@ def test_loop_values(tmp_path, post):
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-4)
     assert figures["t_lf_db"] == pytest.approx(20 * np.log10(abs(three_pole(1e3))), abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [(three_pole, nearer_pole), (nearer_pole, three_pole)])
+def test_loop_peak_takes_the_worse_peak(order, tmp_path, post):
+    write_loop_peak(tmp_path, order)
+    run, figures = post("loop_peak", tmp_path)
+    frequency = np.logspace(3, 10, 351)
+    better = measure.loop_figures(frequency, three_pole(frequency))["pm_deg"]
+    least = measure.loop_figures(frequency, nearer_pole(frequency))["pm_deg"]
+    assert least < better - 5
+    assert figures["pm_deg"] == pytest.approx(least, abs=1e-4)
+    worse = ("pos", "neg")[order.index(nearer_pole)]
+    assert figures[f"{worse}_pm_deg"] == pytest.approx(least, abs=1e-4)
+    assert f"note: least phase margin at the {worse} peak" in run.stdout.splitlines()
+
+
+def test_loop_peak_with_a_peak_missing_fails(tmp_path, post):
+    write_loop_peak(tmp_path)
+    (tmp_path / "loop_neg_i.dat").unlink()
+    assert_fails(*post("loop_peak", tmp_path), "loop_neg_i.dat")
 
 
 @pytest.mark.parametrize("order", [("m_tail", "m_sink"), ("m_sink", "m_tail")])
