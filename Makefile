@@ -75,7 +75,7 @@ recovery-transistors: $(RECOVERY_NETLISTS)
 	  --out build/recovery/transistors $(RECOVERY_FLAGS)
 
 # outside CI: the shortest bench of each block at the crossings beyond the locked corners
-CROSSING_BENCHES := drive gm loop idle zout headroom servo
+CROSSING_BENCHES := drive gm loop loop_peak idle zout headroom servo
 crossings: layout netlist
 	$(SIGNOFF) sim design/crossings.toml $(CROSSING_BENCHES) --corner ss_bcs,ff_cold_wcs,tt_low_cold --samples 0 -j $(JOBS)
 

@@ -27,6 +27,13 @@ XRP1 rp rp vdd vdd sg13_hv_pmos w=19u l=0.5u ng=1 $ 1/16 of XMP, sets 320 uA qui
 XCP gp out cap_cmim w=7u l=7u $ 75 fF, small beside the gates' own, since the lead zero carries the phase
 XCN gn out cap_cmim w=7u l=7u $ 75 fF
 
+* Zobel network
+* The load that out sees near the crossover is made resistive, so the stage's gain there rises far less
+* with MP's current at the positive peak, where the crossover would otherwise reach the DDA's poles.
+XZR out zr vss rppd w=2u l=4.36u $ 0.6 kohm, with XZS about 0.67 kohm, corner near 24 MHz
+XZC zr zc cap_cmim w=81.65u l=81.65u $ 10 pF, a light load at 500 kHz
+XZS zc pdb vss vss sg13_hv_nmos w=20u l=0.45u ng=2 $ 55 to 95 ohm, open in power-down so iout stays high impedance
+
 * power-down clamps
 XQ1 gp pdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 $ holds XMP off
 XQ2 gn pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 $ holds XMN off, so iout is high impedance
@@ -41,4 +48,6 @@ XW2 gn vss cparasitic c=10f
 XW3 out vss cparasitic c=10f
 XW4 vabp vss cparasitic c=3f
 XW5 vabn vss cparasitic c=3f
+XW6 zr vss cparasitic c=5f
+XW7 zc vss cparasitic c=5f
 .ends fennel_out

@@ -27,6 +27,9 @@ RDEG = 6.8e3
 RF = 1.0e3
 CM_EACH = 0.0735e-12      # each Miller capacitor, with the lead zero in Gm1
 CZ = 0.23e-12             # lead capacitor across each Rdeg, drawn in two halves
+RZOBEL = 0.6e3            # Zobel resistor, its switch adding 55 to 95 ohm
+RZOBEL_SWITCH = 70.0      # the switch at tt
+CZOBEL = 10e-12
 
 # Electrode DC servo
 SENSE = 0.4e-6            # each sense pair device, one tail split by two resistors
@@ -198,6 +201,11 @@ def main():
     half = math.sqrt(CZ / 2 / CMIM_AREA)
     print(f"Cz {CZ*1e12:.2f} pF in two halves: cap_cmim {half:.2f} um square each, "
           f"zero at {1 / (2 * math.pi * RDEG * CZ) / 1e6:.0f} MHz")
+
+    zobel = RZOBEL + RZOBEL_SWITCH
+    print(f"Zobel {RZOBEL/1e3:.1f} kohm: w 2 um, l {rppd_length(RZOBEL, 2.0):.2f} um; "
+          f"{CZOBEL*1e12:.0f} pF: cap_cmim {math.sqrt(CZOBEL / CMIM_AREA):.2f} um square; "
+          f"corner {1 / (2 * math.pi * zobel * CZOBEL) / 1e6:.0f} MHz with the switch")
 
     # Servo budget, G0 = 8 DIVIDE REPLICA g_sense and fp = g_inject / (pi REPLICA DIVIDE C)
     sense = gmid.lookup("pmos", 17.0, 2.0, 0.6)

@@ -24,6 +24,8 @@ PAIR_LINEAR_RANGE = 0.55
 POLE_RANGE = (1e6, 1e11)
 ZERO_CEILING = 1e12
 DDA_PHASE_LIMIT = 2.0
+ZOBEL_BAND = (1e4, 3e8)
+ZOBEL_POLES = (1e5, 1e9)
 
 
 @dataclass(frozen=True)
@@ -40,6 +42,8 @@ class Parameters:
     gm2: float
     zo: float
     c2: float
+    rzobel: float
+    czobel: float
     ciout: float
     g0: float
     fps: float
@@ -74,6 +78,12 @@ def servo_admittance(parameters, frequency):
     return parameters.g0 / (1 + 1j * frequency / parameters.fps)
 
 
+def zobel_admittance(parameters, frequency):
+    """The Zobel network from out to vss, rzobel in series with czobel."""
+    s = 2j * np.pi * frequency
+    return s * parameters.czobel / (1 + s * parameters.rzobel * parameters.czobel)
+
+
 def first_stage(parameters, frequency):
     """DDA transconductance with the lead zero of Cz across Rdeg and the amplifier's double second pole."""
     p = parameters
@@ -85,7 +95,8 @@ def _solve(parameters, frequency, constant, feedback, out_admittance, out_curren
 
     The first stage drives g verr out of x, which sees r1, the gates' capacitance cg and the
     Miller capacitor to out. The output stage sinks gm2 x from out, which sees zo, c2, the Miller
-    capacitor and the outside admittance, and out_current is pushed into out from outside.
+    capacitor, the Zobel network and the outside admittance, and out_current is pushed into out from
+    outside.
     Every argument after parameters may be an array over frequency.
     """
     p = parameters
@@ -96,7 +107,7 @@ def _solve(parameters, frequency, constant, feedback, out_admittance, out_curren
     matrix[..., 0, 0] = 1 / p.r1 + s * (p.cg + p.cm)
     matrix[..., 0, 1] = -s * p.cm - g * feedback
     matrix[..., 1, 0] = p.gm2 - s * p.cm
-    matrix[..., 1, 1] = 1 / p.zo + s * (p.c2 + p.cm) + out_admittance
+    matrix[..., 1, 1] = 1 / p.zo + s * (p.c2 + p.cm) + zobel_admittance(p, frequency) + out_admittance
     rhs = np.empty(size + (2, 1), dtype=complex)
     rhs[..., 0, 0] = -g * constant
     rhs[..., 1, 0] = out_current
@@ -196,14 +207,72 @@ def stage_from_loads(gain_high, gain_low, rf, load_high=LOAD_HIGH, load_low=LOAD
 def node_capacitance(frequency, admittance, what, outside=0.0, at=NODE_FREQUENCY):
     """Capacitance in a node's admittance at one frequency, less the admittance of what lies outside it.
 
-    The block runs hold the gates or out still, so the gates hold cg + cm and out holds c2 + cm,
-    and they move out with iout, so iout holds ciout.
+    The block runs hold out still, so the gates hold cg + cm, and they move out with iout, so
+    iout holds ciout. out, whose Zobel network is far from a capacitor at the crossover, is read
+    by out_node over a band.
     """
     admittance = value_at(frequency, admittance, at, what) - outside
     total = admittance.imag / (2 * np.pi * at)
     if not total > 0:
         raise MeasureError(f"{what}: the admittance at {at:g} Hz holds {total:.4g} F, not a positive capacitance")
     return total
+
+
+def out_node(frequency, admittance, outside, band=ZOBEL_BAND, poles=ZOBEL_POLES, tolerance=0.05):
+    """Conductance, capacitance and Zobel network of out, fitted to its admittance over a band.
+
+    The admittance less what lies outside the node is g + j w c + czobel j w/(1 + j f/fzobel),
+    which is linear in g, c and czobel once the Zobel's pole fzobel is fixed. The pole is searched
+    on a log scale for the least weighted residual. Returns c, rzobel, czobel and the largest
+    relative deviation of the fit in the band, which must stay within tolerance.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    outside = np.asarray(outside, dtype=complex)
+    if frequency.ndim != 1 or admittance.shape != frequency.shape or outside.shape not in ((), frequency.shape):
+        raise MeasureError("out: frequency, admittance and the outside path do not match")
+    outside = np.broadcast_to(outside, frequency.shape)
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance)) and np.all(np.isfinite(outside))):
+        raise MeasureError("out: NaN or infinite value")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if frequency.min() > band[0] or frequency.max() < band[1] or np.count_nonzero(inside) < 20:
+        raise MeasureError(f"out: the sweep does not cover {band[0]:.4g} Hz to {band[1]:.4g} Hz with 20 points")
+    frequency = frequency[inside]
+    node = admittance[inside] - outside[inside]
+    if np.any(node == 0):
+        raise MeasureError("out: the admittance is zero at some frequency")
+    weight = 1 / np.abs(node)
+    omega = 2 * np.pi * frequency
+
+    # g, c and czobel for one pole, each point weighted for a relative residual
+    def solve(pole):
+        branch = 1j * omega / (1 + 1j * frequency / pole)
+        columns = np.column_stack((np.ones_like(omega), 1j * omega, branch)) * weight[:, None]
+        matrix = np.vstack((columns.real, columns.imag))
+        target = np.concatenate(((node * weight).real, (node * weight).imag))
+        values, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        fitted = values[0] + 1j * omega * values[1] + values[2] * branch
+        return values, float(np.max(np.abs(fitted / node - 1)))
+
+    # coarse grid, then golden section about its best point
+    grid = np.logspace(np.log10(poles[0]), np.log10(poles[1]), 41)
+    best = int(np.argmin([solve(pole)[1] for pole in grid]))
+    low, high = np.log(grid[max(best - 1, 0)]), np.log(grid[min(best + 1, grid.size - 1)])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(np.exp(left))[1] < solve(np.exp(right))[1]:
+            high = right
+        else:
+            low = left
+    pole = np.exp((low + high) / 2)
+    (conductance, capacitance, czobel), deviation = solve(pole)
+    if not capacitance > 0 or not czobel > 0:
+        raise MeasureError(f"out: the fit gives {capacitance:.4g} F on the node and {czobel:.4g} F in the Zobel "
+                           f"network, not two positive capacitances")
+    if deviation > tolerance:
+        raise MeasureError(f"out: the fit deviates by {deviation:.1%}, more than {tolerance:.0%}")
+    return capacitance, 1 / (2 * np.pi * pole * czobel), czobel, deviation
 
 
 def _bisect_log(function, target, low, high, what, steps=80):
@@ -254,7 +323,7 @@ def fit_loop(frequency, ratio, gate_total, out_total, parameters, load=LOAD_HIGH
 
     The gates hold cg + cm = gate_total and out holds c2 + cm = out_total. Each pass sets cm
     from |T| at mid-band with the rest of both totals as cg and c2, fz and fp2 from T at the
-    crossover, and r1 from the dominant pole's DC gain. Returns the parameters and the largest
+    crossover, and r1 from |T| below the dominant pole. Returns the parameters and the largest
     relative deviation of the fitted |T| over the loop band below the crossover.
     """
     frequency = np.asarray(frequency, dtype=float)
@@ -278,13 +347,17 @@ def fit_loop(frequency, ratio, gate_total, out_total, parameters, load=LOAD_HIGH
     def midband_inverse(p, cm):
         return 1 / abs(return_ratio(split(p, cm), MIDBAND_FREQUENCY, load)[0])
 
-    p = parameters
+    # r1 starts from the dominant pole's DC gain, which the Zobel network bends a little within
+    # the pole's band, and is then scaled to |T| at the band's lower edge
+    resistance = 1 / (1 / parameters.zo + 1 / (parameters.rf + load))
+    p = replace(parameters, r1=dc_gain / (parameters.gm1 * parameters.gm2 * resistance * parameters.rf
+                                          / (parameters.rf + load)))
+    bottom = abs(value_at(frequency, ratio, DOMINANT_BAND[0], "loop fit"))
     for _ in range(passes):
         cm = _bisect_log(lambda value: midband_inverse(p, value), 1 / midband, 1e-3 * smaller, smaller,
                          "loop fit, Miller capacitance within the gates' and out's")
         p = fit_lead(split(p, cm), band_frequency, band_ratio, margin, crossover, load)
-        resistance = 1 / (1 / p.zo + 1 / (p.rf + load))
-        p = replace(p, r1=dc_gain / (p.gm1 * p.gm2 * resistance * p.rf / (p.rf + load)))
+        p = replace(p, r1=p.r1 * bottom / abs(return_ratio(p, DOMINANT_BAND[0], load)[0]))
 
     # judge the fit below the crossover
     below = band_frequency <= crossover

@@ -102,16 +102,17 @@ def calibrate(folder, operating, vdd):
     vlow, vdrop = model.output_range(range_high, range_low, vdd)
     isrv = model.servo_range(servo_high, servo_low)
 
-    # capacitance of the gates and of out, each with the other node held still, and of iout
+    # capacitance of the gates and of out with its Zobel network, each with the other node held still, and of iout
     gate_total = model.node_capacitance(frequency, gate_y, "gates")
-    outside = 1 / (rf + model.load_impedance(model.NODE_FREQUENCY, model.LOAD_HIGH))
-    out_total = model.node_capacitance(frequency, out_y, "out", outside)
+    outside = 1 / (rf + model.load_impedance(frequency, model.LOAD_HIGH))
+    out_total, rzobel, czobel, _ = model.out_node(frequency, out_y, outside)
     ciout = model.node_capacitance(frequency, iout_y, "iout")
 
     # loop fit, from no lead, a high second pole and cm at half the smaller total
     cm = min(gate_total, out_total) / 2
     start = model.Parameters(rf=rf, gm1=gm1_value, fz=model.ZERO_CEILING, r1=1e6, cm=cm, cg=gate_total - cm,
-                             fp2=1e9, gm2=gm2, zo=zo, c2=out_total - cm, ciout=ciout, g0=g0, fps=fps, isrv=isrv,
+                             fp2=1e9, gm2=gm2, zo=zo, c2=out_total - cm, rzobel=rzobel,
+                             czobel=czobel, ciout=ciout, g0=g0, fps=fps, isrv=isrv,
                              vlow=vlow, vdrop=vdrop, ios=operating["ios_a"], iq=operating["iq_a"])
     ratio = measure.tian_return_ratio(vx, ix)
     parameters, deviation = model.fit_loop(frequency, ratio, gate_total, out_total, start)
@@ -142,6 +143,8 @@ def figures(parameters, deviation, transistor, behaviour):
         "gm2_ms": p.gm2 * 1e3,
         "zo_kohm": p.zo / 1e3,
         "c2_pf": p.c2 * 1e12,
+        "rzobel_kohm": p.rzobel / 1e3,
+        "czobel_pf": p.czobel * 1e12,
         "ciout_ff": p.ciout * 1e15,
         "g0_ms": p.g0 * 1e3,
         "fps_hz": p.fps,

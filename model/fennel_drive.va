@@ -6,7 +6,7 @@
 module fennel_drive(vdd, vss, inp, inn, iout, vret, iref, pd);
 inout vdd, vss, inp, inn, iout, vret, iref, pd;
 electrical vdd, vss, inp, inn, iout, vret, iref, pd;
-electrical e, d, z, x, out, s;
+electrical e, d, z, x, out, s, zb;
 
 // feedback resistor and DDA
 parameter real rf = 1e3 from (0:inf);
@@ -25,6 +25,8 @@ parameter real k3 = 0;
 parameter real gm2 = 6e-3 from (0:inf);
 parameter real zo = 13e3 from (0:inf);
 parameter real c2 = 0.8e-12 from [0:inf);
+parameter real rzobel = 0.6e3 from (0:inf);
+parameter real czobel = 10e-12 from [0:inf);
 parameter real ciout = 50e-15 from [0:inf);
 parameter real vlow = 5e-3 from [0:inf);
 parameter real vdrop = 1.0 from [0:inf);
@@ -89,6 +91,10 @@ analog begin
     I(vdd, out) <+ isource;
     I(out, vss) <+ isink;
     I(out, vss) <+ ddt(c2 * V(out, vss)) + gleak * V(out, vss);
+
+    // Zobel network from out to vss, opened in power-down
+    I(out, zb) <+ V(out, zb) * (on / rzobel + gleak);
+    I(zb, vss) <+ ddt(czobel * V(zb, vss));
 
     // output range: out held between vss + vlow and vdd - vdrop
     I(out, vss) <+ gclamp * ramp(V(out, vss) - (V(vdd, vss) - vdrop), vknee);

@@ -9,7 +9,7 @@ from fennel import measure, model, model_bench
 from fennel.measure import MeasureError
 
 DESIGN = model.Parameters(rf=1000.0, gm1=0.24e-3, fz=80e6, r1=2e6, cm=0.6e-12, cg=0.85e-12, fp2=170e6, gm2=7e-3,
-                          zo=11e3, c2=0.8e-12, ciout=50e-15, g0=0.85e-3, fps=400.0, isrv=50e-6, vlow=3e-3, vdrop=1.1, ios=0.9e-6,
+                          zo=11e3, c2=0.8e-12, rzobel=0.65e3, czobel=10e-12, ciout=50e-15, g0=0.85e-3, fps=400.0, isrv=50e-6, vlow=3e-3, vdrop=1.1, ios=0.9e-6,
                           iq=1.3e-3)
 
 
@@ -61,7 +61,7 @@ def test_transconductance_is_one_over_rf_and_the_servo_lowers_it_at_dc():
 
 
 def test_return_ratio_at_midband_is_gm1_over_the_miller_and_gate_capacitance():
-    p = quiet_servo(DESIGN)
+    p = replace(quiet_servo(DESIGN), czobel=0.0)
     f = 1e6
 
     # x sees cm (1 + A2) + cg, where A2 = gm2 (zo || Rf + RL) is the stage's gain
@@ -74,6 +74,24 @@ def test_return_ratio_at_midband_is_gm1_over_the_miller_and_gate_capacitance():
     # the gates' capacitance alone lowers it by the share it takes
     without = model.return_ratio(replace(p, cg=0.0), f, 500, capacitance=0)[0]
     assert abs(without / ratio) == pytest.approx(1 + p.cg / (p.cm * (1 + stage)), rel=0.02)
+
+
+def test_zobel_admittance_known_answer():
+    p = replace(DESIGN, rzobel=600.0, czobel=10e-12)
+    corner = 1 / (2 * np.pi * 600.0 * 10e-12)
+    assert model.zobel_admittance(p, corner) == pytest.approx((1 + 1j) / 2 / 600.0, rel=1e-12)
+    low = model.zobel_admittance(p, 1e3)
+    assert low.imag == pytest.approx(2 * np.pi * 1e3 * 10e-12, rel=1e-6, abs=0)
+    assert abs(low.real) < 1e-3 * low.imag
+    assert model.zobel_admittance(p, 1e12) == pytest.approx(1 / 600.0, rel=1e-3)
+
+
+def test_zobel_takes_the_stage_gain_near_the_crossover():
+    p = quiet_servo(DESIGN)
+    bare = replace(p, czobel=0.0)
+    for f, low, high in ((500e3, 0.97, 1.0), (60e6, 0.5, 0.85)):
+        ratio = abs(model.return_ratio(p, f, 100)[0] / model.return_ratio(bare, f, 100)[0])
+        assert low < ratio < high, f
 
 
 def test_first_stage_has_its_zero_and_double_pole():
@@ -167,20 +185,66 @@ def node_admittance(conductance, capacitance, frequency):
 def test_node_capacitance_known_answer():
     frequency = np.logspace(3, 8, 101)
     admittance = node_admittance(0.5e-6, 1.4e-12, frequency)
-    assert model.node_capacitance(frequency, admittance, "gates") == pytest.approx(1.4e-12, rel=1e-9)
+    assert model.node_capacitance(frequency, admittance, "gates") == pytest.approx(1.4e-12, rel=1e-5, abs=0)
 
     # what lies outside the node is taken off first
     outside = 1 / (1000 + model.load_impedance(500e3, 500))
     admittance = node_admittance(0.1e-3, 1.4e-12, frequency) + 1 / (1000 + model.load_impedance(frequency, 500))
-    assert model.node_capacitance(frequency, admittance, "out", outside) == pytest.approx(1.4e-12, rel=1e-6)
+    assert model.node_capacitance(frequency, admittance, "out", outside) == pytest.approx(1.4e-12, rel=1e-3, abs=0)
     assert model.node_capacitance(frequency, admittance, "out") > 1.4e-12
+
+
+OUT_SWEEP = np.logspace(-1, 10, 221)
+
+
+def out_admittance(capacitance=1.05e-12, rzobel=650.0, czobel=10e-12, frequency=OUT_SWEEP):
+    s = 2j * np.pi * frequency
+    outside = 1 / (1000 + model.load_impedance(frequency, 500))
+    return 0.1e-3 + s * capacitance + s * czobel / (1 + s * rzobel * czobel) + outside, outside
+
+
+def test_out_node_known_answer():
+    admittance, outside = out_admittance()
+    capacitance, rzobel, czobel, deviation = model.out_node(OUT_SWEEP, admittance, outside)
+    assert capacitance * 1e12 == pytest.approx(1.05, rel=1e-3)
+    assert rzobel == pytest.approx(650.0, rel=1e-3)
+    assert czobel * 1e12 == pytest.approx(10.0, rel=1e-3)
+    assert deviation < 1e-3
+
+    # the outside path must come off first
+    _, rzobel, czobel, _ = model.out_node(OUT_SWEEP, admittance, 0.0, tolerance=1.0)
+    assert abs(czobel * 1e12 / 10.0 - 1) > 0.05
+
+
+def test_out_node_tells_the_network_from_the_node_in_both_orders():
+    for small, large in ((0.5e-12, 12e-12), (12e-12, 0.5e-12)):
+        admittance, outside = out_admittance(capacitance=small, czobel=large, rzobel=400.0)
+        capacitance, rzobel, czobel, _ = model.out_node(OUT_SWEEP, admittance, outside)
+        assert capacitance * 1e12 == pytest.approx(small * 1e12, rel=1e-3)
+        assert czobel * 1e12 == pytest.approx(large * 1e12, rel=1e-3)
+        assert rzobel == pytest.approx(400.0, rel=1e-3)
+
+
+def test_out_node_refuses_an_inductive_node_a_garbled_or_a_short_sweep():
+    admittance, outside = out_admittance(capacitance=-1e-12)
+    with pytest.raises(MeasureError, match="not two positive capacitances"):
+        model.out_node(OUT_SWEEP, admittance, outside)
+    admittance, outside = out_admittance()
+    garbled = admittance.copy()
+    garbled[150] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        model.out_node(OUT_SWEEP, garbled, outside)
+    with pytest.raises(MeasureError, match="does not cover"):
+        model.out_node(OUT_SWEEP[:150], admittance[:150], outside[:150])
+    with pytest.raises(MeasureError, match="do not match"):
+        model.out_node(OUT_SWEEP, admittance[:-1], outside)
 
 
 def test_node_capacitance_reads_500k_not_another_point():
     frequency = np.logspace(3, 8, 101)
     capacitance = np.where(frequency < 1e6, 1.0e-12, 2.0e-12)
     assert model.node_capacitance(frequency, node_admittance(0.0, capacitance, frequency), "gates") == \
-        pytest.approx(1.0e-12, rel=1e-9)
+        pytest.approx(1.0e-12, rel=1e-9, abs=0)
 
 
 def test_node_capacitance_refuses_an_inductive_or_garbled_admittance():
@@ -237,16 +301,16 @@ def test_fit_loop_recovers_the_parameters_from_their_own_loop_gain():
     truth = replace(DESIGN, cm=0.55e-12, cg=0.9e-12, c2=0.7e-12, fz=75e6, fp2=160e6, r1=1.6e6)
     fitted, deviation = fit_case(truth)
     for name in ("cm", "cg", "c2", "fz", "fp2", "r1"):
-        assert getattr(fitted, name) == pytest.approx(getattr(truth, name), rel=0.02), name
+        assert getattr(fitted, name) == pytest.approx(getattr(truth, name), rel=0.02, abs=0), name
     assert deviation < 0.01
 
 
 def test_fit_loop_tells_the_gates_from_the_miller_capacitor():
     light, _ = fit_case(replace(DESIGN, cm=0.3e-12, cg=0.4e-12))
     heavy, _ = fit_case(replace(DESIGN, cm=0.3e-12, cg=1.2e-12))
-    assert light.cm == pytest.approx(0.3e-12, rel=0.02)
-    assert heavy.cm == pytest.approx(0.3e-12, rel=0.02)
-    assert heavy.cg == pytest.approx(1.2e-12, rel=0.02)
+    assert light.cm == pytest.approx(0.3e-12, rel=0.02, abs=0)
+    assert heavy.cm == pytest.approx(0.3e-12, rel=0.02, abs=0)
+    assert heavy.cg == pytest.approx(1.2e-12, rel=0.02, abs=0)
 
 
 def test_fit_loop_with_gm1_read_low_puts_cm_low_and_zout_high():
@@ -254,7 +318,7 @@ def test_fit_loop_with_gm1_read_low_puts_cm_low_and_zout_high():
                     fz=69e6, fp2=154e6)
     held, _ = fit_case(truth)
     low, _ = fit_case(truth, gm1=0.9 * truth.gm1)
-    assert held.cm == pytest.approx(truth.cm, rel=0.02)
+    assert held.cm == pytest.approx(truth.cm, rel=0.02, abs=0)
     assert low.cm < 0.9 * truth.cm
     zout = abs(model.output_impedance(truth, 500e3)[0])
     assert abs(model.output_impedance(held, 500e3)[0]) == pytest.approx(zout, rel=0.01)

@@ -14,7 +14,7 @@ PERIOD = 1 / FREQUENCY
 OMEGA = 2 * np.pi * FREQUENCY
 CARD = (".model fennel_drive_model fennel_drive rf=998.662 gm1=0.000240618661 fz=79581330.2 r1=2127297.16 "
         "cm=6.68008624e-13 cg=8.36242884e-13 fp2=99378660.6 gm2=0.00727890812 zo=10821.5876 c2=2.20652276e-13 "
-        "ciout=5.3e-14 g0=0.000858742324 fps=423.354659 "
+        "rzobel=690.13 czobel=1.0047e-11 ciout=5.3e-14 g0=0.000858742324 fps=423.354659 "
         "isrv=5.03746672e-05 vlow=0.00322972846 vdrop=1.11560235 ios=8.8482e-07 iq=0.00128178 "
         "i1max=0.000132340263")
 GM_LOG = """note: read gm.dat, 8016 rows, columns time vin iout rf
