@@ -24,6 +24,8 @@ Cl elec ret 10p
 * while the vfeed that draws no current is found, which is the settled state with quiet input, and
 * the run starts from that state. Its 1 kH choke is a short at DC, 3 Mohm at 500 kHz and passes
 * under 1 nA of the slow drift over the run. Rhold holds iout for the AC run and is then opened.
+* Each sweep starts 50 mV on the far side of vret, because meas misses a crossing in a sweep's
+* first step.
 Vfeed feed ret dc 0
 Lfeed feed iout 1000
 Rhold feed iout 1
@@ -46,7 +48,7 @@ reset
 
 * +20 uA: settled state with quiet input
 alter ioff dc = 20e-6
-dc vfeed -0.002 0.1 0.002
+dc vfeed -0.05 0.1 0.002
 meas dc quiet_pos_v when i(vfeed)=0
 let quiet_mv = 1000 * quiet_pos_v
 echo "quiet_pos_mv = $&quiet_mv"
@@ -72,7 +74,7 @@ wrdata blocking_pos.dat viout vr ierr rb rl cb
 * -20 uA: settled state with quiet input
 alter ioff dc = -20e-6
 alter rhold = 1
-dc vfeed 0.002 -0.1 -0.002
+dc vfeed 0.05 -0.1 -0.002
 meas dc quiet_neg_v when i(vfeed)=0
 let quiet_mv = 1000 * quiet_neg_v
 echo "quiet_neg_mv = $&quiet_mv"

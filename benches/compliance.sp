@@ -11,6 +11,10 @@ Rl load ret {rload}
 Cl load ret 10p
 
 .control
+* The levels near and above the top of the output range, where the loop saturates, reach their
+* operating point only by ngspice's transient fallback. Its default 100 ns step stopped on a too
+* small time step at ff_cold and vret = 2.75 V, so it takes 10 ns steps.
+optran 1 1 1 10n 10u 0
 set wr_singlescale
 set wr_vecnames
 

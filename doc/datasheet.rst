@@ -3,7 +3,7 @@ fennel-drive datasheet
 
 fennel-drive is a current driver for one electrode of a wearable electrical impedance tomography (EIT) chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. You give it a differential voltage, and it drives a current of Vin/Rf into the electrode, where Rf is an on-chip rppd resistor of 1 kohm. At full drive it delivers 1 mA p-p at 500 kHz into a 500 ohm electrode.
 
-A differential difference amplifier (DDA) compares the input with the voltage across Rf. Its two degenerated PMOS pairs, one on the input and one on the two ends of Rf, share a folded cascode, which drives the gates of a Miller-compensated class-AB output stage. The stage drives Rf, and Rf drives the electrode. The loop forces the voltage across Rf to equal the input, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. A lead capacitor across each pair's degeneration resistor returns phase near the crossover, so the Miller capacitors can stay small and the loop gain at 500 kHz high. An electrode DC servo compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. It holds the electrode's DC at vret behind the electrode's series blocking capacitor.
+A differential difference amplifier (DDA) compares the input with the voltage across Rf. Its two degenerated PMOS pairs, one on the input and one on the two ends of Rf, share a folded cascode, which drives the gates of a Miller-compensated class-AB output stage. The stage drives Rf, and Rf drives the electrode. The loop forces the voltage across Rf to equal the input, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. A lead capacitor across each pair's degeneration resistor returns phase near the crossover, so the Miller capacitors can stay small and the loop gain at 500 kHz high. A Zobel network from the stage's output to vss makes the stage's load resistive near the crossover, so the loop keeps its margin at the peaks of the swing, where the output devices carry more current and the stage's gain rises. An electrode DC servo compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. It holds the electrode's DC at vret behind the electrode's series blocking capacitor.
 
 .. code-block:: text
 
@@ -299,12 +299,13 @@ Limits
 Behavioural model
 -----------------
 
-model/fennel_drive.va is a Verilog-A model with the ports of the transistor top level, compiled by `make model` with OpenVAF into build/model/fennel_drive.osdi. It carries Gm = 1/Rf, the loop gain from Gm1 with the lead zero of Cz and a double second pole, the Miller capacitance Cm, the capacitance of the output devices' gates, the output stage's gain and its output node, the IP's own capacitance on iout, the servo's Ys = G0/(1 + jf/fp), the output range, the offset and the supply current. Load it in ngspice with ``pre_osdi build/model/fennel_drive.osdi`` in a ``.control`` block, and take its ``.model`` card for a corner from model_card.spice in that corner's model bench folder.
+model/fennel_drive.va is a Verilog-A model with the ports of the transistor top level, compiled by `make model` with OpenVAF into build/model/fennel_drive.osdi. It carries Gm = 1/Rf, the loop gain from Gm1 with the lead zero of Cz and a double second pole, the Miller capacitance Cm, the capacitance of the output devices' gates, the output stage's gain and its output node with the Zobel network, the IP's own capacitance on iout, the servo's Ys = G0/(1 + jf/fp), the output range, the offset and the supply current. Load it in ngspice with ``pre_osdi build/model/fennel_drive.osdi`` in a ``.control`` block, and take its ``.model`` card for a corner from model_card.spice in that corner's model bench folder.
 
-The first stage's transconductance is gm1 (1 + jf/fz)/(1 + jf/fp2)^2. It drives the gate node x, which holds r1 and cg to ground and cm to out. The output stage sinks gm2 x from out, which holds zo, c2 and cm, and Rf joins out to iout, which holds ciout. The model bench fits the parameters below at each corner from block runs, in the same run that compares the model with the transistors:
+The first stage's transconductance is gm1 (1 + jf/fz)/(1 + jf/fp2)^2. It drives the gate node x, which holds r1 and cg to ground and cm to out. The output stage sinks gm2 x from out, which holds zo, c2, cm and the Zobel network (rzobel in series with czobel, opened in power-down), and Rf joins out to iout, which holds ciout. The model bench fits the parameters below at each corner from block runs, in the same run that compares the model with the transistors:
 
 * gm1 from the DDA's output current at 1 MHz into its gates held still, so that none of it goes into the DDA's own capacitance on gp and gn,
-* cg + cm from the gates' admittance at 500 kHz with out held still, and c2 + cm from out's admittance at 500 kHz with the gates held still,
+* cg + cm from the gates' admittance at 500 kHz with out held still,
+* c2 + cm, rzobel and czobel from out's admittance from 10 kHz to 300 MHz with the gates held still, because near the crossover the Zobel network is far from a capacitor,
 * cm from the magnitude of the loop gain at 1 MHz on 500 ohm, which leaves cg and c2,
 * fz and fp2 so that the model's loop gain equals the transistors' in magnitude and phase at their crossover, where a loop with no lead to fit gets fp2 from the phase margin alone,
 * ciout from the admittance of iout at 500 kHz with out moved together with iout, so that Rf carries no current.
@@ -351,7 +352,7 @@ The table gives the fitted values at tt and their range over the five corners, f
      - 0.722 pF (ss_hot)
      - 0.801 pF (ff_cold)
    * - r1
-     - first stage's resistance, from the dominant pole's DC gain
+     - first stage's resistance, from the loop gain at 20 kHz
      - 0.93 Mohm
      - 0.58 Mohm (ff_hot)
      - 1.08 Mohm (ss_cold)
@@ -361,7 +362,11 @@ The table gives the fitted values at tt and their range over the five corners, f
      - 2.52 mS (ss_hot), 22.2 kohm (ff_cold)
      - 3.87 mS (ff_cold), 34.4 kohm (ss_hot)
    * - c2
-     - capacitance of out to ground, the rest of its admittance at 500 kHz
+     - capacitance of out to ground, the rest of its fitted capacitance
+     - @c2@
+   * - rzobel, czobel
+     - Zobel network on out, with its switch, fitted to out's admittance
+     - @zobel@
      - 0.784 pF
      - 0.767 pF (ss_hot)
      - 0.802 pF (ff_cold)

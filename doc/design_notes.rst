@@ -323,3 +323,45 @@ Transistor recovery case over its time limit
 --------------------------------------------
 
 `make recovery-transistors` on the revised loop ran the tt cases in 55 to 70 minutes of CPU time each, with all eight cores busy. The ss_cold cases ran as a second `signoff sim` of design/recovery.toml into a folder of their own, at the same time, and the case from 2.5 V had not finished when the bench's limit of 90 minutes ran out, so it has no figure. The limit is now 150 minutes. Because the recovery script needs every transistor case, doc/recovery.rst still compares the model with the transistor figures of the version before the lead capacitors, and the README and the datasheet give this version's seven transistor cases beside the model's. One more case, tt from 2.5 V, was stopped during its post script, and its post was then run by hand with the command that signoff runs (`python3 -m fennel.post recovery`, in that case's folder).
+
+Phase margin at the peaks of the swing
+--------------------------------------
+
+The loop bench probes the loop at zero input, where MP and MN carry their 320 uA of quiescent current. The loop crosses over near 100 MHz, 200 times above the 500 kHz drive, so every point of the swing is an operating point of its own. Held at the positive peak of 1 mA p-p by a DC input (the loop_peak bench), the loop had 44.7 deg of margin at tt and 39.7 deg at ss_cold on 100 ohm, with 3.9 dB of gain margin at ss_cold. There MP sources 0.5 mA through XMK and its gm rises, so the stage's gain into Rf and the load rises, and the crossover moved from 68 to 91 MHz up to 125 to 145 MHz, onto the DDA's mirror and folding poles. A 10 mV input step on top of that peak overshot by 30% at ss_cold and 26% at ff_cold.
+
+The fix is a Zobel network from out to vss in fennel_out, an rppd resistor in series with a MIM capacitor and an NMOS switch that opens in power-down, so that iout stays high impedance. It makes the load that out sees near the crossover resistive, and the stage's gain there then rises far less with MP's current. The values below were tried at ss_cold on 100 ohm at the positive peak, where the margin was least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zobel, rppd and capacitor
+     - Phase margin, the worse peak
+     - Gain margin at the positive peak
+   * - 1.2 kohm, 6.6 pF
+     - 66.7 deg
+     - 6.7 dB
+   * - 1.2 kohm, 13.3 pF
+     - 67.9 deg
+     - 6.7 dB
+   * - 0.77 kohm, 6.6 pF
+     - 72.2 deg
+     - 7.8 dB
+   * - 0.77 kohm, 10 pF
+     - 74.3 deg
+     - 7.9 dB
+   * - 0.77 kohm, 13.3 pF
+     - 75.4 deg
+     - 7.9 dB
+   * - 0.6 kohm, 10 pF, kept
+     - 76.0 deg
+     - 8.7 dB
+   * - 0.46 kohm, 13.3 pF
+     - 78.1 deg
+     - 9.6 dB
+
+A lower resistor buys gain margin at the peak but costs margin at zero input where the crossover is lowest: at ff_cold on 100 ohm the zero-input margin was 73.3, 70.4 and 69.5 deg with 0.77 kohm and 10 pF, 0.6 kohm and 10 pF, and 0.46 kohm and 13.3 pF, and Zout at 500 kHz at ff_hot 339.0, 339.1 and 334.8 kohm. The switch (20/0.45 um, on fennel_out's power-down line) adds 55 to 95 ohm. With 0.6 kohm and 10 pF the margin is 68.5 deg or more at both peaks on 100, 220 and 500 ohm at every corner, least at ff_cold on 100 ohm, and the step overshoots by 3.2% at ss_cold and 5.3% at ff_cold. THD at ss_hot stays at -59.2 dBc and the headroom at ss_hot moves from -182.7 to -183.0 mV. These figures came from `signoff sim` of the loop_peak, loop, zout, gm and headroom benches on the extracted core, one corner a run, with the resistor and capacitor set by a local edit of fennel_out, and the steps from a scratch deck not kept in the project.
+
+Bench runs lost after the Zobel network was added
+-------------------------------------------------
+
+The first sign-off run with the Zobel network lost two runs that had passed before. The network's three devices come ahead of the servo and the wake sequencer in the netlist, so every later device drew a new mismatch value, and sample 28 of the blocking bench at tt now settles 1.1 mV below vret with +20 uA of added error. The bench's DC sweep for that settled state started 2 mV below vret, and ngspice's meas misses a crossing in a sweep's first step, so the sample gave no value. Each sweep now starts 50 mV on the far side of vret, and the sample settles at -0.5 and -43.6 mV (ngspice on that run's own deck). In the compliance bench at ff_cold the level vret = 2.75 V, above the output range, reached no operating point, because ngspice's transient fallback stopped on a too small time step at its default 100 ns step. With 10 ns steps every level at every corner reaches its operating point, and the levels that used the fallback before use it again (2.25 to 3.0 V at tt and ff_cold, 2.0 and 2.25 V at ss_cold), with the judged figures unchanged except the excess at ss_cold and 2.0 V, 0.293% against 0.285% (`signoff sim` of the bench at the five corners).

@@ -281,3 +281,23 @@ The revision (lead zero, sense-pair linearity, vret window, gate fringe, drawing
      - moderate
      - At most 0.1 pF in total on iout.
      - iout_cap row of the core assembly, at 100 fF
+
+Review of the loop over the swing, by simulation
+------------------------------------------------
+
+The landed loop was probed with the output held at each peak of full drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At the positive peak of 1 mA p-p, MP's higher gm raises the stage's gain, and the margin falls to 39.7 deg (ss_cold, 100 ohm).
+     - serious
+     - A Zobel network of 0.6 kohm and 10 pF from out to vss.
+     - phase_margin_peaks row
