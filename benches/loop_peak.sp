@@ -21,6 +21,9 @@ Rl load ret {rload}
 Cl load ret 10p
 
 .control
+* At ss with bcs passives the held points reach their operating point only by ngspice's transient
+* fallback, whose default 100 ns step stopped on a too small time step, so it takes 10 ns steps.
+optran 1 1 1 10n 10u 0
 alterparam vamp = 0
 reset
 set wr_singlescale
@@ -35,15 +38,20 @@ set hold_pos = $&high
 set hold_neg = $&low
 
 * positive peak, then negative peak; shell variables outlive the plots that each analysis opens
+* The sine's offset carries the hold too, because ngspice's transient fallback for the operating
+* point takes the sources' transient values.
 set peak = pos
 foreach hold $hold_pos $hold_neg
   alter vsp dc = $hold
   alter vsn dc = $hold
+  alter @vsp[sin] = [ $hold 0 5e5 ]
+  alter @vsn[sin] = [ $hold 0 5e5 ]
 
-  * held current
+  * held current, written beside each sweep for the post script
   op
   let ihold = i(vm) * 1e6
   echo "ihold_{$peak}_ua = $&ihold"
+  set held = $&ihold
 
   * voltage injection
   alter vprobe acmag = 1
@@ -51,7 +59,8 @@ foreach hold $hold_pos $hold_neg
   ac dec 50 1k 10g
   let vx = v(out)
   let ix = i(vprobe)
-  wrdata loop_{$peak}_v.dat vx ix
+  let held = real(0 * vx) + $held
+  wrdata loop_{$peak}_v.dat vx ix held
 
   * current injection
   alter vprobe acmag = 0

@@ -260,14 +260,21 @@ def bench_loop(directory):
     return measure.loop_figures(*loop_ratio(directory, "loop"))
 
 
-# operating points of the loop bench at the peaks of full drive
-LOOP_PEAKS = ("pos", "neg")
+# operating points of the loop bench at the peaks of full drive, as the held output current in uA
+LOOP_PEAKS = {"pos": 500.0, "neg": -500.0}
+HOLD_TOLERANCE = 0.05
 
 
 def bench_loop_peak(directory):
     margins = {}
     figures = {}
-    for peak in LOOP_PEAKS:
+    for peak, expected in LOOP_PEAKS.items():
+        # the operating point must hold the peak, or the margin belongs to another state
+        _, held = load(directory, f"loop_{peak}_v.dat", "frequency", ("held",))
+        held = measure.constant_value(held, f"loop_{peak}_v.dat held", positive=False)
+        if abs(held / expected - 1) > HOLD_TOLERANCE:
+            raise MeasureError(f"loop_{peak}_v.dat: the output holds {held:.4g} uA, expected {expected:+.0f} uA "
+                               f"within {HOLD_TOLERANCE:.0%}")
         result = measure.loop_figures(*loop_ratio(directory, f"loop_{peak}"))
         for name, value in result.items():
             figures[f"{peak}_{name}"] = value

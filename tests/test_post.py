@@ -142,13 +142,16 @@ def three_pole(frequency):
     return 1000 / ((1 + s / 1e4) * (1 + s / 2e7) * (1 + s / 2e8))
 
 
-def write_loop(directory, stem="loop", ratio_of=three_pole):
+def write_loop(directory, stem="loop", ratio_of=three_pole, held=None):
     # any vx works, ix then follows from T = (ix - vx) / (1 + vx - ix)
     frequency = np.logspace(3, 10, 351)
     ratio = ratio_of(frequency)
     vx = 0.3 * np.exp(-1j * frequency / 1e9) / (1 + ratio)
     ix = vx + ratio / (1 + ratio)
-    write_wrdata(directory / f"{stem}_v.dat", ("frequency", frequency), {"vx": vx, "ix": 0.1 * vx})
+    columns = {"vx": vx, "ix": 0.1 * vx}
+    if held is not None:
+        columns["held"] = np.full(frequency.shape, held)
+    write_wrdata(directory / f"{stem}_v.dat", ("frequency", frequency), columns)
     write_wrdata(directory / f"{stem}_i.dat", ("frequency", frequency), {"vx": 2 * vx, "ix": ix})
 
 
@@ -157,9 +160,9 @@ def nearer_pole(frequency):
     return 1000 / ((1 + s / 1e4) * (1 + s / 2e7) * (1 + s / 5e7))
 
 
-def write_loop_peak(directory, order=(three_pole, nearer_pole)):
-    for peak, ratio_of in zip(("pos", "neg"), order):
-        write_loop(directory, f"loop_{peak}", ratio_of)
+def write_loop_peak(directory, order=(three_pole, nearer_pole), held=(496.0, -503.0)):
+    for peak, ratio_of, current in zip(("pos", "neg"), order, held):
+        write_loop(directory, f"loop_{peak}", ratio_of, current)
 
 
 def write_headroom(directory, order):
@@ -535,6 +538,21 @@ def test_loop_peak_takes_the_worse_peak(order, tmp_path, post):
     worse = ("pos", "neg")[order.index(nearer_pole)]
     assert figures[f"{worse}_pm_deg"] == pytest.approx(least, abs=1e-4)
     assert f"note: least phase margin at the {worse} peak" in run.stdout.splitlines()
+
+
+@pytest.mark.parametrize("held, message", [((-4.2, -503.0), "holds -4.2 uA, expected +500 uA"),
+                                           ((496.0, 503.0), "holds 503 uA, expected -500 uA"),
+                                           ((250.0, -503.0), "holds 250 uA"),
+                                           ((-496.0, 503.0), "holds -496 uA")])
+def test_loop_peak_off_its_peak_fails(held, message, tmp_path, post):
+    write_loop_peak(tmp_path, held=held)
+    assert_fails(*post("loop_peak", tmp_path), message)
+
+
+def test_loop_peak_without_the_held_current_fails(tmp_path, post):
+    write_loop_peak(tmp_path)
+    write_loop(tmp_path, "loop_neg")
+    assert_fails(*post("loop_peak", tmp_path), "missing column 'held'")
 
 
 def test_loop_peak_with_a_peak_missing_fails(tmp_path, post):
