@@ -65,8 +65,8 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - View
    * - Output current against Vin/Rf after wake-up, 1 V p-p at 500 kHz into 500 ohm and 10 pF
      - within ±2%
-     - -0.095%
-     - -0.200% (ff_hot)
+     - -0.080%
+     - -0.179% (ff_hot)
      - make test, drive bench
      - extracted core
    * - Wake-up, pd falling to the current within 2% of its final value, two wake phases
@@ -77,44 +77,44 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - extracted core
    * - Largest current during the wake against the command amplitude, two wake phases
      - at most +2%
-     - +1.02%
-     - +1.23% (ff_cold)
+     - +1.03%
+     - +1.24% (ff_cold)
      - make test, drive bench
      - extracted core
    * - Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm and 10 pF
      - within ±1%
-     - -0.095%
-     - -0.197% (ff_hot)
+     - -0.080%
+     - -0.176% (ff_hot)
      - make test, gm bench
      - extracted core
    * - Output impedance at 500 kHz
      - at least 100 kohm, stretch 300 kohm
-     - 420.2 kohm
-     - 352.1 kohm (ff_hot)
+     - 409.3 kohm
+     - 339.1 kohm (ff_hot)
      - make test, zout bench
      - extracted core
    * - THD at 1 mA p-p, 500 kHz, into 500 ohm and 10 pF
      - at most -50 dBc, stretch -60 dBc
-     - -63.6 dBc
+     - -63.8 dBc
      - -59.2 dBc (ss_hot)
      - make test, gm bench
      - extracted core
-   * - Phase margin of the current loop, 100 to 500 ohm with 10 pF
+   * - Phase margin of the current loop, 100 to 500 ohm with 10 pF, at zero input and with the output held at each peak of 1 mA p-p
      - at least 60 deg
-     - 66.8 deg (100 ohm)
-     - 63.9 deg (ff_cold, 100 ohm)
-     - make test, loop bench
+     - 73.3 deg at zero input, 71.4 deg at the peaks (100 ohm)
+     - 70.4 deg at zero input, 68.5 deg at the peaks (ff_cold, 100 ohm)
+     - make test, loop and loop_peak benches
      - extracted core
-   * - Gain margin of the current loop, 100 to 500 ohm with 10 pF
+   * - Gain margin of the current loop, 100 to 500 ohm with 10 pF, at zero input and with the output held at each peak of 1 mA p-p
      -
-     - 12.3 dB (100 ohm)
-     - 11.4 dB (ss_cold, 100 ohm)
-     - make test, loop bench
+     - 20.3 dB at zero input, 10.1 dB at the positive peak (100 ohm)
+     - 18.9 dB at zero input, 8.7 dB at the positive peak (ss_cold, 100 ohm)
+     - make test, loop and loop_peak benches
      - extracted core
    * - Output DC current at zero input, 30 mismatch samples, untrimmed
      - within ±20 uA
-     - -10.7 to 11.8 uA
-     - 11.8 uA (sample 19)
+     - -14.4 to 9.2 uA
+     - -14.4 uA (sample 28)
      - make test, idle bench
      - extracted core
    * - Quiescent supply current
@@ -137,26 +137,26 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - model against extracted core
    * - Zout at 500 kHz, model against transistors
      - within ±5%
-     - 423.4 / 417.6 kohm
-     - +1.92% (ff_hot)
+     - 414.8 / 406.8 kohm
+     - +2.72% (ff_cold)
      - make test, model bench
      - model against extracted core
    * - Largest excess of the current over the command, vret 0.5 to 2.0 V
      - at most +2%
-     - +0.54%
-     - +0.75% (ff_cold)
+     - +0.55%
+     - +0.76% (ff_cold)
      - make test, compliance bench
      - extracted core
    * - Current back within 2% after the electrode reconnects
      - at most 5 us
-     - 0.05 us
+     - 0.06 us
      - 0.13 us (ss_cold)
      - make test, leadoff bench
      - extracted core
    * - V(iout) shift behind 1 uF and 100 kohm at full drive, ±20 uA of DC error
      - within ±50 mV
      - +19.5 / -26.6 mV
-     - -29.4 mV (ff_hot), +43.4 mV over 30 samples
+     - -29.4 mV (ff_hot), -43.6 mV over 30 samples
      - make test, blocking bench
      - extracted core
    * - Servo DC transadmittance G0 and pole
@@ -185,26 +185,26 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - model
    * - Largest load at 1 mA p-p before the amplitude falls by 1%, vret 0.95 V
      -
-     - 1078 ohm
-     - 710 ohm (ss_cold)
+     - 1081 ohm
+     - 712 ohm (ss_cold)
      - make records
      - model
    * - iout current in power-down, 1 us after pd rises at full drive
      - at most 1 uA
      - 4.1 nA
-     - 5.9 nA (ff_hot)
+     - 5.8 nA (ff_hot)
      - make test, pdoff bench
      - extracted core
    * - iout impedance at 500 kHz in power-down
      - at least 100 kohm
-     - 187.0 kohm
-     - 180.6 kohm (ff_hot)
+     - 184.7 kohm
+     - 178.3 kohm (ff_hot)
      - make test, pdleak bench
      - extracted core
    * - Saturation margin of tails, sinks and the output NMOS at full drive
      - at least 50 mV
-     - -55.2 mV
-     - -182.7 mV (ss_hot), missed
+     - -55.5 mV
+     - -183.0 mV (ss_hot), missed
      - make test, headroom bench
      - extracted core
 
@@ -217,15 +217,15 @@ The curves below come from the model, calibrated at each corner, except where a 
 
 .. figure:: zout.png
 
-   Output impedance against frequency, model (lines) and transistors at 1 kHz and 500 kHz (points). Below about 10 kHz the servo sets Zout, which rises with frequency to a peak between about 110 and 180 kHz, where the servo's inductive and the loop's capacitive behaviour meet. The peak reaches several Mohm, and its height depends on the sweep's grid. Above the peak the loop gain sets Zout.
+   Output impedance against frequency, model (lines) and transistors at 1 kHz and 500 kHz (points). Below about 10 kHz the servo sets Zout, which rises with frequency to a peak between about 200 and 300 kHz, where the servo's inductive and the loop's capacitive behaviour meet. The peak reaches several Mohm, and its height depends on the sweep's grid. Above the peak the loop gain sets Zout.
 
 .. figure:: zout_load.png
 
-   Effective Zout at 500 kHz and the amplitude error at 1 mA p-p, against the load resistance with 10 pF, model. The small-signal Zout does not depend on the load. The amplitude stays within 1% of Vin/Rf up to 710 ohm at ss_cold and 1078 ohm at tt, above which the output range clips the current.
+   Effective Zout at 500 kHz and the amplitude error at 1 mA p-p, against the load resistance with 10 pF, model. The small-signal Zout does not depend on the load. The amplitude stays within 1% of Vin/Rf up to 712 ohm at ss_cold and 1081 ohm at tt, above which the output range clips the current.
 
 .. figure:: loop_gain.png
 
-   Loop gain of the current loop at tt on 500 ohm and 10 pF, transistors (Tian's probe between fennel_out and Rf) and the fitted model. The crossover is 78.5 MHz with 71.1 deg of margin (make records).
+   Loop gain of the current loop at tt on 500 ohm and 10 pF, transistors (Tian's probe between fennel_out and Rf) and the fitted model. The crossover is 38.0 MHz with 78.9 deg of margin (make records).
 
 .. figure:: thd.png
 
@@ -244,14 +244,14 @@ Set the input for the current you need from Gm = 1/Rf. Absolute Gm follows the s
 
 Use the driver well above the servo's pole. Below about 10 kHz the servo sets the output impedance (2.99 kohm at 1 kHz at tt, model bench) and takes part of the current into a load returned to vret. From 10 kHz to 1 MHz, Gm into 500 ohm and 10 pF stays within 0.32% of 1/Rf and its phase within 1.45 deg (make records, model).
 
-Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 180 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.9 nA flowing 1 us after pd rises at full drive (make test, extracted core). The driver wakes to within 2% of its final current in at most 3.37 us after pd falls.
+Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 178 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.8 nA flowing 1 us after pd rises at full drive (make test, extracted core). The driver wakes to within 2% of its final current in at most 3.37 us after pd falls.
 
-When pd falls, fennel_wake holds both output devices off until a timer, run from the folding sinks' bias, has run down about 1 us after that bias comes up. The folding sinks are the last bias to settle, and until they do the DDA would drive the output NMOS hard on. An input shunt of about 100 ohm between inp and inn then holds the DDA's input near zero while the output is released, and opens over about 1 us, so the loop closes on a small command and the current grows to the command without overshoot. For about 3 us after pd falls your input source therefore sees the shunt between its two sides. The shunt is open in power-down. Waking as the input crosses zero or at its peak, the driver is within 2% of its final current 3.09 to 3.37 us after pd falls, and its current stays at most 1.23% above the command amplitude from pd falling on, at every corner (drive bench, make test, extracted core). Without the sequencer the current sat at the output NMOS's limit, 36 to 38% above the command amplitude, for about 0.4 us (drive bench on the schematic).
+When pd falls, fennel_wake holds both output devices off until a timer, run from the folding sinks' bias, has run down about 1 us after that bias comes up. The folding sinks are the last bias to settle, and until they do the DDA would drive the output NMOS hard on. An input shunt of about 100 ohm between inp and inn then holds the DDA's input near zero while the output is released, and opens over about 1 us, so the loop closes on a small command and the current grows to the command without overshoot. For about 3 us after pd falls your input source therefore sees the shunt between its two sides. The shunt is open in power-down. Waking as the input crosses zero or at its peak, the driver is within 2% of its final current 3.09 to 3.37 us after pd falls, and its current stays at most 1.24% above the command amplitude from pd falling on, at every corner (drive bench, make test, extracted core). Without the sequencer the current sat at the output NMOS's limit, 36 to 38% above the command amplitude, for about 0.4 us (drive bench on the schematic).
 
 Output range
 ------------
 
-The output range is the span of vret over which the compliance bench drives 1 mA p-p into 500 ohm, stepped from 0 to 3.0 V and 50 mV apart from 0.5 to 2.0 V. Over 0.5 to 2.0 V the current never exceeds the command by more than +0.75% (ff_cold, make test, extracted core).
+The output range is the span of vret over which the compliance bench drives 1 mA p-p into 500 ohm, stepped from 0 to 3.0 V and 50 mV apart from 0.5 to 2.0 V. Over 0.5 to 2.0 V the current never exceeds the command by more than +0.76% (ff_cold, make test, extracted core).
 
 The window of vret in which Gm stays within 1% of 1/Rf and THD at most -50 dBc is narrower, because the THD rises first where either output device reaches its limit. Each edge below is the last level inside the window (same run).
 
@@ -267,14 +267,14 @@ ff_hot     0.90 to 1.15 V   1.025 V         0.80 to 1.25 V
 
 At the three 3.0 V corners the windows share 0.90 to 1.00 V, and the nominal vret of 0.95 V is its centre. Tie vret to the electrode network's return voltage, and keep that voltage at the nominal where you need the full drive at 3.0 V.
 
-Ratings: the same bench records the current from vret = 0 to 3.0 V. From 0 to 2.5 V the largest peak stays within +1.4% of the command at every corner, although outside the window the current is distorted and its fundamental falls below the command. At 2.75 V the peak exceeds the command by 31% at ss_cold and 6.4% at ss_hot, and at 3.0 V by up to 68% (ss_cold), so keep the electrode's DC level between 0 and 2.5 V. The blocking capacitor blocks the DC beyond that range. The levels from 1.95 to 3.0 V at tt, ss_cold and ff_cold reach their operating point only by ngspice's transient fallback, which the sign-off run notes.
+Ratings: the same bench records the current from vret = 0 to 3.0 V. From 0 to 2.5 V the largest peak stays within +1.4% of the command at every corner, although outside the window the current is distorted and its fundamental falls below the command. At 2.75 V the peak stays below the command except at ff_cold (+0.7%), and at 3.0 V it exceeds the command by 43.9% at ss_cold, so keep the electrode's DC level between 0 and 2.5 V. The blocking capacitor blocks the DC beyond that range. The levels from 2.25 to 3.0 V at tt and ff_cold, and 2.0 and 2.25 V at ss_cold, reach their operating point only by ngspice's transient fallback, which the sign-off run notes.
 
 Out of range the driver clips below its command, never above it, within the rated range. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits with out held between 8.7 and 15.1 mV above vss and 0.99 to 1.13 V below vdd.
 
 Recovery from a charged blocking capacitor
 ------------------------------------------
 
-If the blocking capacitor holds charge when the driver wakes, the driver pulls V(iout) back to vret while it drives, because out of range its rectified error points toward vret. Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.9 to 7.0 ms at tt and 4.4 to 8.0 ms at ss_cold, and V(iout) within 50 mV of vret in 9.4 to 17.2 ms and 9.2 to 12.2 ms, on the transistors (make recovery-transistors on this version, extracted core). The ss_cold case from 2.5 V did not finish within the 90 minutes that the run then allowed, and has no transistor figure. The model, calibrated at each corner on the extracted core, gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (make recovery), within 1.6 ms of the transistor figures above. The slowest case is ff_cold from 2.5 V, where V(iout) takes 24.0 ms, because at 3.6 V the output range is wider, so the current soon stops clipping and the servo, limited to about 47 uA, and the bleed bring the capacitor back for most of the way. The model's runs are in the recovery record (Recovery from a charged blocking capacitor), which compares them with the transistor figures of the version before the lead capacitors Cz.
+If the blocking capacitor holds charge when the driver wakes, the driver pulls V(iout) back to vret while it drives, because out of range its rectified error points toward vret. Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.9 to 7.0 ms at tt and 4.4 to 8.0 ms at ss_cold, and V(iout) within 50 mV of vret in 9.4 to 17.2 ms and 9.2 to 12.2 ms, on the transistors (make recovery-transistors on the version before the Zobel network, extracted core; it has not been run on this version). The ss_cold case from 2.5 V did not finish within the 90 minutes that the run then allowed, and has no transistor figure. The model, calibrated at each corner on the extracted core, gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (make recovery), within 1.6 ms of the transistor figures above. The slowest case is ff_cold from 2.5 V, where V(iout) takes 24.0 ms, because at 3.6 V the output range is wider, so the current soon stops clipping and the servo, limited to about 47 uA, and the bleed bring the capacitor back for most of the way. The model's runs are in the recovery record (Recovery from a charged blocking capacitor), which compares them with the transistor figures of the version before the lead capacitors Cz.
 
 Power sequencing
 ----------------
@@ -291,10 +291,10 @@ The output noise current at 500 kHz, with iout held at vret, is 63.5 pA/√Hz at
 Limits
 ------
 
-- The saturation margin of the output NMOS at full drive is missed (-182.7 mV at ss_hot against 50 mV). At vret = 0.95 V the negative peak of out is 0.15 V at the 3.0 V corners, and the output NMOS runs in triode there while the loop lifts its gate. Gm, THD and the function rows meet their limits, and four attempts to restore the margin are recorded in the design notes (Headroom read at the last time point).
+- The saturation margin of the output NMOS at full drive is missed (-183.0 mV at ss_hot against 50 mV). At vret = 0.95 V the negative peak of out is 0.15 V at the 3.0 V corners, and the output NMOS runs in triode there while the loop lifts its gate. Gm, THD and the function rows meet their limits, and four attempts to restore the margin are recorded in the design notes (Headroom read at the last time point).
 - THD misses its -60 dBc stretch at ss_hot (-59.2 dBc), and meets it at the other four corners.
 - The real part of the servo's transadmittance at 500 kHz is negative (-0.25 to -0.14 uS), because the servo's sense mirror has a pole near 1 MHz.
-- The model holds no distortion other than its calibrated second- and third-order input terms and its range limits, so at vret = 0.95 V its THD reads up to 3.7 dB low at full drive, where the transistors' output NMOS adds higher harmonics (make records).
+- The model holds no distortion other than its calibrated second- and third-order input terms and its range limits, so at vret = 0.95 V its THD reads up to 3.8 dB low at full drive, where the transistors' output NMOS adds higher harmonics (make records).
 
 Behavioural model
 -----------------
@@ -310,7 +310,7 @@ The first stage's transconductance is gm1 (1 + jf/fz)/(1 + jf/fp2)^2. It drives 
 * fz and fp2 so that the model's loop gain equals the transistors' in magnitude and phase at their crossover, where a loop with no lead to fit gets fp2 from the phase margin alone,
 * ciout from the admittance of iout at 500 kHz with out moved together with iout, so that Rf carries no current.
 
-The table gives the fitted values at tt and their range over the five corners, from ``signoff sim signoff/fennel_drive.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``, calibrated on the extracted core. `make recovery` makes the same calibration before its runs. The model's T stays within 1.8% of the transistors' below the crossover at every corner.
+The table gives the fitted values at tt and their range over the five corners, from the model bench of make test, calibrated on the extracted core. `make recovery` makes the same calibration before its runs. The model's T stays within 1.1% of the transistors' below the crossover at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -333,14 +333,14 @@ The table gives the fitted values at tt and their range over the five corners, f
      - 0.270 mS (ff_cold)
    * - fz
      - lead zero of Cz across Rdeg, from the loop gain at its crossover on 500 ohm
-     - 69.3 MHz
-     - 57.7 MHz (ss_hot)
-     - 83.5 MHz (ff_cold)
+     - 82.4 MHz
+     - 68.5 MHz (ss_cold)
+     - 100.8 MHz (ff_cold)
    * - fp2
      - double second pole, from the loop gain at its crossover on 500 ohm
-     - 153.6 MHz
-     - 135.4 MHz (ss_hot)
-     - 170.2 MHz (ff_cold)
+     - 174.0 MHz
+     - 154.8 MHz (ss_hot)
+     - 194.8 MHz (ff_cold)
    * - cm
      - effective Miller capacitance, from the loop gain at 1 MHz
      - 0.212 pF
@@ -355,7 +355,7 @@ The table gives the fitted values at tt and their range over the five corners, f
      - first stage's resistance, from the loop gain at 20 kHz
      - 0.93 Mohm
      - 0.58 Mohm (ff_hot)
-     - 1.08 Mohm (ss_cold)
+     - 1.07 Mohm (ss_cold)
    * - gm2, zo
      - output stage, from its gain with 100 and 500 ohm behind Rf
      - 3.13 mS, 27.7 kohm
@@ -363,13 +363,14 @@ The table gives the fitted values at tt and their range over the five corners, f
      - 3.87 mS (ff_cold), 34.4 kohm (ss_hot)
    * - c2
      - capacitance of out to ground, the rest of its fitted capacitance
-     - @c2@
+     - 0.841 pF
+     - 0.824 pF (ss_cold)
+     - 0.857 pF (ff_hot)
    * - rzobel, czobel
      - Zobel network on out, with its switch, fitted to out's admittance
-     - @zobel@
-     - 0.784 pF
-     - 0.767 pF (ss_hot)
-     - 0.802 pF (ff_cold)
+     - 0.690 kohm, 10.05 pF
+     - 0.611 kohm, 9.02 pF (ff_cold)
+     - 0.783 kohm (ss_hot), 11.08 pF (ss_cold)
    * - ciout
      - the IP's own capacitance on iout, with out moved together with iout
      - 55.2 fF
@@ -403,7 +404,7 @@ The table gives the fitted values at tt and their range over the five corners, f
 
 Note that cm is the capacitance from the gates to out as the loop sees it, so it includes the output devices' gate-to-drain capacitance beside the 75 fF a side of Miller capacitors that fennel_out draws (0.212 pF against 0.150 pF drawn at tt). cg holds most of their gate-to-source capacitance and the DDA's own capacitance on gp and gn.
 
-The model leaves out two effects near 500 kHz, each worth about 1% of Zout there. The servo's transadmittance lags its first-order fit by 14 to 20 deg, so its real part is negative (-0.14 to -0.25 uS), and the DDA turns the common mode of its sense inputs, which moves with iout, into a small output current. They set the remaining error of -0.64 to +1.92% in the model's Zout at 500 kHz.
+The model leaves out two effects near 500 kHz, each worth about 1% of Zout there. The servo's transadmittance lags its first-order fit by 14 to 20 deg, so its real part is negative (-0.14 to -0.25 uS), and the DDA turns the common mode of its sense inputs, which moves with iout, into a small output current. The model's Zout at 500 kHz reads -0.21 to +2.72% from the transistors'. Before the Zobel network it read -0.64 to +1.92%, and the rest of the difference was not traced.
 
 The parameters below are fixed and are not fitted at any corner. k2 and k3, the input's second- and third-order terms, are zero in the model bench's cards, and `make records` fits them to the gm bench at each corner for its THD record.
 

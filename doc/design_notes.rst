@@ -365,3 +365,5 @@ Bench runs lost after the Zobel network was added
 -------------------------------------------------
 
 The first sign-off run with the Zobel network lost two runs that had passed before. The network's three devices come ahead of the servo and the wake sequencer in the netlist, so every later device drew a new mismatch value, and sample 28 of the blocking bench at tt now settles 1.1 mV below vret with +20 uA of added error. The bench's DC sweep for that settled state started 2 mV below vret, and ngspice's meas misses a crossing in a sweep's first step, so the sample gave no value. Each sweep now starts 50 mV on the far side of vret, and the sample settles at -0.5 and -43.6 mV (ngspice on that run's own deck). In the compliance bench at ff_cold the level vret = 2.75 V, above the output range, reached no operating point, because ngspice's transient fallback stopped on a too small time step at its default 100 ns step. With 10 ns steps every level at every corner reaches its operating point, and the levels that used the fallback before use it again (2.25 to 3.0 V at tt and ff_cold, 2.0 and 2.25 V at ss_cold), with the judged figures unchanged except the excess at ss_cold and 2.0 V, 0.293% against 0.285% (`signoff sim` of the bench at the five corners).
+
+At the ss_bcs crossing (`make crossings`) the loop_peak bench reached its held points only by the transient fallback, which takes the sources' transient values, so on 100 ohm it held -4.2 uA at the positive peak and read the margin of that state. The sine's offset now carries the hold as well, the fallback takes 10 ns steps, and the post script refuses a peak held more than 5% from ±500 uA. The servo bench gives no figure at ss_bcs: the operating point of its case with 100 ohm and the bleed is found by no method, with fallback steps of 2 to 100 ns tried. Without the Zobel network every operating point there converged directly, and with the network's switch tied on they converged by the fallback (local edits of fennel_out, not kept). The cause was not found, and the case stands in signoff/pending.

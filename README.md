@@ -1,6 +1,6 @@
 # fennel-drive
 
-fennel-drive is a wideband current driver for one electrode of a wearable electrical impedance tomography chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. It turns a differential input voltage into an electrode current of Vin/Rf, where Rf is an on-chip 1 kohm rppd resistor. A differential difference amplifier (DDA) compares the input with the voltage across Rf, and a Miller-compensated class-AB stage drives Rf and the electrode, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. At full drive it injects 1 mA p-p at 500 kHz into a 500 ohm electrode. A lead capacitor across each pair's degeneration resistor returns phase near the crossover, so the Miller capacitors can stay small and the loop gain at 500 kHz high, which puts Zout at 500 kHz above 350 kohm.
+fennel-drive is a wideband current driver for one electrode of a wearable electrical impedance tomography chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. It turns a differential input voltage into an electrode current of Vin/Rf, where Rf is an on-chip 1 kohm rppd resistor. A differential difference amplifier (DDA) compares the input with the voltage across Rf, and a Miller-compensated class-AB stage drives Rf and the electrode, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. At full drive it injects 1 mA p-p at 500 kHz into a 500 ohm electrode. A lead capacitor across each pair's degeneration resistor returns phase near the crossover, so the Miller capacitors can stay small and the loop gain at 500 kHz high, which puts Zout at 500 kHz above 330 kohm. A Zobel network from out to vss makes the stage's load resistive near the crossover, so the loop keeps its phase margin at the peaks of the swing, where the output devices carry more current and the stage's gain rises.
 
 An electrode DC servo holds the electrode's DC at vret behind its series blocking capacitor. It compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. Out of range the driver clips below its command, never above it, because an NMOS in the output device's drain stops out below the level where the sense pair loses its range.
 
@@ -21,7 +21,7 @@ An electrode DC servo holds the electrode's DC at vret behind its series blockin
 |---|---|---|
 | fennel_bias | cells/fennel_bias.spice | iref diode, bias mirrors and cascode biases, pd inverter, power-down switches |
 | fennel_dda | cells/fennel_dda.spice | degenerated PMOS input and sense pairs with split tails, a lead capacitor Cz across each pair's Rdeg, folded cascode, cascoded mirror; folding nodes fa and fb brought out |
-| fennel_out | cells/fennel_out.spice | output devices, swing limit XMK, floating class-AB control with translinear references, Miller capacitors, power-down clamps |
+| fennel_out | cells/fennel_out.spice | output devices, swing limit XMK, floating class-AB control with translinear references, Miller capacitors, Zobel network with its power-down switch, power-down clamps |
 | fennel_rf | cells/fennel_rf.spice | Rf, one rppd resistor between out and iout |
 | fennel_servo | cells/fennel_servo.spice | degenerated sense pair on iout and vret, slow node on 30 pF with a leak pair, degenerated injection pair into fa and fb |
 | fennel_wake | cells/fennel_wake.spice | wake sequencer: hold timer run from the sink bias, hold and holdb for fennel_out's clamps, input shunt across inp and inn opened by a fade timer |
@@ -47,35 +47,36 @@ Rows of the specification, from signoff/fennel_drive.toml:
 
 | Row | Limit | tt | Worst (corner) | View | Status |
 |---|---|---|---|---|---|
-| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.095% | -0.095% (tt) | extracted core | met |
-| Output current against Vin/Rf after wake-up | within ±2% | -0.095% | -0.200% (ff_hot) | extracted core | met |
+| Output current against Vin/Rf after wake-up, typical | within ±2% | -0.080% | -0.080% (tt) | extracted core | met |
+| Output current against Vin/Rf after wake-up | within ±2% | -0.080% | -0.179% (ff_hot) | extracted core | met |
 | Wake-up, pd falling to the current within 2% of its final value | at most 5 us | 3.27 us | 3.37 us (ss_hot) | extracted core | met |
-| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.095% | -0.197% (ff_hot) | extracted core | met |
-| Output impedance at 500 kHz | at least 100 kohm | 420.2 kohm | 352.1 kohm (ff_hot) | extracted core | met |
-| Output impedance at 500 kHz, stretch | at least 300 kohm | 420.2 kohm | 352.1 kohm (ff_hot) | extracted core | met (stretch) |
-| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -63.6 dBc | -59.2 dBc (ss_hot) | extracted core | met |
-| THD, stretch | at most -60 dBc | -63.6 dBc | -59.2 dBc (ss_hot) | extracted core | missed at ss_hot (stretch) |
-| Phase margin, 100 to 500 ohm with 10 pF | at least 60 deg | 66.8 deg (100 ohm) | 63.9 deg (ff_cold, 100 ohm) | extracted core | met |
-| Output DC current at zero input, 30 mismatch samples | within ±20 uA | -10.7 to 11.8 uA | 11.8 uA (sample 19) | extracted core | met |
+| Gm against 1/Rf, 500 kHz, 1 mA p-p into 500 ohm | within ±1% | -0.080% | -0.176% (ff_hot) | extracted core | met |
+| Output impedance at 500 kHz | at least 100 kohm | 409.3 kohm | 339.1 kohm (ff_hot) | extracted core | met |
+| Output impedance at 500 kHz, stretch | at least 300 kohm | 409.3 kohm | 339.1 kohm (ff_hot) | extracted core | met (stretch) |
+| THD, 1 mA p-p at 500 kHz into 500 ohm | at most -50 dBc | -63.8 dBc | -59.2 dBc (ss_hot) | extracted core | met |
+| THD, stretch | at most -60 dBc | -63.8 dBc | -59.2 dBc (ss_hot) | extracted core | missed at ss_hot (stretch) |
+| Phase margin, 100 to 500 ohm with 10 pF, zero input | at least 60 deg | 73.3 deg (100 ohm) | 70.4 deg (ff_cold, 100 ohm) | extracted core | met |
+| Output DC current at zero input, 30 mismatch samples | within ±20 uA | -14.4 to 9.2 uA | -14.4 uA (sample 28) | extracted core | met |
 | Quiescent supply current | at most 3 mA | 1.24 mA | 1.24 mA (tt only) | extracted core | met |
 | Model Gm against the transistors, 500 kHz | within ±0.5% | -0.019% | -0.022% (ff_cold) | model against extracted core | met |
 
-The gain margin of the current loop is 11.4 dB or more (ss_cold, 100 ohm), and the crossover lies between 68 and 94 MHz (loop bench, same run).
+At zero input the gain margin of the current loop is 18.9 dB or more (ss_cold, 100 ohm), and the crossover lies between 32 and 50 MHz (loop bench, same run). With the output held at each peak of 1 mA p-p the gain margin is 8.7 dB or more (ss_cold, 100 ohm, positive peak), and the crossover lies between 24 and 83 MHz (loop_peak bench, same run).
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | Worst (corner) | View | Status |
 |---|---|---|---|---|---|
-| Output impedance at 500 kHz, held at the stretch limit | at least 300 kohm | 420.2 kohm | 352.1 kohm (ff_hot) | extracted core | met |
-| Largest excess of the current over the command during the wake, two wake phases | at most 2% | 1.02% | 1.23% (ff_cold) | extracted core | met |
-| Model Zout at 500 kHz against the transistors, iout held at vret | within ±5% | +1.37% | +1.92% (ff_hot) | model against extracted core | met |
-| Saturation margin of tails, sinks and MN at full drive | at least 50 mV | -55.2 mV | -182.7 mV (ss_hot) | extracted core | missed, pending |
-| Largest excess of the current over the command, vret 0.5 to 2.0 V | at most +2% | +0.54% | +0.75% (ff_cold) | extracted core | met |
-| Current back within 2% after the electrode reconnects | at most 5 us | 0.05 us | 0.13 us (ss_cold) | extracted core | met |
+| Output impedance at 500 kHz, held at the stretch limit | at least 300 kohm | 409.3 kohm | 339.1 kohm (ff_hot) | extracted core | met |
+| Phase margin, 100 to 500 ohm with 10 pF, output held at each peak of 1 mA p-p | at least 60 deg | 71.4 deg (100 ohm) | 68.5 deg (ff_cold, 100 ohm) | extracted core | met |
+| Largest excess of the current over the command during the wake, two wake phases | at most 2% | 1.03% | 1.24% (ff_cold) | extracted core | met |
+| Model Zout at 500 kHz against the transistors, iout held at vret | within ±5% | +1.96% | +2.72% (ff_cold) | model against extracted core | met |
+| Saturation margin of tails, sinks and MN at full drive | at least 50 mV | -55.5 mV | -183.0 mV (ss_hot) | extracted core | missed, pending |
+| Largest excess of the current over the command, vret 0.5 to 2.0 V | at most +2% | +0.55% | +0.76% (ff_cold) | extracted core | met |
+| Current back within 2% after the electrode reconnects | at most 5 us | 0.06 us | 0.13 us (ss_cold) | extracted core | met |
 | V(iout) shift behind 1 uF and 100 kohm at full drive, +20 uA | at most 50 mV | 19.5 mV | 23.1 mV (ss_hot) | extracted core | met |
 | V(iout) shift behind 1 uF and 100 kohm at full drive, -20 uA | at least -50 mV | -26.6 mV | -29.4 mV (ff_hot) | extracted core | met |
-| The same, +20 uA, 30 mismatch samples | at most 50 mV | 6.3 to 43.4 mV | 43.4 mV (sample 19) | extracted core | met |
-| The same, -20 uA, 30 mismatch samples | at least -50 mV | -40.7 to -3.0 mV | -40.7 mV (sample 27) | extracted core | met |
+| The same, +20 uA, 30 mismatch samples | at most 50 mV | -0.5 to 40.8 mV | 40.8 mV (sample 24) | extracted core | met |
+| The same, -20 uA, 30 mismatch samples | at least -50 mV | -43.6 to -7.2 mV | -43.6 mV (sample 28) | extracted core | met |
 | Servo loop phase margin, five electrode cases | at least 45 deg | 76.3 deg | 71.3 deg (ff_cold) | extracted core | met |
 | Servo DC transadmittance G0 at full drive | 0.5 to 1 mS | 0.86 mS | 0.76 to 0.96 mS | extracted core | met |
 | Real part of the servo's transadmittance at 500 kHz | at most 0.2 uS | -0.20 uS | -0.25 to -0.14 uS | extracted core | met (negative) |
@@ -83,9 +84,9 @@ Rows of the project's own, from the same run:
 | Servo supply current | at most 50 uA | 16.9 uA | 17.5 uA (ff_cold) | extracted core | met |
 | Servo injection with iout at vret + 1.2 V | at most -4 uA | -6.6 uA | -6.4 uA (ss_hot) | extracted core | met |
 | Servo injection with iout at vret - 0.7 V | at least 4 uA | 6.6 uA | 6.4 uA (ff_hot) | extracted core | met |
-| iout current 1 us after pd rises at full drive | at most 1 uA | 4.1 nA | 5.9 nA (ff_hot) | extracted core | met |
+| iout current 1 us after pd rises at full drive | at most 1 uA | 4.1 nA | 5.8 nA (ff_hot) | extracted core | met |
 | iout leakage in power-down, 0 V to vdd | at most 1 uA | 0.07 pA | 3.7 nA (ff_hot) | extracted core | met |
-| iout impedance at 500 kHz in power-down | at least 100 kohm | 187.0 kohm | 180.6 kohm (ff_hot) | extracted core | met |
+| iout impedance at 500 kHz in power-down | at least 100 kohm | 184.7 kohm | 178.3 kohm (ff_hot) | extracted core | met |
 
 Rows on the drawn blocks alone, from signoff/core.toml and signoff/fennel_core.toml, where DRC and LVS also pass:
 
@@ -99,17 +100,17 @@ The model bench also prints the model's and the transistors' output impedance (s
 
 | Figure | tt, model / transistors | Range of model against transistors over the corners |
 |---|---|---|
-| Gm at 500 kHz | 0.99979 / 0.99998 mS | -0.022% to -0.014% |
+| Gm at 500 kHz | 0.99998 / 1.00017 mS | -0.022% to -0.013% |
 | Zout at 1 kHz, where the servo sets it | 2.995 / 2.990 kohm | +0.13% to +0.28% |
-| Zout at 500 kHz | 423.4 / 417.6 kohm | -0.64% to +1.92% |
+| Zout at 500 kHz | 414.8 / 406.8 kohm | -0.21% to +2.72% |
 
-The model carries the capacitance of the output devices' gates, of out and of iout, each fitted from a block run, and the lead zero of Cz with a double second pole, fitted to the loop gain at its crossover. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
+The model carries the capacitance of the output devices' gates, of out and of iout and the Zobel network on out, each fitted from a block run, and the lead zero of Cz with a double second pole, fitted to the loop gain at its crossover. The model's curves of Zout, Gm flatness and THD against amplitude at the five corners are in doc/records.rst (`make records`).
 
 Every row that is missed or not built is listed, with its reason, in signoff/pending, which CI prints. The real part of the servo's transadmittance at 500 kHz is negative because the servo's sense mirror has a pole near 1 MHz, and its magnitude reaches 0.25 uS at ff_cold. The saturation-margin row is missed because MN runs in triode at the negative peak, where out is at 0.15 V at the 3.0 V corners, and the design notes record four attempts and why no practical MN holds it. The THD stretch is missed at ss_hot only, and the design notes record four attempts on it.
 
 ## Output range and recovery
 
-The compliance bench drives 1 mA p-p into 500 ohm with vret stepped from 0 to 3.0 V, 50 mV apart from 0.5 to 2.0 V (same run). Over 0.5 to 2.0 V the current never exceeds the command by more than +0.75% (ff_cold). The window in which Gm stays within 1% of 1/Rf and THD at most -50 dBc is given below, each edge being the last level inside it.
+The compliance bench drives 1 mA p-p into 500 ohm with vret stepped from 0 to 3.0 V, 50 mV apart from 0.5 to 2.0 V (same run). Over 0.5 to 2.0 V the current never exceeds the command by more than +0.76% (ff_cold). The window in which Gm stays within 1% of 1/Rf and THD at most -50 dBc is given below, each edge being the last level inside it.
 
 | Corner | Window, Gm within 1% and THD at most -50 dBc | Centre | Gm within 1% alone |
 |---|---|---|---|
@@ -119,9 +120,9 @@ The compliance bench drives 1 mA p-p into 500 ohm with vret stepped from 0 to 3.
 | ff_cold | 0.75 to 1.75 V | 1.25 V | 0.70 to 1.85 V |
 | ff_hot | 0.90 to 1.15 V | 1.025 V | 0.80 to 1.25 V |
 
-The three 3.0 V corners share 0.90 to 1.00 V, and the benches' nominal vret of 0.95 V sits at its centre. Above the window the swing limit XMK clips the positive peak, so the current falls below the command, and below it MN clips the negative peak. From vret = 0 to 2.5 V the current's largest peak stays within +1.4% of the command at every corner. At 2.75 V it exceeds the command by 31% at ss_cold and 6.4% at ss_hot, and at 3.0 V by up to 68% (ss_cold), so the electrode's DC level must stay at or below 2.5 V, beyond which the blocking capacitor blocks the DC.
+The three 3.0 V corners share 0.90 to 1.00 V, and the benches' nominal vret of 0.95 V sits at its centre. Above the window the swing limit XMK clips the positive peak, so the current falls below the command, and below it MN clips the negative peak. From vret = 0 to 2.5 V the current's largest peak stays within +1.4% of the command at every corner. At 2.75 V it stays below the command except at ff_cold (+0.7%), and at 3.0 V it exceeds the command by 43.9% at ss_cold, so the electrode's DC level must stay at or below 2.5 V, beyond which the blocking capacitor blocks the DC.
 
-Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the transistors bring the current back within 2% of the command in 3.9 to 7.0 ms at tt and 4.4 to 8.0 ms at ss_cold, and V(iout) within 50 mV of vret in 9.4 to 17.2 ms and 9.2 to 12.2 ms (`make recovery-transistors` on this version, extracted core). The ss_cold case from 2.5 V did not finish within the 90 minutes that the run then allowed, so it has no figure; each case takes about an hour of CPU time, and the limit is now 150 minutes. The calibrated model gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (`make recovery`, doc/recovery.rst, model calibrated on the extracted core), and comes within 1.6 ms of this version's transistor figures at tt and ss_cold. doc/recovery.rst compares the model with the transistor figures of the version before the lead capacitors Cz, because its script needs every transistor case. The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row except the saturation margin.
+Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the transistors bring the current back within 2% of the command in 3.9 to 7.0 ms at tt and 4.4 to 8.0 ms at ss_cold, and V(iout) within 50 mV of vret in 9.4 to 17.2 ms and 9.2 to 12.2 ms (`make recovery-transistors` on the version before the Zobel network, extracted core; it has not been run on this version). The ss_cold case from 2.5 V did not finish within the 90 minutes that the run then allowed, so it has no figure; each case takes about an hour of CPU time, and the limit is now 150 minutes. The calibrated model of this version gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (`make recovery`, doc/recovery.rst, model calibrated on the extracted core), within 1.6 ms of those transistor figures at tt and ss_cold. doc/recovery.rst compares the model with the transistor figures of the version before the lead capacitors Cz, because its script needs every transistor case. The crossings beyond the locked corners (`make crossings`, doc/crossings.rst) meet every row that gave a figure except the saturation margin, and the servo bench gives no figure at ss with bcs passives, where its operating point is not found, which signoff/pending lists.
 
 ## Drawn core
 
@@ -185,7 +186,7 @@ To build the gm/ID tables, run the unit tests and run `signoff run` on every con
 
 ## Using the IP
 
-The electrode must sit behind its series blocking capacitor, which is the system's DC safety element. The servo holds the electrode's DC at vret behind it: with 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 29.4 mV at the corners and 43.4 mV over the 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage. The servo senses it with one gate only, so it carries no current.
+The electrode must sit behind its series blocking capacitor, which is the system's DC safety element. The servo holds the electrode's DC at vret behind it: with 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 29.4 mV at the corners and 43.6 mV over the 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage. The servo senses it with one gate only, so it carries no current.
 
 Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The benches compare Gm with an Rf taken from a second fennel_rf at the same corner.
 
@@ -198,7 +199,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy, rebuilds 
 | Fault | Slip | Caught by | Configuration |
 |---|---|---|---|
 | rdeg_mismatch | sense pair's degeneration resistor 5% longer than the input pair's | gm_error row | signoff/fennel_drive.toml |
-| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout_300k row (Zout at 500 kHz 197 to 269 kohm); the model's fitted Cm goes from 0.21 to 0.37 pF and its Zout at 500 kHz from 423 to 228 kohm at tt | signoff/fennel_drive.toml |
+| miller_cap_doubled | each Miller capacitor drawn for the whole Cm, so Cm doubles | zout_300k row (Zout at 500 kHz 193 to 266 kohm); the model's fitted Cm goes from 0.21 to 0.37 pF and its Zout at 500 kHz from 415 to 225 kohm at tt | signoff/fennel_drive.toml |
 | rdeg_via_missing | the Via1 at the second half of the input pair's degeneration resistor left out of the layout, which opens it | LVS | signoff/core.toml |
 
 ## Layout of the repository
