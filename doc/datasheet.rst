@@ -189,7 +189,7 @@ Every figure below names its run. "make test" is the sign-off run of this versio
      - 712 ohm (ss_cold)
      - make records
      - model
-   * - iout current in power-down, 1 us after pd rises at full drive
+   * - iout current in power-down, 1 us after pd rises at full drive, pd rising as the input crosses zero
      - at most 1 uA
      - 4.1 nA
      - 5.8 nA (ff_hot)
@@ -240,11 +240,11 @@ Using the IP
 
 Place the electrode behind its series blocking capacitor. The capacitor is the system's DC safety element, because it keeps any DC current of the driver, from offset or from a fault, out of the body. The servo holds the electrode's DC at vret behind it. With 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 29.4 mV at the corners and 43.4 mV over 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage.
 
-Set the input for the current you need from Gm = 1/Rf. Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The model bench measured Rf from 0.895 kohm (ff_cold, bcs passives) to 1.108 kohm (ss_hot and ff_hot, wcs passives) over the five corners (make test, extracted), so a fixed input gives that spread of current. Gm itself stays within 0.1% of 1/Rf at every corner. If your system needs an absolute current, calibrate the input against a second rppd resistor of the same size on the chip, as the benches do.
+Set the input for the current you need from Gm = 1/Rf. Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The model bench measured Rf from 0.895 kohm (ff_cold, bcs passives) to 1.108 kohm (ss_hot and ff_hot, wcs passives) over the five corners (make test, extracted), so a fixed input gives that spread of current. Gm itself stays within 0.2% of 1/Rf at every corner. If your system needs an absolute current, calibrate the input against a second rppd resistor of the same size on the chip, as the benches do.
 
 Use the driver well above the servo's pole. Below about 10 kHz the servo sets the output impedance (2.99 kohm at 1 kHz at tt, model bench) and takes part of the current into a load returned to vret. From 10 kHz to 1 MHz, Gm into 500 ohm and 10 pF stays within 0.32% of 1/Rf and its phase within 1.45 deg (make records, model).
 
-Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 178 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.8 nA flowing 1 us after pd rises at full drive (make test, extracted core). The driver wakes to within 2% of its final current in at most 3.37 us after pd falls.
+Assert pd to turn the driver off. Both output devices are then off and iout is high impedance: 178 kohm or more at 500 kHz, with at most 3.7 nA of leakage over 0 V to vdd and at most 5.8 nA flowing 1 us after pd rises at full drive (make test, extracted core). That figure is for pd rising as the input crosses zero, and pd rising at other phases of the input leaves more current flowing 1 us later. The driver wakes to within 2% of its final current in at most 3.37 us after pd falls.
 
 When pd falls, fennel_wake holds both output devices off until a timer, run from the folding sinks' bias, has run down about 1 us after that bias comes up. The folding sinks are the last bias to settle, and until they do the DDA would drive the output NMOS hard on. An input shunt of about 100 ohm between inp and inn then holds the DDA's input near zero while the output is released, and opens over about 1 us, so the loop closes on a small command and the current grows to the command without overshoot. For about 3 us after pd falls your input source therefore sees the shunt between its two sides. The shunt is open in power-down. Waking as the input crosses zero or at its peak, the driver is within 2% of its final current 3.09 to 3.37 us after pd falls, and its current stays at most 1.24% above the command amplitude from pd falling on, at every corner (drive bench, make test, extracted core). Without the sequencer the current sat at the output NMOS's limit, 36 to 38% above the command amplitude, for about 0.4 us (drive bench on the schematic).
 
@@ -269,12 +269,12 @@ At the three 3.0 V corners the windows share 0.90 to 1.00 V, and the nominal vre
 
 Ratings: the same bench records the current from vret = 0 to 3.0 V. From 0 to 2.5 V the largest peak stays within +1.4% of the command at every corner, although outside the window the current is distorted and its fundamental falls below the command. At 2.75 V the peak stays below the command except at ff_cold (+0.7%), and at 3.0 V it exceeds the command by 43.9% at ss_cold, so keep the electrode's DC level between 0 and 2.5 V. The blocking capacitor blocks the DC beyond that range. The levels from 2.25 to 3.0 V at tt and ff_cold, and 2.0 and 2.25 V at ss_cold, reach their operating point only by ngspice's transient fallback, which the sign-off run notes.
 
-Out of range the driver clips below its command, never above it, within the rated range. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits with out held between 8.7 and 15.1 mV above vss and 0.99 to 1.13 V below vdd.
+With the electrode's DC at vret, the driver clips below its command out of range, never above it, within the rated range. An NMOS (XMK) in the drain of the output PMOS, with its gate on vdd, stops out one threshold below vdd, just under the level where the sense pair would lose its tail current. The loop therefore keeps its feedback, and the positive peak is cut. At the bottom the output NMOS runs out of voltage and cuts the negative peak. The model reproduces these limits with out held between 8.7 and 15.1 mV above vss and 0.99 to 1.13 V below vdd.
 
 Recovery from a charged blocking capacitor
 ------------------------------------------
 
-If the blocking capacitor holds charge when the driver wakes, the driver pulls V(iout) back to vret while it drives, because out of range its rectified error points toward vret. Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.9 to 7.0 ms at tt and 4.4 to 8.0 ms at ss_cold, and V(iout) within 50 mV of vret in 9.4 to 17.2 ms and 9.2 to 12.2 ms, on the transistors (make recovery-transistors on the version before the Zobel network, extracted core; it has not been run on this version). The ss_cold case from 2.5 V did not finish within the 90 minutes that the run then allowed, and has no transistor figure. The model, calibrated at each corner on the extracted core, gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (make recovery), within 1.6 ms of the transistor figures above. The slowest case is ff_cold from 2.5 V, where V(iout) takes 24.0 ms, because at 3.6 V the output range is wider, so the current soon stops clipping and the servo, limited to about 47 uA, and the bleed bring the capacitor back for most of the way. The model's runs are in the recovery record (Recovery from a charged blocking capacitor), which compares them with the transistor figures of the version before the lead capacitors Cz.
+If the blocking capacitor holds charge when the driver wakes, the driver pulls V(iout) back to vret while it drives, because out of range its rectified error points toward vret. Waking at full drive behind 1 uF charged so that iout starts at 0.3, 2.0, 2.2 or 2.5 V, the current is back within 2% of the command in 3.9 to 7.0 ms at tt and 4.4 to 8.0 ms at ss_cold, and V(iout) within 50 mV of vret in 9.4 to 17.2 ms and 9.2 to 12.2 ms, on the transistors (make recovery-transistors on the version before the Zobel network, extracted core; it has not been run on this version). The ss_cold case from 2.5 V did not finish within the 90 minutes that the run then allowed, and has no transistor figure. The model, calibrated at each corner on the extracted core, gives 1.5 to 9.1 ms and 9.5 to 24.0 ms at the five corners (make recovery), within 1.6 ms of the transistor figures above. While the servo recovers a charged capacitor, its current and the bleed's add to the command, so the current's peak exceeds the command until V(iout) is back near vret. The slowest case is ff_cold from 2.5 V, where V(iout) takes 24.0 ms, because at 3.6 V the output range is wider, so the current soon stops clipping and the servo, limited to about 47 uA, and the bleed bring the capacitor back for most of the way. The model's runs are in the recovery record (Recovery from a charged blocking capacitor), which compares them with the transistor figures of the version before the lead capacitors Cz.
 
 Power sequencing
 ----------------

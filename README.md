@@ -2,7 +2,7 @@
 
 fennel-drive is a wideband current driver for one electrode of a wearable electrical impedance tomography chip, on IHP SG13G2 with its 3.3 V sg13_hv devices. It turns a differential input voltage into an electrode current of Vin/Rf, where Rf is an on-chip 1 kohm rppd resistor. A differential difference amplifier (DDA) compares the input with the voltage across Rf, and a Miller-compensated class-AB stage drives Rf and the electrode, so the transconductance is 1/Rf and the output impedance is Rf times the loop gain. At full drive it injects 1 mA p-p at 500 kHz into a 500 ohm electrode. A lead capacitor across each pair's degeneration resistor returns phase near the crossover, so the Miller capacitors can stay small and the loop gain at 500 kHz high, which puts Zout at 500 kHz above 330 kohm. A Zobel network from out to vss makes the stage's load resistive near the crossover, so the loop keeps its phase margin at the peaks of the swing, where the output devices carry more current and the stage's gain rises.
 
-An electrode DC servo holds the electrode's DC at vret behind its series blocking capacitor. It compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. Out of range the driver clips below its command, never above it, because an NMOS in the output device's drain stops out below the level where the sense pair loses its range.
+An electrode DC servo holds the electrode's DC at vret behind its series blocking capacitor. It compares V(iout) with vret and, below a few hundred hertz, steers a small differential current into the DDA's folding nodes. With the electrode's DC at vret, the driver clips below its command out of range, never above it, because an NMOS in the output device's drain stops out below the level where the sense pair loses its range.
 
 ```
  inp ─┐
@@ -84,7 +84,7 @@ Rows of the project's own, from the same run:
 | Servo supply current | at most 50 uA | 16.9 uA | 17.5 uA (ff_cold) | extracted core | met |
 | Servo injection with iout at vret + 1.2 V | at most -4 uA | -6.6 uA | -6.4 uA (ss_hot) | extracted core | met |
 | Servo injection with iout at vret - 0.7 V | at least 4 uA | 6.6 uA | 6.4 uA (ff_hot) | extracted core | met |
-| iout current 1 us after pd rises at full drive | at most 1 uA | 4.1 nA | 5.8 nA (ff_hot) | extracted core | met |
+| iout current 1 us after pd rises at full drive, pd rising as the input crosses zero | at most 1 uA | 4.1 nA | 5.8 nA (ff_hot) | extracted core | met |
 | iout leakage in power-down, 0 V to vdd | at most 1 uA | 0.07 pA | 3.7 nA (ff_hot) | extracted core | met |
 | iout impedance at 500 kHz in power-down | at least 100 kohm | 184.7 kohm | 178.3 kohm (ff_hot) | extracted core | met |
 
