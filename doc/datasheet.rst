@@ -238,7 +238,7 @@ The curves below come from the model, calibrated at each corner, except where a 
 Using the IP
 ------------
 
-Place the electrode behind its series blocking capacitor. The capacitor is the system's DC safety element, because it keeps any DC current of the driver, from offset or from a fault, out of the body. The servo holds the electrode's DC at vret behind it. With 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 29.4 mV at the corners and 43.4 mV over 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage.
+Place the electrode behind its series blocking capacitor. The capacitor is the system's DC safety element, because it keeps any DC current of the driver, from offset or from a fault, out of the body. The servo holds the electrode's DC at vret behind it. With 1 uF and a 100 kohm bleed, 20 uA of output DC error moves V(iout) by at most 29.4 mV at the corners and 43.6 mV over 30 mismatch samples at tt (blocking bench, make test, extracted core). Tie vret to the electrode network's return voltage.
 
 Set the input for the current you need from Gm = 1/Rf. Absolute Gm follows the spread of rppd, because Gm is 1/Rf. The model bench measured Rf from 0.895 kohm (ff_cold, bcs passives) to 1.108 kohm (ss_hot and ff_hot, wcs passives) over the five corners (make test, extracted), so a fixed input gives that spread of current. Gm itself stays within 0.2% of 1/Rf at every corner. If your system needs an absolute current, calibrate the input against a second rppd resistor of the same size on the chip, as the benches do.
 
